@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# apc.py  whole-transmitter closed-loop APC bench
+# ------------------------------------------------------------------
+"""Run the transmitter with its controller through PRBS7 bursts.
+
+The bench first finds, from the DAC's own currents at this corner, the
+lowest code whose one-level monitor current reaches I_ref, loads the
+counter four codes below it, and then runs the bursts of
+benches/stimulus/bursts.inc with the controller acting.
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from measure import apc, stimulus                                  # noqa: E402
+from measure.waveform import MeasureError, read                    # noqa: E402
+
+# ------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------
+REFERENCE = 120e-6            # I_ref, A
+PRE_CODE = 7                  # 1.4 mA pre-bias
+MONITOR_GAIN = 0.08 * 0.3     # photodiode A/W times laser W/A
+THRESHOLD = 1e-3              # laser threshold current, A
+PRESET_BELOW = 4
+SETTLE_NS = 30.0              # DAC characterisation run
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def environment():
+    try:
+        return {name: os.environ["SIGNOFF_" + name.upper()]
+                for name in ("dir", "header", "netlist", "vdd", "vddl")}
+    except KeyError as missing:
+        raise MeasureError(f"signoff variable {missing} is not set") from None
+
+
+def bit_sources(prefix, value, width, vdd):
+    """Constant CMOS levels through 100 ohm, bit 0 first."""
+    lines = []
+    for bit in range(width):
+        level = vdd if value >> bit & 1 else 0.0
+        lines.append(f"V{prefix}{bit}  {prefix}{bit}_s 0 dc {level:g}")
+        lines.append(f"R{prefix}{bit}  {prefix}{bit}_s {prefix}{bit} 100")
+    return "\n".join(lines)
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error|fatal|aborted", text, re.M | re.I):
+        raise MeasureError(f"ngspice failed on {deck}; see {log}")
+    return text
+
+
+# ------------------------------------------------------------------
+# DAC currents at this corner
+# ------------------------------------------------------------------
+def dac_deck(env, codes):
+    vdd = float(env["vdd"])
+    runs = []
+    for code in codes:
+        alters = "\n".join(f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0:g}"
+                           for bit in range(apc.CODE_BITS))
+        runs.append(f"{alters}\ntran 20p {SETTLE_NS}n\n"
+                    f"meas tran level{code} avg v(li) from={SETTLE_NS - 2}n to={SETTLE_NS}n\n"
+                    f"echo \"laser_current {code} $&level{code}\"")
+    return f"""* apc bench, DAC currents
+.include {env['header']}
+.include {env['netlist']}
+.include {ROOT}/benches/models/laser.sp
+.options reltol=1e-4
+
+Vdd      vdd   0 {{vdd}}
+Vddl     vddl  0 {{vddl}}
+Iibias   0 ibias 20u
+Vmonitor ibm   0 1.0
+Vmon     mon   0 1.0
+Vtxp     txp_s 0 {{vdd}}
+Rtxp     txp_s txp 100
+Vtxn     txn_s 0 0
+Rtxn     txn_s txn 100
+Vben     ben_s 0 {{vdd}}
+Rben     ben_s ben 100
+{bit_sources('code', 0, apc.CODE_BITS, vdd)}
+{bit_sources('pre', PRE_CODE, 4, vdd)}
+
+xbias    ibias vbd vbp vcas vbn ibm vdd vddl 0                       ld_bias
+xpredrv  txp txn swp swn vbn vdd vddl 0                              ld_predrv
+xcore    out swp swn code0 code1 code2 code3 code4 code5 code6
++        pre0 pre1 pre2 pre3 ben vbd vbp vcas vdd vddl 0             ld_core
+xlaser   vddl out mon li pd laser
+
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def laser_currents(env, folder, codes):
+    log = simulate(folder, "dac", dac_deck(env, codes))
+    found = {int(code): float(value)
+             for code, value in re.findall(r"laser_current (\d+) (\S+)", log)}
+    if sorted(found) != sorted(codes):
+        raise MeasureError(f"DAC run measured codes {sorted(found)} of {sorted(codes)}")
+    return found
+
+
+def lowest_code(env, folder):
+    """Lowest code whose one-level monitor current reaches the reference."""
+    target = THRESHOLD + REFERENCE / MONITOR_GAIN
+    ends = laser_currents(env, folder, [0, 127])
+    step = (ends[127] - ends[0]) / 127
+    if step <= 0:
+        raise MeasureError("the DAC current does not grow with the code")
+    estimate = min(max(math.ceil((target - ends[0]) / step), 1), 126)
+    near = laser_currents(env, folder, [estimate - 1, estimate, estimate + 1])
+    if near[estimate - 1] >= target or near[estimate + 1] < target:
+        raise MeasureError(f"the lowest code is not bracketed near {estimate}: {near}")
+    lowest = estimate if near[estimate] >= target else estimate + 1
+    return lowest, step
+
+
+# ------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------
+def loop_deck(env, preset):
+    vdd = float(env["vdd"])
+    data, _ = stimulus.bursts(stimulus.BURSTS)
+    stop_ns = (stimulus.START_PS + len(data) * stimulus.BIT_PS) / 1000 + 1
+    codes = " ".join(f"v(code{bit})" for bit in range(apc.CODE_BITS))
+    return f"""* apc bench, closed loop
+.include {env['header']}
+.include {env['netlist']}
+.include {ROOT}/spice/apc_ctrl_cosim.sp
+.include {ROOT}/spice/rodapc.sp
+.include {ROOT}/benches/models/laser.sp
+.include {ROOT}/benches/stimulus/bursts.inc
+.options reltol=1e-4
+
+Vdd      vdd   0 {{vdd}}
+Vddl     vddl  0 {{vddl}}
+Iibias   0 ibias 20u
+Iiref    0 iref  {REFERENCE:g}
+Vrst     rst_s 0 pwl(0 0 1.45n 0 1.55n {{vdd}})
+Rrst     rst_s rst_n 100
+Vload    load_s 0 pwl(0 0 4n 0 4.1n {{vdd}} 24n {{vdd}} 24.1n 0)
+Rload    load_s code_ld 100
+Vapc     apc_s 0 dc {{vdd}}
+Rapc     apc_s apc_en 100
+{bit_sources('code_in', preset, apc.CODE_BITS, vdd)}
+{bit_sources('pre', PRE_CODE, 4, vdd)}
+
+xdata    txd_p txd_n burst_data
+xenable  ben burst_enable
+xclock   clk burst_clock
+
+xdut     vdd 0 vddl out mon txd_p txd_n clk ben rst_n ibias iref
++        pre0 pre1 pre2 pre3 code_ld code_in0 code_in1 code_in2 code_in3
++        code_in4 code_in5 code_in6 apc_en code0 code1 code2 code3 code4
++        code5 code6 sat_hi sat_lo                                   rodapc
+xlaser   vddl out mon li pd laser
+
+.save {codes} v(pd)
+.tran 10p {stop_ns:.1f}n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata apc.txt {codes} v(pd)
+.endc
+.end
+"""
+
+
+def main():
+    env = environment()
+    folder = pathlib.Path(env["dir"])
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    program = ROOT / "build" / "rtl" / "apc_ctrl.vvp"
+    if not program.is_file():
+        raise MeasureError(f"{program} is missing: run make rtl first")
+    link = folder / "apc_ctrl.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(program)
+
+    lowest, step = lowest_code(env, folder)
+    preset = lowest - PRESET_BELOW
+    print(f"lsb_ua = {step * 1e6:.3f}")
+    print(f"lowest_code = {lowest}")
+
+    simulate(folder, "loop", loop_deck(env, preset))
+    names = [f"v(code{bit})" for bit in range(apc.CODE_BITS)]
+    table = read(folder / "apc.txt", names + ["v(pd)"])
+    data, enable = stimulus.bursts(stimulus.BURSTS)
+    settled, setpoint, history = apc.analyse(
+        table["time"], [table[name] for name in names], table["v(pd)"],
+        data, enable, float(env["vdd"]), REFERENCE)
+    print("codes: " + " ".join(str(code) for code in history))
+    print(f"settle_bursts = {settled}")
+    print(f"setpoint_pct = {setpoint:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"apc: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,56 @@
+* ------------------------------------------------------------------
+* rodapc.sp  burst-mode VCSEL driver with digital APC, top level
+* ------------------------------------------------------------------
+* apc_ctrl stands in through d_cosim (spice/apc_ctrl_cosim.sp), which
+* the deck includes before this file together with the leaf blocks.
+
+.subckt rodapc VDD VSS VDDL OUT MON TXD_P TXD_N CLK BEN RST_N IBIAS IREF
++ PRE0 PRE1 PRE2 PRE3 CODE_LD CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
++ CODE_IN5 CODE_IN6 APC_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
++ SAT_HI SAT_LO
+
+* ------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------
+Xbias     IBIAS VBD VBP VCAS VBN IBM VDD VDDL VSS                       ld_bias
+Xpredrv   TXD_P TXD_N SWP SWN VBN VDD VDDL VSS                          ld_predrv
+Xcore     OUT SWP SWN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
++         PRE0 PRE1 PRE2 PRE3 BEN VBD VBP VCAS VDD VDDL VSS             ld_core
+
+* ------------------------------------------------------------------
+* Monitor path
+* ------------------------------------------------------------------
+Xfront    MON IREF IBM VX VR VDD VSS                                    mon_fe
+Xlatch    VX VR STB DEC VDD VSS                                         mon_latch
+Xstrobe   CLK TXD_P ARM RST_N STB WCLK FIRED VDD VSS                    strobe_gen
+
+* ------------------------------------------------------------------
+* Controller
+* ------------------------------------------------------------------
+Xcontrol  WCLK RST_N BEN FIRED DEC CODE_LD APC_EN
++         CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_IN5 CODE_IN6
++         ARM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAT_HI SAT_LO
++         VDD VSS                                                       apc_ctrl_cosim
+
+* ------------------------------------------------------------------
+* Wire estimates between blocks
+* ------------------------------------------------------------------
+Cw_vbd    VBD    VSS  40f
+Cw_vbp    VBP    VSS  30f
+Cw_vcas   VCAS   VSS  30f
+Cw_vbn    VBN    VSS  20f
+Cw_ibm    IBM    VSS  20f
+Cw_stb    STB    VSS  10f
+Cw_dec    DEC    VSS  15f
+Cw_wclk   WCLK   VSS  15f
+Cw_fired  FIRED  VSS  15f
+Cw_arm    ARM    VSS  15f
+Cw_code0  CODE0  VSS  15f
+Cw_code1  CODE1  VSS  15f
+Cw_code2  CODE2  VSS  15f
+Cw_code3  CODE3  VSS  15f
+Cw_code4  CODE4  VSS  15f
+Cw_code5  CODE5  VSS  15f
+Cw_code6  CODE6  VSS  15f
+
+.ends rodapc
