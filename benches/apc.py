@@ -164,7 +164,7 @@ Iibias   0 ibias 20u
 Iiref    0 iref  {REFERENCE:g}
 Vrst     rst_s 0 pwl(0 0 1.45n 0 1.55n {{vdd}})
 Rrst     rst_s rst_n 100
-Vload    load_s 0 pwl(0 0 4n 0 4.1n {{vdd}} 24n {{vdd}} 24.1n 0)
+Vload    load_s 0 pwl(0 0 20n 0 20.1n {{vdd}} 40n {{vdd}} 40.1n 0)
 Rload    load_s code_ld 100
 Vapc     apc_s 0 dc {{vdd}}
 Rapc     apc_s apc_en 100

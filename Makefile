@@ -1,0 +1,42 @@
+# ------------------------------------------------------------------
+# Makefile  builds and checks of rodapc
+# ------------------------------------------------------------------
+
+IVERILOG   ?= iverilog
+VVP        ?= vvp
+RTL_TESTS  := reset r7 long_burst step
+
+.PHONY: rtl test-rtl
+
+# ------------------------------------------------------------------
+# Controller
+# ------------------------------------------------------------------
+
+rtl: build/rtl/apc_ctrl.vvp
+
+build/rtl/apc_ctrl.vvp: rtl/apc_ctrl.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $<
+
+build/rtl/apc_ctrl_%_tb.vvp: tests/rtl/apc_ctrl_%_tb.sv tests/rtl/apc_ctrl_harness.svh rtl/apc_ctrl.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -I tests/rtl -o $@ rtl/apc_ctrl.sv $<
+
+test-rtl: $(RTL_TESTS:%=build/rtl/apc_ctrl_%_tb.vvp)
+	@status=0; \
+	for test in $(RTL_TESTS); do \
+		echo "apc_ctrl_$${test}_tb"; \
+		$(VVP) -n build/rtl/apc_ctrl_$${test}_tb.vvp || status=1; \
+	done; \
+	exit $$status
+
+# ------------------------------------------------------------------
+# Whole project
+# ------------------------------------------------------------------
+
+.PHONY: all test
+
+all: rtl
+
+test: all
+	python3 -m pytest -q tests

@@ -1,0 +1,158 @@
+.. ------------------------------------------------------------------
+.. design_review.rst  findings against the plan and their coverage
+.. ------------------------------------------------------------------
+
+====================================
+rodapc design review of the plan
+====================================
+
+1. Findings before design
+=========================
+
+The plan was read by reviewers who had no part in it, working concrete
+cases by hand calculation. Every finding below was fixed in the plan before
+the circuits were drawn, and no requirement was eased. The table gives the
+failing case, its severity, the fix and the test or run of this project
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A strobe on the gated high phase of CLK left the StrongARM 0.40 ns
+       before its reset, and a following zero moved Vx by 43 mV within
+       250 ps of the strobe, so decisions near the set-point went stale or
+       followed the data.
+     - Blocks apc_settle and apc_setpoint
+     - Track-and-hold on Vx and VR opened by the strobe, and a strobe two
+       bits long, so the latch regenerates on held inputs for 1.6 ns.
+     - latch bench through the real strobe_gen at every corner (row latch);
+       apc bench at every corner (row apc_setpoint).
+   * - R2
+     - A 1.8 V follower on a 1.62 V supply cannot make the predriver rail
+       VH of about 1.05 V at ss_cold, so the tail node falls, the DAC units
+       leave saturation and the code runs to 127.
+     - Blocks rise, fall, jitter and apc_setpoint at ss_cold
+     - VH from a native nfet_03v3_nvt follower.
+     - eye bench prints vh_v, tail_v and cascode_v at every corner and
+       iref (rows rise, fall and jitter at iref 240 and ss_cold).
+   * - R3
+     - Monitor settling left out the laser pole and took Vx at 30 fF
+       against 4 kohm, so an isolated one read 5 to 8% low and over two
+       codes at 240 uA.
+     - Blocks density, model_settle and apc_settle
+     - Settling budgeted in codes with the laser pole included, the hold one
+       bit after the laser edge, cascoded sinks and R of 2 kohm.
+     - mon bench at every corner (row density) and the project row
+       isolated_240 (half a code at 240 uA).
+   * - R4
+     - Bias cancellation sized for the MON pole was budgeted at 0.4% and
+       is really 2.6%, which fails the spread row at 8.3%.
+     - Blocks spread or density
+     - Bias of about 150 uA matched to 0.5% behind cascodes, rebudgeted at
+       0.9%, spread 6.2% at three sigma.
+     - thr bench with 30 mismatch samples (row spread).
+   * - R5
+     - During zeros and gaps Vx falls up to 0.96 V below VR, so the
+       reference sink leaves saturation and the next one starts from a
+       saturated state.
+     - Margin at 240 uA
+     - Clamp of Vx within 0.3 V of VR, VR near 1.0 V, R of 2 kohm.
+     - mon bench prints vx_zeros_v and vx_gap_v at 240 uA.
+   * - R6
+     - At a burst start 142 unit gates draw up to 2.5 pC from VBD and VBP,
+       which a weak mirror restores in over 12 ns.
+     - Blocks burst_on
+     - Diode branches of at least 1.6 mA and 0.8 mA for VBD and VBP.
+     - burst bench at ff_hot (rows burst_on, burst_off, off_current) and the
+       project rows burst_on_cold and burst_off_cold at ss_cold.
+   * - R7
+     - CODE_LD or APC_EN inside a burst changes the DAC with its gates on,
+       and an unsynchronised load can split the code flops.
+     - Corrupts a burst
+     - Both synchronised and applied only while the synchronised BEN is
+       low; a load clears the votes.
+     - Icarus test of apc_ctrl with loads in mid-burst and at the
+       end-of-burst edge (tests/test_apc_ctrl.py).
+   * - R8
+     - The CI aim of 30 minutes did not close with the flow on the
+       critical path.
+     - Misses the aim
+     - CI co-simulates apc_ctrl from its RTL; the routed netlist runs as a
+       recorded make target.
+     - Wall time of the whole CI run in the README.
+   * - L1
+     - With MON open every decision reads below and the code climbs to 127,
+       shown only by SAT_HI.
+     - Lesser
+     - SAT_HI at 127; the end-of-life alarm must cover the case later.
+     - Saturation in the Icarus tests; the transistor run with MON open is
+       listed as not run in signoff/pending.
+   * - L2
+     - The predriver edge at the switch gates was 94 to 110 ps at ss_cold
+       against a 90 ps budget.
+     - Lesser
+     - Stage 2 at about 130 ohm and 4.5 mA.
+     - eye bench prints gate_edge_ps.
+   * - L3
+     - StrongARM kickback becomes a systematic offset unless VR has the
+       impedance of Vx.
+     - Lesser
+     - Kickback taken on both sides alike by the hold stage, VR's replica
+       matched to Vx.
+     - thr bench at typical without mismatch prints the threshold.
+
+2. Findings of a second reading
+===============================
+
+A second reading of the plan, also by hand, found four more cases. Each
+held for the plan as written and is fixed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The hold came after the strobe-gate delay plus a replica of the
+       driver delay, about 80 ps after the laser edge at ss_cold, so a
+       following zero pulled an isolated one about 8% low while a following
+       one did not. The density row compares two ones that are both
+       followed by a zero and cannot see it.
+     - Set-point follows mark density
+     - The delay match from CLK to the hold includes the strobe gate.
+     - mon bench prints follow_pct (a one followed by a one against a run of
+       seven), held to 4% at every corner by the project row follow; the
+       model's density row is listed as not built.
+   * - S2
+     - Kit transmission gates with Vx near 1.0 V and VDD at 1.62 V are both
+       below threshold, so the hold capacitor follows Vx with a time
+       constant of nanoseconds at ss_cold.
+     - Blocks density at ss_cold
+     - Track through native nfet_03v3_nvt switches, counted as a fourth
+       settling pole.
+     - mon and latch benches at ss_cold.
+   * - S3
+     - A vote counter saturating at 1023 can step the code against the
+       majority of a long burst whose decisions change sign.
+     - Set-point follows the end of a burst
+     - A 16-bit signed vote counter, wide enough for a frame of ones.
+     - Icarus test with 6,000 decisions above followed by 3,700 below.
+   * - S4
+     - The hold capacitor, the latch input and a wide common gate load Vx
+       with about 75 fF against the 31 fF that the 70 ps pole allows, so an
+       isolated one reads over three codes low at 240 uA.
+     - Blocks isolated_240 and model_settle
+     - Matched source followers isolate the hold stage and latch from Vx
+       and VR, and the budgets are recounted with them.
+     - mon bench, project row isolated_240.
