@@ -1,0 +1,226 @@
+* ------------------------------------------------------------------
+* ld_core.sp  cascoded laser switch, DAC and pre-bias sink
+* ------------------------------------------------------------------
+
+* ------------------------------------------------------------------
+* DAC unit, 80 uA
+* ------------------------------------------------------------------
+.subckt ld_core_unit T G VSS
+* W 6 L 0.5 keeps the knee near 0.22 V and the gate charge small
+XM T G VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends ld_core_unit
+
+* ------------------------------------------------------------------
+* pre-bias unit, 200 uA
+* ------------------------------------------------------------------
+.subckt ld_core_prebias_unit P G VSS
+* 2.5 DAC units wide at the same length, so VBP tracks VBD
+XM P G VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=17.9 ps=31.2
+.ends ld_core_prebias_unit
+
+* ------------------------------------------------------------------
+* bit gate, BEN AND bit, steers a unit gate bus
+* ------------------------------------------------------------------
+.subckt ld_core_gate BIT BEN VB BUS VDD VSS wsw=1
+
+* nand and inverter
+XNP1 OFF BIT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNP2 OFF BEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNN1 OFF BIT MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNN2 MID BEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIP ON OFF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIN ON OFF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Bus switches, 1 um a DAC unit so a bus settles within 2 ns. The
+* switch to VBD is low-threshold, because a standard device has only
+* 0.75 V of gate drive above VBD at ss_cold and crawls in subthreshold.
+XSB VB ON BUS VSS sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+XSG BUS OFF VSS VSS sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+.ends ld_core_gate
+
+* ------------------------------------------------------------------
+* output core
+* ------------------------------------------------------------------
+.subckt ld_core OUT SWP SWN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
++ PRE0 PRE1 PRE2 PRE3 BEN VBD VBP VCAS VDD VDDL VSS
+
+* cascodes, 600 um so 10 mA passes in about 0.35 V at ss_cold
+XCP OUT   VCAS A VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=87 as=87 pd=660 ps=660
+XCN DUMMY VCAS B VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=87 as=87 pd=660 ps=660
+
+* switch pair, 160 um for 10.16 mA in 0.25 V with VH near 1.3 V
+XSP A SWP T VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=23.2 pd=184 ps=184
+XSN B SWN T VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=23.2 pd=184 ps=184
+
+* dummy load, four 400 ohm strips for current density
+XRD VDDL DUMMY VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 m=4
+
+* pre-bias cascode, sized to the 3 mA of the sink
+XCB OUT VCAS P VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=29 pd=220 ps=220
+
+* wire estimates
+CWT T   VSS 60f
+CWA A   VSS 30f
+CWB B   VSS 30f
+CWP P   VSS 30f
+
+* bit gates
+XG0 CODE0 BEN VBD GD0 VDD VSS ld_core_gate wsw=1.0
+XG1 CODE1 BEN VBD GD1 VDD VSS ld_core_gate wsw=2.0
+XG2 CODE2 BEN VBD GD2 VDD VSS ld_core_gate wsw=4.0
+XG3 CODE3 BEN VBD GD3 VDD VSS ld_core_gate wsw=8.0
+XG4 CODE4 BEN VBD GD4 VDD VSS ld_core_gate wsw=16.0
+XG5 CODE5 BEN VBD GD5 VDD VSS ld_core_gate wsw=32.0
+XG6 CODE6 BEN VBD GD6 VDD VSS ld_core_gate wsw=64.0
+XH0 PRE0 BEN VBP GP0 VDD VSS ld_core_gate wsw=2.5
+XH1 PRE1 BEN VBP GP1 VDD VSS ld_core_gate wsw=5.0
+XH2 PRE2 BEN VBP GP2 VDD VSS ld_core_gate wsw=10.0
+XH3 PRE3 BEN VBP GP3 VDD VSS ld_core_gate wsw=20.0
+
+* DAC units
+XU0 T GD0 VSS ld_core_unit
+XU1 T GD1 VSS ld_core_unit
+XU2 T GD1 VSS ld_core_unit
+XU3 T GD2 VSS ld_core_unit
+XU4 T GD2 VSS ld_core_unit
+XU5 T GD2 VSS ld_core_unit
+XU6 T GD2 VSS ld_core_unit
+XU7 T GD3 VSS ld_core_unit
+XU8 T GD3 VSS ld_core_unit
+XU9 T GD3 VSS ld_core_unit
+XU10 T GD3 VSS ld_core_unit
+XU11 T GD3 VSS ld_core_unit
+XU12 T GD3 VSS ld_core_unit
+XU13 T GD3 VSS ld_core_unit
+XU14 T GD3 VSS ld_core_unit
+XU15 T GD4 VSS ld_core_unit
+XU16 T GD4 VSS ld_core_unit
+XU17 T GD4 VSS ld_core_unit
+XU18 T GD4 VSS ld_core_unit
+XU19 T GD4 VSS ld_core_unit
+XU20 T GD4 VSS ld_core_unit
+XU21 T GD4 VSS ld_core_unit
+XU22 T GD4 VSS ld_core_unit
+XU23 T GD4 VSS ld_core_unit
+XU24 T GD4 VSS ld_core_unit
+XU25 T GD4 VSS ld_core_unit
+XU26 T GD4 VSS ld_core_unit
+XU27 T GD4 VSS ld_core_unit
+XU28 T GD4 VSS ld_core_unit
+XU29 T GD4 VSS ld_core_unit
+XU30 T GD4 VSS ld_core_unit
+XU31 T GD5 VSS ld_core_unit
+XU32 T GD5 VSS ld_core_unit
+XU33 T GD5 VSS ld_core_unit
+XU34 T GD5 VSS ld_core_unit
+XU35 T GD5 VSS ld_core_unit
+XU36 T GD5 VSS ld_core_unit
+XU37 T GD5 VSS ld_core_unit
+XU38 T GD5 VSS ld_core_unit
+XU39 T GD5 VSS ld_core_unit
+XU40 T GD5 VSS ld_core_unit
+XU41 T GD5 VSS ld_core_unit
+XU42 T GD5 VSS ld_core_unit
+XU43 T GD5 VSS ld_core_unit
+XU44 T GD5 VSS ld_core_unit
+XU45 T GD5 VSS ld_core_unit
+XU46 T GD5 VSS ld_core_unit
+XU47 T GD5 VSS ld_core_unit
+XU48 T GD5 VSS ld_core_unit
+XU49 T GD5 VSS ld_core_unit
+XU50 T GD5 VSS ld_core_unit
+XU51 T GD5 VSS ld_core_unit
+XU52 T GD5 VSS ld_core_unit
+XU53 T GD5 VSS ld_core_unit
+XU54 T GD5 VSS ld_core_unit
+XU55 T GD5 VSS ld_core_unit
+XU56 T GD5 VSS ld_core_unit
+XU57 T GD5 VSS ld_core_unit
+XU58 T GD5 VSS ld_core_unit
+XU59 T GD5 VSS ld_core_unit
+XU60 T GD5 VSS ld_core_unit
+XU61 T GD5 VSS ld_core_unit
+XU62 T GD5 VSS ld_core_unit
+XU63 T GD6 VSS ld_core_unit
+XU64 T GD6 VSS ld_core_unit
+XU65 T GD6 VSS ld_core_unit
+XU66 T GD6 VSS ld_core_unit
+XU67 T GD6 VSS ld_core_unit
+XU68 T GD6 VSS ld_core_unit
+XU69 T GD6 VSS ld_core_unit
+XU70 T GD6 VSS ld_core_unit
+XU71 T GD6 VSS ld_core_unit
+XU72 T GD6 VSS ld_core_unit
+XU73 T GD6 VSS ld_core_unit
+XU74 T GD6 VSS ld_core_unit
+XU75 T GD6 VSS ld_core_unit
+XU76 T GD6 VSS ld_core_unit
+XU77 T GD6 VSS ld_core_unit
+XU78 T GD6 VSS ld_core_unit
+XU79 T GD6 VSS ld_core_unit
+XU80 T GD6 VSS ld_core_unit
+XU81 T GD6 VSS ld_core_unit
+XU82 T GD6 VSS ld_core_unit
+XU83 T GD6 VSS ld_core_unit
+XU84 T GD6 VSS ld_core_unit
+XU85 T GD6 VSS ld_core_unit
+XU86 T GD6 VSS ld_core_unit
+XU87 T GD6 VSS ld_core_unit
+XU88 T GD6 VSS ld_core_unit
+XU89 T GD6 VSS ld_core_unit
+XU90 T GD6 VSS ld_core_unit
+XU91 T GD6 VSS ld_core_unit
+XU92 T GD6 VSS ld_core_unit
+XU93 T GD6 VSS ld_core_unit
+XU94 T GD6 VSS ld_core_unit
+XU95 T GD6 VSS ld_core_unit
+XU96 T GD6 VSS ld_core_unit
+XU97 T GD6 VSS ld_core_unit
+XU98 T GD6 VSS ld_core_unit
+XU99 T GD6 VSS ld_core_unit
+XU100 T GD6 VSS ld_core_unit
+XU101 T GD6 VSS ld_core_unit
+XU102 T GD6 VSS ld_core_unit
+XU103 T GD6 VSS ld_core_unit
+XU104 T GD6 VSS ld_core_unit
+XU105 T GD6 VSS ld_core_unit
+XU106 T GD6 VSS ld_core_unit
+XU107 T GD6 VSS ld_core_unit
+XU108 T GD6 VSS ld_core_unit
+XU109 T GD6 VSS ld_core_unit
+XU110 T GD6 VSS ld_core_unit
+XU111 T GD6 VSS ld_core_unit
+XU112 T GD6 VSS ld_core_unit
+XU113 T GD6 VSS ld_core_unit
+XU114 T GD6 VSS ld_core_unit
+XU115 T GD6 VSS ld_core_unit
+XU116 T GD6 VSS ld_core_unit
+XU117 T GD6 VSS ld_core_unit
+XU118 T GD6 VSS ld_core_unit
+XU119 T GD6 VSS ld_core_unit
+XU120 T GD6 VSS ld_core_unit
+XU121 T GD6 VSS ld_core_unit
+XU122 T GD6 VSS ld_core_unit
+XU123 T GD6 VSS ld_core_unit
+XU124 T GD6 VSS ld_core_unit
+XU125 T GD6 VSS ld_core_unit
+XU126 T GD6 VSS ld_core_unit
+
+* pre-bias units
+XV0 P GP0 VSS ld_core_prebias_unit
+XV1 P GP1 VSS ld_core_prebias_unit
+XV2 P GP1 VSS ld_core_prebias_unit
+XV3 P GP2 VSS ld_core_prebias_unit
+XV4 P GP2 VSS ld_core_prebias_unit
+XV5 P GP2 VSS ld_core_prebias_unit
+XV6 P GP2 VSS ld_core_prebias_unit
+XV7 P GP3 VSS ld_core_prebias_unit
+XV8 P GP3 VSS ld_core_prebias_unit
+XV9 P GP3 VSS ld_core_prebias_unit
+XV10 P GP3 VSS ld_core_prebias_unit
+XV11 P GP3 VSS ld_core_prebias_unit
+XV12 P GP3 VSS ld_core_prebias_unit
+XV13 P GP3 VSS ld_core_prebias_unit
+XV14 P GP3 VSS ld_core_prebias_unit
+
+.ends ld_core

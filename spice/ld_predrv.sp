@@ -1,0 +1,46 @@
+* ------------------------------------------------------------------
+* ld_predrv.sp  two-stage CML predriver of the switch pair
+* ------------------------------------------------------------------
+
+.subckt ld_predrv TXD_P TXD_N SWP SWN VBN VDD VDDL VSS
+
+* ------------------------------------------------------------------
+* stage 1, 2 mA into 300 ohm
+* ------------------------------------------------------------------
+
+XR1P VDD S1P VSS sky130_fd_pr__res_high_po w=5.73 l=4 m=1
+XR1N VDD S1N VSS sky130_fd_pr__res_high_po w=5.73 l=4 m=1
+XM1P S1N TXD_P C1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.6 ps=23.2
+XM1N S1P TXD_N C1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.6 ps=23.2
+XT1  C1  VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=11.6 pd=92 ps=92
+
+* ------------------------------------------------------------------
+* stage 2, 5.5 mA into 130 ohm from VH
+* ------------------------------------------------------------------
+
+* two 260 ohm strips for current density
+XR2P VH SWP VSS sky130_fd_pr__res_high_po w=5.73 l=3.3 m=2
+XR2N VH SWN VSS sky130_fd_pr__res_high_po w=5.73 l=3.3 m=2
+XM2P SWP S1N C2 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=8.7 pd=69 ps=69
+XM2N SWN S1P C2 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=8.7 pd=69 ps=69
+XT2  C2  VBN VSS VSS sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=22 ad=31.9 as=31.9 pd=251 ps=251
+
+* ------------------------------------------------------------------
+* load rail VH
+* ------------------------------------------------------------------
+
+* Native follower, because a 1.8 V follower cannot lift VH above
+* about 0.8 V from a 1.62 V supply. Its gate comes from a replica
+* of switch and follower over the tail drop, so VH follows the
+* switch threshold and not VDD, to keep the off switch off at ff_hot.
+XFH  VDD VHG VH VSS sky130_fd_pr__nfet_03v3_nvt w=200 l=0.5 nf=20 ad=29 as=29 pd=220 ps=220
+XCH  VH  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+
+* replica stack, about 100 uA from VDDL at 1/45 of the follower and 1/100 of the switch
+XRG  VDDL VHG VSS sky130_fd_pr__res_high_po w=0.69 l=39 m=1
+XFR  VHG  VHG HREP VSS sky130_fd_pr__nfet_03v3_nvt w=4.4 l=0.5 nf=1 ad=1.28 as=1.28 pd=9.38 ps=9.38
+XSR  HREP HREP TREP VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XTR  TREP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=5.5 m=1
+XCG  VHG VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
+
+.ends ld_predrv
