@@ -34,9 +34,26 @@ test-rtl: $(RTL_TESTS:%=build/rtl/apc_ctrl_%_tb.vvp)
 # Whole project
 # ------------------------------------------------------------------
 
-.PHONY: all test
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test stimulus transmitter
 
 all: rtl
+	python3 -m measure.stimulus --check
 
+stimulus:
+	python3 -m measure.stimulus
+
+transmitter: rtl
+	signoff sim signoff/rodapc.toml apc --corner tt
+
+# Sign-off runs even when a unit test fails, so that one run shows both.
 test: all
-	python3 -m pytest -q tests
+	@status=0; \
+	python3 -m pytest -q tests || status=1; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; \
+	cat signoff/pending; \
+	exit $$status

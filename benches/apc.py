@@ -30,6 +30,7 @@ PRE_CODE = 7                  # 1.4 mA pre-bias
 MONITOR_GAIN = 0.08 * 0.3     # photodiode A/W times laser W/A
 THRESHOLD = 1e-3              # laser threshold current, A
 PRESET_BELOW = 4
+SEARCH_CODES = 6              # codes either side of the full-scale estimate
 SETTLE_NS = 30.0              # DAC characterisation run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -127,18 +128,23 @@ def laser_currents(env, folder, codes):
 
 
 def lowest_code(env, folder):
-    """Lowest code whose one-level monitor current reaches the reference."""
+    """Lowest code whose one-level monitor current reaches the reference.
+
+    The DAC is not linear enough for its full-scale step alone to give the
+    code, so the codes around that estimate are simulated one by one.
+    """
     target = THRESHOLD + REFERENCE / MONITOR_GAIN
     ends = laser_currents(env, folder, [0, 127])
     step = (ends[127] - ends[0]) / 127
     if step <= 0:
         raise MeasureError("the DAC current does not grow with the code")
-    estimate = min(max(math.ceil((target - ends[0]) / step), 1), 126)
-    near = laser_currents(env, folder, [estimate - 1, estimate, estimate + 1])
-    if near[estimate - 1] >= target or near[estimate + 1] < target:
+    estimate = math.ceil((target - ends[0]) / step)
+    window = range(max(estimate - SEARCH_CODES, 1), min(estimate + SEARCH_CODES, 126) + 1)
+    near = laser_currents(env, folder, list(window))
+    reaching = [code for code in window if near[code] >= target]
+    if not reaching or reaching[0] == window[0]:
         raise MeasureError(f"the lowest code is not bracketed near {estimate}: {near}")
-    lowest = estimate if near[estimate] >= target else estimate + 1
-    return lowest, step
+    return reaching[0], step
 
 
 # ------------------------------------------------------------------
