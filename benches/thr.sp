@@ -1,0 +1,111 @@
+* ------------------------------------------------------------------
+* thr.sp  monitor threshold for a long run of ones
+* ------------------------------------------------------------------
+.include benches/stimulus/prbs7.inc
+
+* ------------------------------------------------------------------
+* Supplies and sources
+* ------------------------------------------------------------------
+Vdd     vdd     0       {vdd}
+Vddl    vddl    0       {vddl}
+
+.param iph=120u
+
+* A settled run of ones is a constant photocurrent, so a current source
+* stands in for the photodiode, with the photodiode's own capacitance.
+Iph     vddl    mon     {iph}
+Cpd     mon     vddl    0.3p
+
+Iref    vdd     iref    120u
+Ibias   vdd     ibias   20u
+
+* ------------------------------------------------------------------
+* Monitor path
+* ------------------------------------------------------------------
+Xbias   ibias vbd vbp vcas vbn ibm vdd vddl 0 ld_bias
+Xfront  mon iref ibm vx vr vdd 0 mon_fe
+Xlatch  vx vr stb dec vdd 0 mon_latch
+
+* controller input and wire, estimate
+Cdec    dec     0       5f
+
+* ------------------------------------------------------------------
+* Strobe chain, data held at one
+* ------------------------------------------------------------------
+Xclock  clk     prbs7_clock
+Vtxd    txds    0       {vdd}
+Rtxd    txds    txd     100
+Varm    arms    0       {vdd}
+Rarm    arms    arm     100
+Vrst    rsts    0       pwl(0 0 1.45n 0 1.55n {vdd})
+Rrst    rsts    rst_n   100
+Xstrobe clk txd arm rst_n stb wclk fired vdd 0 strobe_gen
+
+.tran 10p 12n 0 50p
+
+.control
+set num_threads=1
+save v(stb) v(dec) v(vdd)
+
+* ------------------------------------------------------------------
+* Bisection over the photocurrent
+* ------------------------------------------------------------------
+* Two strobes a step, read from the SR output after each strobe ends.
+* Where they split, the photocurrent is taken as the threshold and the
+* bracket closes on it. The bracket of 50 uA closes to 0.024 uA in 11
+* steps.
+set low = 95e-6
+set high = 145e-6
+set step = 0
+while $step lt 11
+  let middle = ($low + $high) / 2
+  set middle = $&middle
+  alterparam iph=$middle
+  reset
+  run
+  let stbn = v(stb) / v(vdd)
+  let decn = v(dec) / v(vdd)
+  let s1 = -1
+  let s2 = -1
+  meas tran s1 when stbn=0.5 rise=1
+  meas tran s2 when stbn=0.5 rise=2
+  if s1 lt 0 | s2 lt 0
+    echo "thr: strobe_gen gave fewer than two strobes"
+    quit 1
+  end
+  let e1 = s1 + 3e-9
+  let e2 = s2 + 3e-9
+  let d1 = -10
+  let d2 = -10
+  meas tran d1 find decn at=e1
+  meas tran d2 find decn at=e2
+  if d1 lt -5 | d2 lt -5
+    echo "thr: a decision was not found"
+    quit 1
+  end
+  let above = (d1 gt 0.5) + (d2 gt 0.5)
+  if above gt 1
+    set high = $middle
+  else
+    if above lt 1
+      set low = $middle
+    else
+      set low = $middle
+      set high = $middle
+    end
+  end
+  destroy all
+  let step = $step + 1
+  set step = $&step
+end
+
+* a threshold at an end of the bracket was never crossed
+if $low eq 95e-6 | $high eq 145e-6
+  echo "thr: the threshold lies outside the bracket"
+  quit 1
+end
+
+let threshold = 1e6 * ($low + $high) / 2
+echo "threshold_ua = $&threshold"
+.endc
+.end
