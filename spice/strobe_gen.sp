@@ -108,9 +108,14 @@ Xq3n q3 q3n VDD VSS strobe_gen_inv
 
 * strobe gate, armed in the last bit of the word (state 0000)
 Xg0  q0n q3n TXD_P ARM en_n VDD VSS strobe_gen_nand4
-Xg1  stb_q q0 q1n   stay_n   VDD VSS strobe_gen_nand3
+Xg1  STB q0 q1n     stay_n   VDD VSS strobe_gen_nand3
 Xg2  en_n stay_n d_stb       VDD VSS strobe_gen_nand2
-Xfs  d_stb CLK rst stb_q     VDD VSS strobe_gen_flop wq=1.68    ; wide output, it starts the hold delay
+
+* The strobe flop drives STB with no buffer, which sets the hold delay.
+* The laser's delay from CLK stays near 181 ps at every corner while
+* gate delays grow by about 1.36 at ss_cold, so every added gate makes
+* the hold later there than at tt.
+Xfs  d_stb CLK rst STB       VDD VSS strobe_gen_flop wq=2.52    ; drives mon_latch and wiring, about 15 fF
 
 * fired flag, reloaded at every word boundary
 Xg3  q0n q3n ph7_n           VDD VSS strobe_gen_nand2
@@ -125,17 +130,5 @@ Xw1  wclk_b WCLK VDD VSS strobe_gen_inv wn=1.26 wp=2.52    ; about 20 fF of cloc
 * fired output
 Xo0  fired_q fired_b VDD VSS strobe_gen_inv wn=0.42 wp=0.84    ; minimum, keeps the flop output light
 Xo1  fired_b FIRED   VDD VSS strobe_gen_inv wn=1.26 wp=2.52    ; fanout 3, drives the controller's input
-
-* ------------------------------------------------------------------
-* Hold delay
-* ------------------------------------------------------------------
-
-* STB must reach mon_latch 100 ps plus the driver delay after CLK, and
-* the strobe flop is part of that delay. The poly resistor stands in for
-* the predriver's resistor loads so that part of the delay follows the
-* res corner, and it trims the typical delay to about 200 ps.
-Xr0  stb_q  dly1 VSS sky130_fd_pr__res_high_po w=0.35 l=1    ; about 3 kohm, trims the delay by a few ps
-Xd0  dly1   dly2 VDD VSS strobe_gen_inv wn=0.84 wp=1.68    ; fanout 3
-Xd1  dly2   STB  VDD VSS strobe_gen_inv wn=2.52 wp=5.04    ; 30 fF of mon_latch and wiring
 
 .ends strobe_gen

@@ -1,0 +1,282 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# mon_deck.py  writes the monitor threshold bench
+# ------------------------------------------------------------------
+"""Write benches/mon.sp, the isolated-one and run-of-seven bench."""
+
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from measure.stimulus import BIT_PS, LAUNCH_PS, RAMP_PS, START_PS  # noqa: E402
+
+# ------------------------------------------------------------------
+# Pattern and operating points
+# ------------------------------------------------------------------
+
+# Strobed bits are 7, 15, 23 and 31 (the last bit of each word).
+BITS = [0, 0, 0, 0, 0, 0, 0, 1,
+        0, 1, 1, 1, 1, 1, 1, 1,
+        0, 0, 0, 0, 0, 0, 0, 1,
+        1, 1, 1, 1, 1, 1, 1, 1]
+
+# operating points of the specification, code and pre-bias
+STAGES = {1: (58, 7), 2: (113, 10)}
+
+# copy, output stage, strobe read, reference, label
+COPIES = [
+    ("a", 1, 1, "120u", "isolated one, 120 uA"),
+    ("b", 1, 2, "120u", "run of seven, 120 uA"),
+    ("c", 1, 3, "120u", "one followed by a one, 120 uA"),
+    ("d", 2, 1, "240u", "isolated one, 240 uA"),
+    ("e", 2, 2, "240u", "run of seven, 240 uA"),
+]
+
+LOW_GAIN = 0.75
+HIGH_GAIN = 1.35
+STEPS = 11
+BEN_PS = 500.0
+STOP_NS = 25
+
+
+def data_pwl(bits, true_level, false_level):
+    """PWL corners of a bit list launched after the clock."""
+    level = bits[0]
+    points = [f"0 {true_level if level else false_level}"]
+    for index, bit in enumerate(bits[1:], start=1):
+        if bit == level:
+            continue
+        middle = START_PS + index * BIT_PS + LAUNCH_PS
+        before, after = (false_level, true_level) if bit else (true_level, false_level)
+        points.append(f"{middle - RAMP_PS / 2:.3f}p {before}")
+        points.append(f"{middle + RAMP_PS / 2:.3f}p {after}")
+        level = bit
+    rows = [" ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
+    return "\n".join("+ " + row for row in rows)
+
+
+def bit_sources(stage, code, pre):
+    """Code and pre-bias bits of one output stage through 100 ohm."""
+    lines = []
+    for name, value, width in (("code", code, 7), ("pre", pre, 4)):
+        for bit in range(width):
+            level = "{vdd}" if value >> bit & 1 else "0"
+            lines.append(f"V{name}{bit}_{stage}  {name}{bit}s_{stage}  0  {level}")
+            lines.append(f"R{name}{bit}_{stage}  {name}{bit}s_{stage}  {name}{bit}_{stage}  100")
+    return "\n".join(lines)
+
+
+def output_stage(stage):
+    code, pre = STAGES[stage]
+    codes = " ".join(f"code{bit}_{stage}" for bit in range(7))
+    pres = " ".join(f"pre{bit}_{stage}" for bit in range(4))
+    return f"""* code {code}, pre-bias {pre}
+{bit_sources(stage, code, pre)}
+Ibias_{stage}  vdd  ibias_{stage}  20u
+Xbias_{stage}  ibias_{stage} vbd_{stage} vbp_{stage} vcas_{stage} vbn_{stage} ibm_{stage} vdd vddl 0 ld_bias
+Xpredrv_{stage}  txp txn swp_{stage} swn_{stage} vbn_{stage} vdd vddl 0 ld_predrv
+Xcore_{stage}  out_{stage} swp_{stage} swn_{stage} {codes}
++  {pres} ben vbd_{stage} vbp_{stage} vcas_{stage} vdd vddl 0 ld_core
+Xlaser_{stage}  vddl out_{stage} vddl li_{stage} pd_{stage} laser gain=1
+* IBM load of this bias block, a PMOS diode as in mon_fe
+Xibm_{stage}  ibm_{stage} ibm_{stage} vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* wire estimates
+Cswp_{stage}  swp_{stage}   0  20f
+Cswn_{stage}  swn_{stage}   0  20f
+Cout_{stage}  out_{stage}   0  100f
+Cvbd_{stage}  vbd_{stage}   0  50f
+Cvbp_{stage}  vbp_{stage}   0  50f
+Cvcas_{stage} vcas_{stage}  0  50f
+Cvbn_{stage}  vbn_{stage}   0  30f
+"""
+
+
+def monitor_copy(copy, stage, reference, label):
+    return f"""* {label}
+G{copy}       vddl  mon{copy}   pd_{stage} 0 {{g{copy}}}
+C{copy}       mon{copy}   vddl  0.3p
+Iref{copy}    vdd   iref{copy}  {reference}
+Xsink{copy}   ibm{copy} ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfront{copy}  mon{copy} iref{copy} ibm{copy} vx{copy} vr{copy} vdd 0 mon_fe
+Xlatch{copy}  vx{copy} vr{copy} stb{copy} dec{copy} vdd 0 mon_latch
+Xstrobe{copy} clk txp arm rst_n stb{copy} wclk{copy} fired{copy} vdd 0 strobe_gen
+* controller input and wire, estimate
+Cdec{copy}    dec{copy}   0     5f
+"""
+
+
+def bisection_step(copy, read):
+    return f"""  let dn{copy} = v(dec{copy}) / v(vdd)
+  let d{copy} = -10
+  meas tran d{copy} find dn{copy} at=e{read}
+  if d{copy} lt -5
+    echo "mon: copy {copy} gave no decision"
+    quit 1
+  end
+  if d{copy} gt 0.5
+    set high{copy} = $mid{copy}
+  else
+    set low{copy} = $mid{copy}
+  end"""
+
+
+def deck():
+    copies = "\n".join(monitor_copy(c, s, r, label) for c, s, _, r, label in COPIES)
+    gains = " ".join(f"g{c}=1" for c, *_ in COPIES)
+    brackets = "\n".join(f"set low{c} = {LOW_GAIN}\nset high{c} = {HIGH_GAIN}" for c, *_ in COPIES)
+    middles = "\n".join(
+        f"  let mid{c} = ($low{c} + $high{c}) / 2\n  set mid{c} = $&mid{c}\n  alterparam g{c}=$mid{c}"
+        for c, *_ in COPIES)
+    steps = "\n".join(bisection_step(c, read) for c, _, read, *_ in COPIES)
+    ends = "\n".join(
+        f'if $low{c} eq {LOW_GAIN} | $high{c} eq {HIGH_GAIN}\n'
+        f'  echo "mon: copy {c} never crossed its threshold"\n  quit 1\nend'
+        for c, *_ in COPIES)
+    one_ns = (START_PS + 14.5 * BIT_PS + LAUNCH_PS) / 1000
+    zeros_from = (START_PS + 16 * BIT_PS + LAUNCH_PS) / 1000
+    zeros_to = (START_PS + 23 * BIT_PS + LAUNCH_PS) / 1000
+    gap_ns = BEN_PS / 1000 - 0.05
+    return f"""rodapc monitor path, isolated ones and runs of seven
+* ------------------------------------------------------------------
+* mon.sp  monitor threshold of isolated ones and runs of seven
+* ------------------------------------------------------------------
+* Generated by benches/mon_deck.py; edit the generator, not this file.
+.include benches/stimulus/prbs7.inc
+.include benches/models/laser.sp
+
+* ------------------------------------------------------------------
+* Supplies, data and burst enable
+* ------------------------------------------------------------------
+Vdd     vdd     0       {{vdd}}
+Vddl    vddl    0       {{vddl}}
+
+* Words end in an isolated one, a run of seven, a one followed by a
+* one, and nine ones. BEN rises at {BEN_PS:.0f} ps, so the operating point
+* is a burst gap.
+Vtxp    txps    0       pwl(
+{data_pwl(BITS, "{vdd}", "0")})
+Rtxp    txps    txp     100
+Vtxn    txns    0       pwl(
+{data_pwl(BITS, "0", "{vdd}")})
+Rtxn    txns    txn     100
+Vben    bens    0       pwl(0 0 {BEN_PS - RAMP_PS / 2:.0f}p 0 {BEN_PS + RAMP_PS / 2:.0f}p {{vdd}})
+Rben    bens    ben     100
+
+* ------------------------------------------------------------------
+* Output stages and lasers
+* ------------------------------------------------------------------
+{output_stage(1)}
+{output_stage(2)}
+* ------------------------------------------------------------------
+* Monitor paths
+* ------------------------------------------------------------------
+* Each copy has its own photodiode, a gain on its laser's photocurrent
+* with the photodiode's 0.3 pF, its own IBM sink and reference, and its
+* own strobe_gen, so that STB carries one latch as in the transmitter.
+.param {gains}
+Ibias   vdd     ibn     20u
+Xbiasd  ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+{copies}
+* ------------------------------------------------------------------
+* Strobe chain
+* ------------------------------------------------------------------
+Xclock  clk     prbs7_clock
+Varm    arms    0       {{vdd}}
+Rarm    arms    arm     100
+Vrst    rsts    0       pwl(0 0 1.45n 0 1.55n {{vdd}})
+Rrst    rsts    rst_n   100
+
+.tran 10p {STOP_NS}n 0 50p
+
+.control
+set num_threads=1
+save v(stba) v(vdd) v(pd_1) v(pd_2) v(vxd) v(vrd) {" ".join(f"v(dec{c})" for c, *_ in COPIES)}
+
+* ------------------------------------------------------------------
+* Bisection over the photodiode gains
+* ------------------------------------------------------------------
+* Each copy reads one strobe, from the SR output after the strobe ends.
+* A latch left undecided that close to its threshold counts as below.
+* The bracket closes to {(HIGH_GAIN - LOW_GAIN) / 2 ** STEPS:.5f} of gain in {STEPS} steps, below a tenth of a
+* code at 240 uA.
+{brackets}
+set step = 0
+while $step lt {STEPS}
+{middles}
+  reset
+  run
+  let stbn = v(stba) / v(vdd)
+  let s1 = -1
+  let s2 = -1
+  let s3 = -1
+  meas tran s1 when stbn=0.5 rise=1
+  meas tran s2 when stbn=0.5 rise=2
+  meas tran s3 when stbn=0.5 rise=3
+  if s1 lt 0 | s2 lt 0 | s3 lt 0
+    echo "mon: strobe_gen gave fewer than three strobes"
+    quit 1
+  end
+  let e1 = s1 + 3e-9
+  let e2 = s2 + 3e-9
+  let e3 = s3 + 3e-9
+{steps}
+  if $step lt {STEPS - 1}
+    destroy all
+  end
+  let step = $step + 1
+  set step = $&step
+end
+
+* ------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------
+* The settled one level is read inside bit 14 of the run of seven. The
+* gap level is the operating point, before BEN rises.
+let p1 = -1
+let p2 = -1
+let z = -1
+let g = -1
+let zr = -1
+let gr = -1
+meas tran p1 find v(pd_1) at={one_ns:.3f}n
+meas tran p2 find v(pd_2) at={one_ns:.3f}n
+meas tran z min v(vxd) from={zeros_from:.3f}n to={zeros_to:.3f}n
+meas tran zr find v(vrd) at={zeros_to:.3f}n
+meas tran g find v(vxd) at={gap_ns:.3f}n
+meas tran gr find v(vrd) at={gap_ns:.3f}n
+if p1 le 0 | p2 le 0 | z lt 0 | g lt 0 | zr lt 0 | gr lt 0
+  echo "mon: a level was not found"
+  quit 1
+end
+
+* a threshold at an end of the bracket was never crossed
+{ends}
+{chr(10).join(f"let i{c} = p{s} * ($low{c} + $high{c}) / 2" for c, s, *_ in COPIES)}
+let density = 100 * abs(ia - ib) / ib
+let follow = 100 * abs(ic - ib) / ib
+let codes = abs(id - ie) / 1.92e-6
+let iso = 1e6 * ia
+let run7 = 1e6 * ib
+let next = 1e6 * ic
+let zerodrop = zr - z
+let gapdrop = gr - g
+echo "iso_ua = $&iso"
+echo "run7_ua = $&run7"
+echo "one_one_ua = $&next"
+echo "density_pct = $&density"
+echo "follow_pct = $&follow"
+echo "isolated_240_codes = $&codes"
+echo "vx_zeros_v = $&z"
+echo "vx_gap_v = $&g"
+echo "vr_minus_vx_zeros_v = $&zerodrop"
+echo "vr_minus_vx_gap_v = $&gapdrop"
+.endc
+.end
+"""
+
+
+if __name__ == "__main__":
+    (HERE / "mon.sp").write_text(deck())

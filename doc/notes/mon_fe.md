@@ -2,55 +2,80 @@
 
 ## 1. Design
 
-mon_fe takes the monitor photocurrent into a PMOS common gate (XPC) that carries a bias of about 150 uA from XPB. The bias is cancelled at VX by a cascoded NMOS sink (XNB, XNBC) and the reference by a second one (XNR, XNRC) mirrored 1:1 from the IREF diode. The difference current flows in a 2 kohm res_high_po load (Xrl) to a common node VCM, and VR is taken from VCM through a replica load (Xrr), so VX - VR = R (I_mon - I_ref). All biases are mirrored from the 20 uA that ld_bias sinks out of IBM.
+The monitor photocurrent enters the source of an NMOS common gate (XNCG) at MON. A cascoded sink (XNB, XNR behind XNBC) pulls I0 + I_ref out of MON, where I0 is 300 uA mirrored from IBM and I_ref is a 1:1 copy of the IREF diode. The common gate therefore carries I0 + I_ref - I_mon, which is I0 at the threshold for every reference, so its transconductance does not fall at 240 uA. Its drain VX has a 2 kohm res_high_po load to VDD. VR has the same load and a cascoded copy of the I0 sink (XNB2, XNBR), so VX - VR = R (I_mon - I_ref). A clamp (XCL, with its copy XCR on VR) holds VX within about 0.3 V of VR during zeros and gaps.
 
-The main operating points at I_mon = I_ref = 120 uA, from the DC check, are listed below.
+The operating points at I_mon = I_ref = 120 uA, from the DC check, are listed below.
 
 | Node | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| MON | 1.53 V | 1.34 V | 1.73 V |
-| VCM, VR | 1.19 V | 0.87 V | 1.51 V |
-| VX - VR, no mismatch | -2.7 mV | +6.0 mV | -14.5 mV |
-| VX - VR with I_mon = 0 | -0.23 V | -0.22 V | -0.22 V |
+| MON | 0.59 V | 0.54 V | 0.58 V |
+| VR | 1.27 V | 1.06 V | 1.50 V |
+| BC (sink drains) | 0.30 V | 0.25 V | not run |
+| VX - VR | +17.6 mV | +23 mV | +17 mV |
 
-## 2. Design failures met
+## 2. Settling budget
 
-### 2.1 VCM from a standard PMOS diode sat too low at ss_cold
+The isolated one must settle within one bit from its own edge at the laser. The counted poles of the chain at tt are listed below.
 
-VCM was first made by a pfet_01v8 diode, which gave 0.55 V at ss_cold in the DC check, because the kit's pfet_01v8 threshold is near 1.0 V at L = 1 um. The cascoded sinks then left saturation. The diode is now a pfet_01v8_lvt, which puts VCM at 0.87 V at ss_cold and 1.19 V at tt.
+| Pole | Counted | Note |
+|---|---|---|
+| MON | about 80 ps | 0.34 pF against 1/(gm + gmb) of 230 ohm, 3.9 mS at 285 uA |
+| MON with the load | 154 ps (AC, -3 dB) | the common gate's ro of 4.3 kohm raises its input resistance to 320 ohm |
+| VX | about 60 ps | 2 kohm against about 30 fF |
+| Hold node | about 40 ps | follower output and native switch against 20 fF |
 
-### 2.2 Clamp leakage offset the threshold
+A transient of the chain (bench source through 100 ohm in place of the output stage, latch tracking) gave the error of an isolated one against a run of seven at a hold 0 ps after the laser's falling mid-swing, listed below.
 
-The first clamp device (XCL) passed 1.1 uA into VX at the threshold at tt, because its replica diode ran in strong inversion and the 0.3 V offset did not turn it off. A matched clamp (XCR) was added on VR so that the leakage is equal on both sides when VX equals VR, and the replica diode was widened to run near weak inversion.
+| Corner | 120 uA | 240 uA |
+|---|---|---|
+| tt | 1.59% | 3.12 codes |
+| ss_cold | 2.04% | 3.65 codes |
+| ff_hot | 1.63% | 3.45 codes |
 
-### 2.3 The common-gate bias nodes settled for nanoseconds
+The first cut gave 8.8% and 9.0 codes in the same transient at tt.
 
-In the mon bench at tt, a run of seven still read 7% low and the isolated one 14% below the run of seven. MON swings about 80 mV at each data edge, and the common gate's 60 fF of gate-source capacitance kicked VG, a node of about 6 kohm that then settled through the replica in about 0.4 ns. The bias source's overlap kicked IBM in the same way. VG now has 1.8 pF to VSS and IBM 1.8 pF to VDD, which brought the density figure from 13.9% to 7.6%.
+## 3. Spread budget
 
-## 3. Results
+The budget below is the sigma of the threshold in uA at 120 uA, counted from device areas, before any mismatch run.
 
-The mon bench drives the laser from a bench source through 100 ohm in place of ld_predrv and ld_core, and strobes through the real strobe_gen. Its figures are listed below. The ff_hot run used the first search bracket (gain 0.8 to 1.3), in which every threshold lay.
+| Source | Sigma |
+|---|---|
+| I0 sink against its copy at VR, 300 uA, 400 um2 each | 0.7 uA |
+| IREF copy, 160 um2 each | 0.4 uA |
+| Load against its copy, 43 um2 each | 0.4 uA |
+| Followers and StrongARM pair, about 3 mV at VX | 1.5 uA |
+| Root sum | 1.8 uA, 1.5% |
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Isolated one, 120 uA | 148.3 uA | 168.6 uA | 151.6 uA |
-| Run of seven, 120 uA | 137.9 uA | 159.3 uA | 138.4 uA |
-| mon.density_pct | 7.48 | 5.83 | 9.54 |
-| mon.follow_pct | 5.90 | 23.2 | 3.39 |
-| mon.isolated_240_codes | 9.60 | 10.8 | 11.6 |
-| mon.vx_zeros_v | 0.779 V | 0.522 V | 1.076 V |
-| mon.vx_gap_v | 0.759 V | 0.496 V | 1.043 V |
+## 4. Design failures met
 
-The thr bench gave 122.5 uA at tt without mismatch, and over 30 mismatch samples 115.9 to 130.2 uA with a sigma of 4.21 uA, a sigma/mean of 0.0343.
+### 4.1 PMOS common gate too slow
 
-## 4. Open items
+The first cut used a PMOS common gate at about 270 uA. With the photodiode, its own capacitance and the bias source, MON was near 150 ps, and with VX at about 130 ps and the hold node at 100 ps an isolated one read 7.5% below a run of seven in the mon bench at tt. The kit's PMOS cannot reach a 100 ps MON pole at a current that MON can carry. The common gate is now NMOS with the bias taken out at MON, and the reference is added to that sink so that the common gate runs at I0 at the threshold.
 
-- The spread over 30 mismatch samples is 0.0343 against the specification's 0.02667. The budget of the plan assumed 4 mV of latch offset and no follower offset. The lvt input pair of 4 um2 a device and the native followers both need more area.
+### 4.2 Cascode gate left the sinks in triode
 
-- The hold comes about 0.2 ns after the clock edge of the following bit (0.27 ns at ss_cold). The bench's stand-in driver has no delay, so a following zero reaches VX before the hold. At ss_cold a one followed by a one reads 122 uA, while a run of seven followed by a zero reads 159 uA, so the hold instant and not the settling dominates there. The real driver's delay will move this.
-- VCM still moves about 50 mV between zeros and ones with a time constant near 1 ns, and VX - VR follows it through the common gate's output resistance and the bias source, which sits close to triode.
+In the first NMOS version the cascode gate diode was 1 um by 4 um, which put VCN at 1.45 V at tt. The cascode ran in triode, MON saw the 0.2 pF of the sink drains, and the AC check gave a MON pole of 164 ps. A 1 um by 1 um diode then put the sinks at 0.17 V, in triode, and the common gate carried 208 uA instead of 300 uA. The diode is now 1 um by 2 um, with VCN at 1.17 V and the sinks at 0.30 V (tt, AC and DC check of the front end with the latch).
 
-- The MON pole is about 140 ps at tt (2.5 mS of common gate against about 0.35 pF), not the 90 ps of the budget, because the kit's PMOS needs far more width than MON can carry for a higher gm at 270 uA.
-- The bias source XPB has only 0.25 to 0.3 V of drain headroom, so its output resistance is low and the cancellation carries a systematic error of a few uA that changes with corner (about -7 uA at ff_hot).
-- VCM sits at 0.87 V at ss_cold, below the 1.0 V of the plan.
-- In zeros VX falls about 0.43 V below VR at tt, not 0.3 V, because the clamp's onset is referred to VCM through Xrc and is soft.
+## 5. Results
+
+The mon bench drives the two lasers through ld_bias, ld_predrv and ld_core at the operating points of 120 uA and 240 uA, and each monitor copy has its own strobe_gen. Its figures are listed below. The ff_hot corner has not been run with this design.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| Isolated one, 120 uA | 115.06 uA | 115.56 uA |
+| Run of seven, 120 uA | 111.09 uA | 110.77 uA |
+| One followed by a one, 120 uA | 113.50 uA | 111.47 uA |
+| mon.density_pct | 3.57 | 4.32 |
+| mon.follow_pct | 2.17 | 0.63 |
+| mon.isolated_240_codes | 4.18 | 5.50 |
+| mon.vx_zeros_v | 0.927 V | 0.697 V |
+| mon.vx_gap_v | 0.904 V | 0.670 V |
+| VR - VX in zeros and in a gap | 0.345 V, 0.368 V | 0.362 V, 0.389 V |
+
+The isolated one at the laser is shorter than a bit, because the laser's rising edge after a run of zeros comes 72 ps (tt) to 102 ps (ss_cold) later than its falling edge. This costs the isolated one about a tenth of its settling time. The thr bench has not been run with this design.
+
+## 6. Open items
+
+- A systematic offset of about +18 mV (9.5 uA, about 8% of 120 uA) remains at tt. The sinks sit at 0.30 V against a saturation voltage of 0.27 V, so the IREF copy carries 115 uA instead of 120 uA and the I0 sink and its copy at VR differ by 4.5 uA. A longer cascode diode (VCN near 1.3 V) and a cascode at VR scaled to its own current should remove most of it.
+- The common gate's ro at L = 0.15 um slows MON. A longer common gate or a wider one at the same current is the next step.
+- isolated_240 needs about ten times less settling error than the chain gives.

@@ -4,13 +4,13 @@
 
 VX and VR are buffered by matched native source followers (XFX, XFR, nfet_03v3_nvt with res_high_po loads of about 12 kohm), then tracked onto 20 fF MIM hold capacitors through native switches (XSX, XSR). STB opens the switches through one inverter, and the StrongARM clock follows through three more inverters, so the latch evaluates held inputs. The StrongARM has a pfet_01v8_lvt input pair, because the follower outputs sit near 0.8 V, and its outputs set a NAND SR latch through two inverters. DEC is 1 when VX is above VR.
 
-The latch bench gave the resolution times below, with the real strobe_gen.
+The latch bench gave the resolution times below, with the real strobe_gen driving STB from its strobe flop.
 
 | Corner | latch.resolve_ns |
 |---|---|
-| tt | 0.652 |
-| ss_cold | 1.221 |
-| ff_hot | 0.482 |
+| tt | 0.661 |
+| ss_cold | 1.235 |
+| ff_hot | 0.487 |
 
 ## 2. Design failures met
 

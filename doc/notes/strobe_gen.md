@@ -6,9 +6,27 @@ The first netlist never counted. The strobe_gen block bench (PRBS7 clock and dat
 
 ## 2. Hold delay too long at the slow corner
 
-With a four-inverter buffer after the strobe flop, STB reached the 30 fF load 283 ps after CLK at tt and 421 ps at ss_cold. The strobe flop alone takes 87 ps (tt) to 122 ps (ss_cold), and every inverter added about 50 ps at tt, all of it scaling by about 1.5 at ss_cold. A hold that late lets the following zero pull the monitor signal of an isolated one down. The buffer was cut to two wider inverters behind a short res_high_po section, and the strobe flop got a wider output inverter. The delay is now 203 ps at tt, 280 ps at ss_cold and 163 ps at ff_hot.
+With a four-inverter buffer after the strobe flop, STB reached a 30 fF load 283 ps after CLK at tt and 421 ps at ss_cold. The buffer was then cut to two wider inverters behind a short res_high_po section, which gave 203 ps at tt, 280 ps at ss_cold and 163 ps at ff_hot.
 
-This is still a CMOS chain with a fixed 100 ps launch offset to match, so it cannot follow the predriver at every corner. The target (100 ps plus the driver delay) is about 220 ps at tt if the driver takes 120 ps. The chain is set early at tt on purpose, because an early hold only shortens the settling time a little, while a late hold reads the next bit. It must be checked against ld_predrv and ld_core once they exist, and a replica of the predriver stage is the next step if ss_cold comes out late.
+Measured against the real output stage (ld_predrv, ld_core and the laser model, code 58 and PRE 7, one mon_latch on STB), that chain still put the hold late at ss_cold. The laser current crosses mid-swing on a falling edge a nearly constant time after CLK, while the strobe flop and its buffer slow down with the process. The track gate of mon_latch fell at the times below after CLK, against the laser's falling mid-swing.
+
+| Corner | Laser mid-swing, falling | Laser mid-swing, rising after zeros | STB | Track gate low | Hold after the laser |
+|---|---|---|---|---|---|
+| tt | 180 ps | 252 ps | 174 ps | 204 ps | +24 ps |
+| ss_cold | 182 ps | 284 ps | 237 ps | 278 ps | +96 ps |
+| ff_hot | 183 ps | 225 ps | 140 ps | 165 ps | -18 ps |
+
+A hold 96 ps after the laser's edge lets a following zero pull the isolated one down while a following one does not, which is the case that the follow row catches. The buffer and the resistor are gone, and the strobe flop drives STB itself with a wider output inverter. With one mon_latch on STB the track gate then falls at the times below.
+
+| Corner | STB | Track gate low | Hold after the laser |
+|---|---|---|---|
+| tt | 119 ps | about 155 ps | about -25 ps |
+| ss_cold | 153 ps | about 198 ps | about +16 ps |
+| ff_hot | about 92 ps | about 120 ps | about -63 ps |
+
+The STB times at tt and ss_cold are from the mon bench. The others are from a strobe_gen deck with one mon_latch and are estimates within a few ps.
+
+The strobe flop alone scales as much as the old buffer did, so the hold still moves by about 80 ps across the corners against a laser delay that does not. A transient of the monitor chain showed that the follow error grows steeply when the hold is more than about 50 ps late and only slowly when it is early, so the hold is set early at tt. A delay that tracks the predriver (a resistor-loaded stage like ld_predrv's) is the way to remove the remaining spread.
 
 ## 3. Open checks
 
