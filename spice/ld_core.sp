@@ -44,25 +44,24 @@ XSG BUS OFF VSS VSS sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={0.29*wsw} as
 .subckt ld_core OUT SWP SWN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 + PRE0 PRE1 PRE2 PRE3 BEN VBD VBP VCAS VDD VDDL VSS
 
-* cascodes, 600 um so 10 mA passes in about 0.35 V at ss_cold
+* Cascodes, 600 um so 13.2 mA passes in 0.34 V at ss_cold. The
+* pre-bias sink hangs on node A, so the laser cascode never turns off
+* inside a burst. With a cascode of its own, A floated up during zeros
+* and drew a slow tail of charge from OUT.
 XCP OUT   VCAS A VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=87 as=87 pd=660 ps=660
 XCN DUMMY VCAS B VSS sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=60 ad=87 as=87 pd=660 ps=660
 
-* switch pair, 160 um for 10.16 mA in 0.25 V with VH near 1.3 V
+* switch pair, 160 um for 10.16 mA in 0.25 V with VH near 1.33 V
 XSP A SWP T VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=23.2 pd=184 ps=184
 XSN B SWN T VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=23.2 pd=184 ps=184
 
 * dummy load, four 400 ohm strips for current density
 XRD VDDL DUMMY VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 m=4
 
-* pre-bias cascode, sized to the 3 mA of the sink
-XCB OUT VCAS P VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=29 pd=220 ps=220
-
 * wire estimates
 CWT T   VSS 60f
 CWA A   VSS 30f
 CWB B   VSS 30f
-CWP P   VSS 30f
 
 * bit gates
 XG0 CODE0 BEN VBD GD0 VDD VSS ld_core_gate wsw=1.0
@@ -206,21 +205,21 @@ XU124 T GD6 VSS ld_core_unit
 XU125 T GD6 VSS ld_core_unit
 XU126 T GD6 VSS ld_core_unit
 
-* pre-bias units
-XV0 P GP0 VSS ld_core_prebias_unit
-XV1 P GP1 VSS ld_core_prebias_unit
-XV2 P GP1 VSS ld_core_prebias_unit
-XV3 P GP2 VSS ld_core_prebias_unit
-XV4 P GP2 VSS ld_core_prebias_unit
-XV5 P GP2 VSS ld_core_prebias_unit
-XV6 P GP2 VSS ld_core_prebias_unit
-XV7 P GP3 VSS ld_core_prebias_unit
-XV8 P GP3 VSS ld_core_prebias_unit
-XV9 P GP3 VSS ld_core_prebias_unit
-XV10 P GP3 VSS ld_core_prebias_unit
-XV11 P GP3 VSS ld_core_prebias_unit
-XV12 P GP3 VSS ld_core_prebias_unit
-XV13 P GP3 VSS ld_core_prebias_unit
-XV14 P GP3 VSS ld_core_prebias_unit
+* pre-bias units, on node A
+XV0 A GP0 VSS ld_core_prebias_unit
+XV1 A GP1 VSS ld_core_prebias_unit
+XV2 A GP1 VSS ld_core_prebias_unit
+XV3 A GP2 VSS ld_core_prebias_unit
+XV4 A GP2 VSS ld_core_prebias_unit
+XV5 A GP2 VSS ld_core_prebias_unit
+XV6 A GP2 VSS ld_core_prebias_unit
+XV7 A GP3 VSS ld_core_prebias_unit
+XV8 A GP3 VSS ld_core_prebias_unit
+XV9 A GP3 VSS ld_core_prebias_unit
+XV10 A GP3 VSS ld_core_prebias_unit
+XV11 A GP3 VSS ld_core_prebias_unit
+XV12 A GP3 VSS ld_core_prebias_unit
+XV13 A GP3 VSS ld_core_prebias_unit
+XV14 A GP3 VSS ld_core_prebias_unit
 
 .ends ld_core
