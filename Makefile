@@ -36,7 +36,11 @@ test-rtl: $(RTL_TESTS:%=build/rtl/apc_ctrl_%_tb.vvp)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test stimulus transmitter
+.PHONY: all setup test stimulus transmitter
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
+		-r requirements.txt
 
 all: rtl
 	python3 -m measure.stimulus --check
@@ -44,7 +48,7 @@ all: rtl
 stimulus:
 	python3 -m measure.stimulus
 
-transmitter: rtl
+transmitter: setup rtl
 	signoff sim signoff/rodapc.toml apc --corner tt
 
 # Sign-off runs even when a unit test fails, so that one run shows both.
