@@ -20,7 +20,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from measure import apc, stimulus                                  # noqa: E402
-from measure.waveform import MeasureError, read                    # noqa: E402
+from measure.waveform import MeasureError, read, run               # noqa: E402
 
 # ------------------------------------------------------------------
 # Operating point
@@ -162,7 +162,11 @@ def loop_deck(env, preset):
 .include {ROOT}/spice/rodapc.sp
 .include {ROOT}/benches/models/laser.sp
 .include {ROOT}/benches/stimulus/bursts.inc
-.options reltol=1e-4
+
+* The loop runs at ngspice's default tolerance and a 20 ps step ceiling,
+* twice as fast as the block benches' settings, because its figures are
+* whole codes and a mean over many bits.
+.options reltol=1e-3
 
 Vdd      vdd   0 {{vdd}}
 Vddl     vddl  0 {{vddl}}
@@ -188,7 +192,7 @@ xdut     vdd 0 vddl out mon txd_p txd_n clk ben rst_n ibias iref
 xlaser   vddl out mon li pd laser
 
 .save {codes} v(pd)
-.tran 10p {stop_ns:.1f}n
+.tran 20p {stop_ns:.1f}n
 
 .control
 run
@@ -230,8 +234,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"apc: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("apc", main)

@@ -8,11 +8,10 @@ falls. On time ends when the current enters the band within 10% of it
 for good; off time ends when the current leaves that band for good.
 """
 
-import sys
 
 import numpy
 
-from measure.waveform import MeasureError, crossings, read, run_folder, sample
+from measure.waveform import MeasureError, crossings, read, run, run_folder, sample
 
 BAND = 0.10
 SETTLED_S = 2e-9
@@ -72,8 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"burst: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("burst", main)

@@ -8,10 +8,9 @@ levels are the current at the centre of the last bit of the longest run
 of ones and of zeros, where the current has settled furthest.
 """
 
-import sys
 
 from measure import stimulus
-from measure.waveform import MeasureError, crossings, folded, read, run_folder, sample
+from measure.waveform import MeasureError, crossings, folded, read, run, run_folder, sample
 
 PERIOD_BITS = 127
 
@@ -95,8 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"eye: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("eye", main)

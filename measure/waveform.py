@@ -5,6 +5,7 @@
 import math
 import os
 import pathlib
+import sys
 
 import numpy
 
@@ -92,3 +93,12 @@ def folded(times, period, origin):
                        sum(math.cos(2 * math.pi * p / period) for p in phases))
     centre = angle / (2 * math.pi) * period
     return [((p - centre + period / 2) % period) - period / 2 for p in phases]
+
+
+def run(name, main):
+    """Run a bench's main; a MeasureError fails the run with its message."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
