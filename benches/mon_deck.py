@@ -16,29 +16,38 @@ from measure.stimulus import BIT_PS, LAUNCH_PS, RAMP_PS, START_PS  # noqa: E402
 # Pattern and operating points
 # ------------------------------------------------------------------
 
-# Strobed bits are 7, 15, 23 and 31 (the last bit of each word).
-BITS = [0, 0, 0, 0, 0, 0, 0, 1,
-        0, 1, 1, 1, 1, 1, 1, 1,
-        0, 0, 0, 0, 0, 0, 0, 1,
-        1, 1, 1, 1, 1, 1, 1, 1]
+# Seven zeros, a run of seven ones read at bit 13, an isolated one read
+# at bit 16, and a one followed by a one read at bit 19.
+BITS = [0, 0, 0, 0, 0, 0, 0,
+        1, 1, 1, 1, 1, 1, 1,
+        0, 0, 1, 0, 0, 1, 1, 1]
+
+# strobe group, read bit
+READS = {"run": 13, "isolated": 16, "follow": 19}
 
 # operating points of the specification, code and pre-bias
 STAGES = {1: (58, 7), 2: (113, 10)}
 
-# copy, output stage, strobe read, reference, label
+# copy, output stage, strobe group, reference, label
 COPIES = [
-    ("a", 1, 1, "120u", "isolated one, 120 uA"),
-    ("b", 1, 2, "120u", "run of seven, 120 uA"),
-    ("c", 1, 3, "120u", "one followed by a one, 120 uA"),
-    ("d", 2, 1, "240u", "isolated one, 240 uA"),
-    ("e", 2, 2, "240u", "run of seven, 240 uA"),
+    ("a", 1, "isolated", "120e-6", "isolated one, 120 uA"),
+    ("b", 1, "run", "120e-6", "run of seven, 120 uA"),
+    ("c", 1, "follow", "120e-6", "one followed by a one, 120 uA"),
+    ("d", 2, "isolated", "240e-6", "isolated one, 240 uA"),
+    ("e", 2, "run", "240e-6", "run of seven, 240 uA"),
 ]
 
-LOW_GAIN = 0.75
-HIGH_GAIN = 1.35
-STEPS = 11
+# Each bracket runs from 6% below to 8% above the copy's reference, in
+# photocurrent, which leaves room for an isolated one 8% low. A
+# threshold outside it fails the bench.
+LOW_SHARE = 0.94
+HIGH_SHARE = 1.08
+STEPS = 8
+
+# DEC is read just after STB ends, two bits after the strobe.
 BEN_PS = 500.0
-STOP_NS = 25
+RESET_PS = 1500.0
+READ_PS = 1750.0
 
 
 def data_pwl(bits, true_level, false_level):
@@ -93,7 +102,7 @@ Cvbn_{stage}  vbn_{stage}   0  30f
 """
 
 
-def monitor_copy(copy, stage, reference, label):
+def monitor_copy(copy, stage, group, reference, label):
     return f"""* {label}
 G{copy}       vddl  mon{copy}   pd_{stage} 0 {{g{copy}}}
 C{copy}       mon{copy}   vddl  0.3p
@@ -101,16 +110,28 @@ Iref{copy}    vdd   iref{copy}  {reference}
 Xsink{copy}   ibm{copy} ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfront{copy}  mon{copy} iref{copy} ibm{copy} vx{copy} vr{copy} vdd 0 mon_fe
 Xlatch{copy}  vx{copy} vr{copy} stb{copy} dec{copy} vdd 0 mon_latch
-Xstrobe{copy} clk txp arm rst_n stb{copy} wclk{copy} fired{copy} vdd 0 strobe_gen
+Xstrobe{copy} clk txp arm rst_{group} stb{copy} wclk{copy} fired{copy} vdd 0 strobe_gen
 * controller input and wire, estimate
 Cdec{copy}    dec{copy}   0     5f
 """
 
 
-def bisection_step(copy, read):
+def reset_sources():
+    """One reset per strobe group, released half a bit before the clock
+    edge that ends its read bit."""
+    lines = []
+    for group, bit in READS.items():
+        release = RESET_PS + (bit + 1) * BIT_PS
+        lines.append(f"Vrst_{group}  rsts_{group}  0  pwl(0 0 {release - RAMP_PS / 2:.0f}p 0 "
+                     f"{release + RAMP_PS / 2:.0f}p {{vdd}})")
+        lines.append(f"Rrst_{group}  rsts_{group}  rst_{group}  100")
+    return "\n".join(lines)
+
+
+def bisection_step(copy, group):
     return f"""  let dn{copy} = v(dec{copy}) / v(vdd)
   let d{copy} = -10
-  meas tran d{copy} find dn{copy} at=e{read}
+  meas tran d{copy} find dn{copy} at=e_{group}
   if d{copy} lt -5
     echo "mon: copy {copy} gave no decision"
     quit 1
@@ -122,21 +143,36 @@ def bisection_step(copy, read):
   end"""
 
 
+def first_copy(group):
+    return next(c for c, _, g, *_ in COPIES if g == group)
+
+
 def deck():
-    copies = "\n".join(monitor_copy(c, s, r, label) for c, s, _, r, label in COPIES)
+    copies = "\n".join(monitor_copy(c, s, g, r, label) for c, s, g, r, label in COPIES)
     gains = " ".join(f"g{c}=1" for c, *_ in COPIES)
-    brackets = "\n".join(f"set low{c} = {LOW_GAIN}\nset high{c} = {HIGH_GAIN}" for c, *_ in COPIES)
+    brackets = "\n".join(
+        f"let low{c} = {LOW_SHARE} * {reference} / p{stage}\nset low{c} = $&low{c}\nset low{c}0 = $low{c}\n"
+        f"let high{c} = {HIGH_SHARE} * {reference} / p{stage}\nset high{c} = $&high{c}\nset high{c}0 = $high{c}"
+        for c, stage, _, reference, _ in COPIES)
     middles = "\n".join(
         f"  let mid{c} = ($low{c} + $high{c}) / 2\n  set mid{c} = $&mid{c}\n  alterparam g{c}=$mid{c}"
         for c, *_ in COPIES)
     steps = "\n".join(bisection_step(c, read) for c, _, read, *_ in COPIES)
     ends = "\n".join(
-        f'if $low{c} eq {LOW_GAIN} | $high{c} eq {HIGH_GAIN}\n'
+        f'if $low{c} eq $low{c}0 | $high{c} eq $high{c}0\n'
         f'  echo "mon: copy {c} never crossed its threshold"\n  quit 1\nend'
         for c, *_ in COPIES)
-    one_ns = (START_PS + 14.5 * BIT_PS + LAUNCH_PS) / 1000
-    zeros_from = (START_PS + 16 * BIT_PS + LAUNCH_PS) / 1000
-    zeros_to = (START_PS + 23 * BIT_PS + LAUNCH_PS) / 1000
+    one_ns = (START_PS + 12.5 * BIT_PS + LAUNCH_PS) / 1000
+    zeros_from = (START_PS + 0 * BIT_PS + LAUNCH_PS) / 1000
+    zeros_to = (START_PS + 7 * BIT_PS + LAUNCH_PS) / 1000
+    stop_ns = (START_PS + (max(READS.values()) + 1) * BIT_PS + READ_PS + 400) / 1000
+    strobes = "\n".join(
+        f"  let s_{g} = -1\n  meas tran s_{g} when stbn_{g}=0.5 rise=1" for g in READS)
+    strobe_levels = "\n".join(
+        f"  let stbn_{g} = v(stb{first_copy(g)}) / v(vdd)" for g in READS)
+    missing = " | ".join(f"s_{g} lt 0" for g in READS)
+    reads = "\n".join(f"  let e_{g} = s_{g} + {READ_PS * 1e-12:.3e}" for g in READS)
+    saved = " ".join(f"v(stb{first_copy(g)})" for g in READS)
     gap_ns = BEN_PS / 1000 - 0.05
     return f"""rodapc monitor path, isolated ones and runs of seven
 * ------------------------------------------------------------------
@@ -152,9 +188,8 @@ def deck():
 Vdd     vdd     0       {{vdd}}
 Vddl    vddl    0       {{vddl}}
 
-* Words end in an isolated one, a run of seven, a one followed by a
-* one, and nine ones. BEN rises at {BEN_PS:.0f} ps, so the operating point
-* is a burst gap.
+* Seven zeros, a run of seven, an isolated one, and a one followed by a
+* one. BEN rises at {BEN_PS:.0f} ps, so the operating point is a burst gap.
 Vtxp    txps    0       pwl(
 {data_pwl(BITS, "{vdd}", "0")})
 Rtxp    txps    txp     100
@@ -186,42 +221,48 @@ Xbiasd  ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58
 Xclock  clk     prbs7_clock
 Varm    arms    0       {{vdd}}
 Rarm    arms    arm     100
-Vrst    rsts    0       pwl(0 0 1.45n 0 1.55n {{vdd}})
-Rrst    rsts    rst_n   100
 
-.tran 10p {STOP_NS}n 0 50p
+* Each strobe group leaves reset in the bit it reads, so its first
+* strobe falls at the end of that bit.
+{reset_sources()}
+
+.tran 10p {stop_ns:.2f}n 0 50p
 
 .control
 set num_threads=1
-save v(stba) v(vdd) v(pd_1) v(pd_2) v(vxd) v(vrd) {" ".join(f"v(dec{c})" for c, *_ in COPIES)}
+save {saved} v(vdd) v(pd_1) v(pd_2) v(vxd) v(vrd) {" ".join(f"v(dec{c})" for c, *_ in COPIES)}
 
 * ------------------------------------------------------------------
 * Bisection over the photodiode gains
 * ------------------------------------------------------------------
 * Each copy reads one strobe, from the SR output after the strobe ends.
 * A latch left undecided that close to its threshold counts as below.
-* The bracket closes to {(HIGH_GAIN - LOW_GAIN) / 2 ** STEPS:.5f} of gain in {STEPS} steps, below a tenth of a
-* code at 240 uA.
+* A coarse run at unit gain finds the one levels, which set each
+* bracket. The bracket closes to {(HIGH_SHARE - LOW_SHARE) / 2 ** STEPS * 100:.3f}% of the reference in {STEPS}
+* steps, below a tenth of a code at 240 uA.
+run
+let p1 = -1
+let p2 = -1
+meas tran p1 find v(pd_1) at={one_ns:.3f}n
+meas tran p2 find v(pd_2) at={one_ns:.3f}n
+if p1 le 0 | p2 le 0
+  echo "mon: the coarse run found no one level"
+  quit 1
+end
 {brackets}
+destroy all
 set step = 0
 while $step lt {STEPS}
 {middles}
   reset
   run
-  let stbn = v(stba) / v(vdd)
-  let s1 = -1
-  let s2 = -1
-  let s3 = -1
-  meas tran s1 when stbn=0.5 rise=1
-  meas tran s2 when stbn=0.5 rise=2
-  meas tran s3 when stbn=0.5 rise=3
-  if s1 lt 0 | s2 lt 0 | s3 lt 0
-    echo "mon: strobe_gen gave fewer than three strobes"
+{strobe_levels}
+{strobes}
+  if {missing}
+    echo "mon: a strobe group gave no strobe"
     quit 1
   end
-  let e1 = s1 + 3e-9
-  let e2 = s2 + 3e-9
-  let e3 = s3 + 3e-9
+{reads}
 {steps}
   if $step lt {STEPS - 1}
     destroy all
@@ -233,7 +274,7 @@ end
 * ------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------
-* The settled one level is read inside bit 14 of the run of seven. The
+* The settled one level is read inside bit 12 of the run of seven. The
 * gap level is the operating point, before BEN rises.
 let p1 = -1
 let p2 = -1

@@ -156,3 +156,43 @@ held for the plan as written and is fixed as follows.
      - Matched source followers isolate the hold stage and latch from Vx
        and VR, and the budgets are recounted with them.
      - mon bench, project row isolated_240.
+
+3. Changes to the plan made during design
+=========================================
+
+The circuits depart from the plan where simulation showed the plan could
+not meet its rows. The changes below alter the architecture and have not
+yet had a review of their own by a separate reader, which signoff/pending
+lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Change
+     - Reason and record
+   * - mon_fe
+     - NMOS common gate at MON, with the bias sunk at MON and the
+       reference copied at VX, in place of the PMOS common gate.
+     - The PMOS common gate could not reach the MON pole at a bias that
+       keeps the cancellation error within the spread budget
+       (doc/notes/mon_fe.md).
+   * - mon_latch
+     - Matched native source followers and native track switches ahead of
+       the hold capacitors, and an lvt PMOS input pair.
+     - Cases S2 and S4, and no overdrive for an NMOS pair at the
+       followers' level (doc/notes/mon_latch.md).
+   * - strobe_gen
+     - The strobe flop drives STB without a buffer chain, so the hold
+       follows the laser edge more closely over corners.
+     - Case S1 (doc/notes/strobe_gen.md).
+   * - ld_core
+     - Pre-bias units on the laser cascode's source, and lvt switches
+       between VBD or VBP and the unit gates.
+     - Run-length jitter and a slow burst start at ss_cold
+       (doc/notes/ld_core.md).
+   * - apc_ctrl
+     - A 16-bit signed vote counter, and loads and APC_EN applied only
+       while both BEN synchroniser stages read low.
+     - Cases S3 and R7 (doc/notes/apc_ctrl.md).

@@ -8,16 +8,16 @@
 * Input followers
 * ------------------------------------------------------------------
 
-* VX may carry only about 31 fF at ss_cold (2.27 kohm for 70 ps), and
+* VX may carry only about 33 fF at ss_cold (2.05 kohm for 68 ps), and
 * the hold capacitor with the latch input would exceed it. Matched
 * native followers isolate both, and VX sees one follower gate.
 * W L of 9 um2 keeps their offset near 2 mV.
 XFX    VDD    VX     FX     VSS  sky130_fd_pr__nfet_03v3_nvt w=10    l=0.9  nf=2  ad=2.5    as=5      pd=11     ps=22
 XFR    VDD    VR     FR     VSS  sky130_fd_pr__nfet_03v3_nvt w=10    l=0.9  nf=2  ad=2.5    as=5      pd=11     ps=22
 
-* about 60 uA follower loads
-Xlx    FX     VSS    VSS    sky130_fd_pr__res_high_po   w=0.69  l=24
-Xlr    FR     VSS    VSS    sky130_fd_pr__res_high_po   w=0.69  l=24
+* about 120 uA follower loads, for a hold pole near 55 ps
+Xlx    FX     VSS    VSS    sky130_fd_pr__res_high_po   w=0.69  l=12
+Xlr    FR     VSS    VSS    sky130_fd_pr__res_high_po   w=0.69  l=12
 
 * ------------------------------------------------------------------
 * Track and hold
@@ -26,8 +26,8 @@ Xlr    FR     VSS    VSS    sky130_fd_pr__res_high_po   w=0.69  l=24
 * An nfet_01v8 switch has 0.62 V of drive against a 0.74 V threshold at
 * ss_cold, and the PMOS 1.0 V against 1.1 V. Native switches conduct
 * with that drive and turn off with their gate at VSS.
-XSX    FX     TG     HX     VSS  sky130_fd_pr__nfet_03v3_nvt w=2     l=0.5  nf=1  ad=1      as=1      pd=5      ps=5
-XSR    FR     TG     HR     VSS  sky130_fd_pr__nfet_03v3_nvt w=2     l=0.5  nf=1  ad=1      as=1      pd=5      ps=5
+XSX    FX     TG     HX     VSS  sky130_fd_pr__nfet_03v3_nvt w=4     l=0.5  nf=1  ad=2      as=2      pd=9      ps=9
+XSR    FR     TG     HR     VSS  sky130_fd_pr__nfet_03v3_nvt w=4     l=0.5  nf=1  ad=2      as=2      pd=9      ps=9
 
 * 20 fF hold capacitors
 Xcx    HX     VSS    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2

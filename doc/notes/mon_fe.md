@@ -2,49 +2,52 @@
 
 ## 1. Design
 
-The monitor photocurrent enters the source of an NMOS common gate (XNCG) at MON. A cascoded sink (XNB, XNR behind XNBC) pulls I0 + I_ref out of MON, where I0 is 300 uA mirrored from IBM and I_ref is a 1:1 copy of the IREF diode. The common gate therefore carries I0 + I_ref - I_mon, which is I0 at the threshold for every reference, so its transconductance does not fall at 240 uA. Its drain VX has a 2 kohm res_high_po load to VDD. VR has the same load and a cascoded copy of the I0 sink (XNB2, XNBR), so VX - VR = R (I_mon - I_ref). A clamp (XCL, with its copy XCR on VR) holds VX within about 0.3 V of VR during zeros and gaps.
+The monitor photocurrent enters the source of an NMOS common gate (XNCG) at MON. A cascoded sink (XNB and XNR behind XNBC) pulls I0 + I_ref out of MON, where I0 is 600 uA mirrored from IBM and I_ref is a 1:1 copy of the IREF diode. The common gate therefore carries I0 + I_ref - I_mon, which is I0 at the threshold for every reference. An lvt cascode (XNCC) sits between the common gate and VX, and a PMOS bleed (XPB) puts 340 uA into the node Y between them, so that the 2 kohm res_high_po load to VDD carries only 260 uA at the threshold. VR is a full replica of this stack without the reference copy (XNCCR, XPBR, XNCGR, XNBR and XNB2), so VX - VR = R (I_mon - I_ref) and every sink and bleed sees the drain voltage of its copy. A clamp (XCL, with its copy XCR on VR) starts to conduct when VX falls about 0.2 V below VR, and holds it about 0.4 V below VR during zeros and gaps.
+
+The I0 diode and the IREF diode each sit behind a cascode of their own, so that they see the same drain voltage as the sinks they set. The sink cascode gate VCN puts the sinks about 0.15 V above their saturation voltage at every corner, and the gate replicas VG and VGC hold MON near 0.6 V and Y about 0.15 V above it.
 
 The operating points at I_mon = I_ref = 120 uA, from the DC check, are listed below.
 
 | Node | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| MON | 0.59 V | 0.54 V | 0.58 V |
-| VR | 1.27 V | 1.06 V | 1.50 V |
-| BC (sink drains) | 0.30 V | 0.25 V | not run |
-| VX - VR | +17.6 mV | +23 mV | +17 mV |
+| MON | 0.65 V | 0.57 V | 0.60 V |
+| Y | 0.79 V | 0.66 V | 0.78 V |
+| VR | 1.33 V | 1.12 V | 1.55 V |
+| BC (sink drains) | 0.38 V | 0.32 V | 0.43 V |
+| BC above the sinks' saturation voltage | 0.18 V | 0.15 V | 0.19 V |
+| VX - VR at 120 uA | +1.5 mV | +2.0 mV | +1.3 mV |
+| VX - VR at 240 uA | +1.9 mV | +2.7 mV | +1.9 mV |
+
+The remaining offset of about 1 uA comes from the sink cascodes, which carry I0 + I_ref on the MON side and I0 on the VR side.
 
 ## 2. Settling budget
 
-The isolated one must settle within one bit from its own edge at the laser. The counted poles of the chain at tt are listed below.
+The isolated one must settle within one bit from its own edge at the laser. The poles below were measured by an AC check of mon_fe with the latch tracking. A test current was injected at each node in turn, and the node's capacitance and conductance were read at 100 MHz.
 
-| Pole | Counted | Note |
-|---|---|---|
-| MON | about 80 ps | 0.34 pF against 1/(gm + gmb) of 230 ohm, 3.9 mS at 285 uA |
-| MON with the load | 154 ps (AC, -3 dB) | the common gate's ro of 4.3 kohm raises its input resistance to 320 ohm |
-| VX | about 60 ps | 2 kohm against about 30 fF |
-| Hold node | about 40 ps | follower output and native switch against 20 fF |
+| Pole | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| MON, capacitance | 0.54 pF | 0.57 pF | 0.56 pF |
+| MON, conductance | 6.4 mS | 6.3 mS | 5.8 mS |
+| MON | 85 ps | 94 ps | 96 ps |
+| VX (about 33 fF) | 60 ps | 68 ps | 57 ps |
+| Hold node in mon_latch | 52 ps | 57 ps | 50 ps |
 
-A transient of the chain (bench source through 100 ohm in place of the output stage, latch tracking) gave the error of an isolated one against a run of seven at a hold 0 ps after the laser's falling mid-swing, listed below.
-
-| Corner | 120 uA | 240 uA |
-|---|---|---|
-| tt | 1.59% | 3.12 codes |
-| ss_cold | 2.04% | 3.65 codes |
-| ff_hot | 1.63% | 3.45 codes |
-
-The first cut gave 8.8% and 9.0 codes in the same transient at tt.
+The photodiode gives 0.30 pF of the MON capacitance, and the common gate, the sink cascode and the wiring of the stack the rest. A wider common gate adds more capacitance than transconductance at 600 uA, because the kit's 0.15 um device is near velocity saturation (gm/Id of about 10 per volt), so the MON pole stays near 95 ps at ss_cold and ff_hot. The earlier count of 80 ps for MON left out the common gate's own output resistance, and the count of 40 ps for the hold node left out the switch resistance.
 
 ## 3. Spread budget
 
-The budget below is the sigma of the threshold in uA at 120 uA, counted from device areas, before any mismatch run.
+The budget below is the sigma of the threshold in uA at 120 uA, counted from device areas.
 
 | Source | Sigma |
 |---|---|
-| I0 sink against its copy at VR, 300 uA, 400 um2 each | 0.7 uA |
-| IREF copy, 160 um2 each | 0.4 uA |
-| Load against its copy, 43 um2 each | 0.4 uA |
-| Followers and StrongARM pair, about 3 mV at VX | 1.5 uA |
-| Root sum | 1.8 uA, 1.5% |
+| I0 sink against its copy at VR, 600 uA, 1600 um2 each | 1.1 uA |
+| Bleed against its copy, 340 uA, 136 um2 each | 1.5 uA |
+| IREF copy, 640 um2 each | 0.2 uA |
+| Load against its copy, 43 um2 each | 0.6 uA |
+| Followers and StrongARM pair, about 3 mV at VX | 1.6 uA |
+| Root sum | 2.5 uA, 2.1% |
+
+The thr bench with 30 mismatch samples at tt gave thresholds from 110.0 uA to 126.3 uA, a mean of 118.2 uA and a sigma of 4.54 uA, which is 3.84% of the mean against the specification's 2.67% (8% at three sigma). The measured sigma is nearly twice the count above, so at least one source is larger than its count. The bleed pair, the native followers and the StrongARM pair are the first suspects, and no run has yet split the spread by source. The design of the second pass was never run with mismatch, so it is not known whether this pass made the spread worse.
 
 ## 4. Design failures met
 
@@ -54,28 +57,51 @@ The first cut used a PMOS common gate at about 270 uA. With the photodiode, its 
 
 ### 4.2 Cascode gate left the sinks in triode
 
-In the first NMOS version the cascode gate diode was 1 um by 4 um, which put VCN at 1.45 V at tt. The cascode ran in triode, MON saw the 0.2 pF of the sink drains, and the AC check gave a MON pole of 164 ps. A 1 um by 1 um diode then put the sinks at 0.17 V, in triode, and the common gate carried 208 uA instead of 300 uA. The diode is now 1 um by 2 um, with VCN at 1.17 V and the sinks at 0.30 V (tt, AC and DC check of the front end with the latch).
+In the first NMOS version the cascode gate diode was 1 um by 4 um, which put VCN at 1.45 V at tt. The cascode ran in triode, MON saw the 0.2 pF of the sink drains, and the AC check gave a MON pole of 164 ps. A 1 um by 1 um diode then put the sinks at 0.17 V, in triode, and the common gate carried 208 uA instead of 300 uA.
+
+### 4.3 Sinks at the edge of saturation
+
+With the sinks at 0.30 V against a saturation voltage of 0.27 V, the IREF copy carried 115 uA instead of 120 uA, and the I0 sink and its copy at VR differed by 4.5 uA. A run of seven read 111 uA against 120 uA in the mon bench at tt. The sinks are now twice as wide for the same current, the I0 and IREF diodes sit behind cascodes, and VR is a full replica of the MON side, which leaves about 1 uA (section 1).
+
+### 4.4 Common gate loaded by its own output resistance
+
+At L = 0.15 um the common gate's output resistance of about 4.3 kohm against the 2 kohm load raised its input resistance to about 320 ohm, and the MON pole measured 154 ps against 80 ps counted. The lvt cascode above it brings the input resistance to within about 10% of 1/(gm + gmb). The current was raised from 300 uA to 600 uA for transconductance, and the bleed keeps the load current at 260 uA so that VX keeps its headroom at ss_cold.
+
+### 4.5 Bench bracket fixed in gain
+
+The faster mon bench first searched photodiode gains from 0.94 to 1.08 for every copy. At ff_hot the output stage gives a one level of 131 uA of photocurrent at unit gain, so the threshold of 120 uA lies near a gain of 0.92, and the bench failed with "copy a never crossed its threshold". A coarse run at unit gain now reads the one levels, and each bracket is set from 6% below to 8% above the copy's reference in photocurrent.
 
 ## 5. Results
 
-The mon bench drives the two lasers through ld_bias, ld_predrv and ld_core at the operating points of 120 uA and 240 uA, and each monitor copy has its own strobe_gen. Its figures are listed below. The ff_hot corner has not been run with this design.
+The mon bench drives the two lasers through ld_bias, ld_predrv and ld_core at the operating points of 120 uA and 240 uA, and each monitor copy has its own strobe_gen. The pattern is 22 bits long, each group of copies leaves reset in the bit that it reads, and each threshold takes a coarse run and eight bisection steps, about 14 minutes of one thread a corner on a shared machine. Its figures are listed below. The ss_cold column was taken with the fixed bracket of section 4.5, which held its thresholds.
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| Isolated one, 120 uA | 115.06 uA | 115.56 uA |
-| Run of seven, 120 uA | 111.09 uA | 110.77 uA |
-| One followed by a one, 120 uA | 113.50 uA | 111.47 uA |
-| mon.density_pct | 3.57 | 4.32 |
-| mon.follow_pct | 2.17 | 0.63 |
-| mon.isolated_240_codes | 4.18 | 5.50 |
-| mon.vx_zeros_v | 0.927 V | 0.697 V |
-| mon.vx_gap_v | 0.904 V | 0.670 V |
-| VR - VX in zeros and in a gap | 0.345 V, 0.368 V | 0.362 V, 0.389 V |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Isolated one, 120 uA | 118.94 uA | 120.45 uA | 119.07 uA |
+| Run of seven, 120 uA | 119.26 uA | 120.45 uA | 119.46 uA |
+| One followed by a one, 120 uA | 118.87 uA | 118.88 uA | 119.07 uA |
+| mon.density_pct | 0.275 | 0.000 | 0.330 |
+| mon.follow_pct | 0.330 | 1.311 | 0.330 |
+| mon.isolated_240_codes | 0.478 | 0.322 | 0.684 |
+| mon.vx_zeros_v | 0.933 V | 0.688 V | 1.202 V |
+| mon.vx_gap_v | 0.916 V | 0.688 V | 1.173 V |
+| VR - VX in zeros and in a gap | 0.395 V, 0.412 V | 0.429 V, 0.429 V | 0.353 V, 0.381 V |
 
-The isolated one at the laser is shorter than a bit, because the laser's rising edge after a run of zeros comes 72 ps (tt) to 102 ps (ss_cold) later than its falling edge. This costs the isolated one about a tenth of its settling time. The thr bench has not been run with this design.
+The bench resolves each threshold to 0.03% of its reference, so a density of 0 at ss_cold means that both thresholds fell in the same final bracket. isolated_240 misses at ff_hot, where the hold comes about 60 ps before the laser's edge (strobe_gen notes, section 2) and the MON pole is slowest, and it is within 5% of its limit at tt.
 
-## 6. Open items
+## 6. Attempts on density and isolated_240
 
-- A systematic offset of about +18 mV (9.5 uA, about 8% of 120 uA) remains at tt. The sinks sit at 0.30 V against a saturation voltage of 0.27 V, so the IREF copy carries 115 uA instead of 120 uA and the I0 sink and its copy at VR differ by 4.5 uA. A longer cascode diode (VCN near 1.3 V) and a cascode at VR scaled to its own current should remove most of it.
-- The common gate's ro at L = 0.15 um slows MON. A longer common gate or a wider one at the same current is the next step.
-- isolated_240 needs about ten times less settling error than the chain gives.
+Three designs have been run in the mon bench against the density row and the project's isolated_240 row.
+
+| Attempt | Change | density_pct (tt, ss_cold) | isolated_240_codes (tt, ss_cold) |
+|---|---|---|---|
+| 1 | PMOS common gate at about 270 uA | 7.5, not run | not run |
+| 2 | NMOS common gate at 300 uA, bias and reference sunk at MON | 3.57, 4.32 | 4.18, 5.50 |
+| 3 | Common gate at 600 uA behind an lvt cascode with a bleed, sinks with saturation margin, VR as a full replica, faster hold node | 0.28, 0.00 (0.33 at ff_hot) | 0.48, 0.32 (0.68 at ff_hot) |
+
+## 7. Open items
+
+- The spread row misses (section 3), and its sources must be split by mismatch runs with one group of devices at a time.
+- The hold instant still moves by about 80 ps across the corners against the laser's edge (strobe_gen notes, section 2).
+- isolated_240 misses at ff_hot (0.68 codes) and has little margin at tt. A hold that tracks the laser's edge and a faster MON pole (about 95 ps at ss_cold and ff_hot) are the two terms left.
+- The clamp holds VX about 0.4 V below VR in zeros, not the 0.3 V of the plan, and the lvt cascode leaves saturation there at ss_cold. The run-of-seven and isolated thresholds are not affected in the bench, but a longer clamp device would restore the margin.

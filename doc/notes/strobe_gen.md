@@ -26,7 +26,9 @@ A hold 96 ps after the laser's edge lets a following zero pull the isolated one 
 
 The STB times at tt and ss_cold are from the mon bench. The others are from a strobe_gen deck with one mon_latch and are estimates within a few ps.
 
-The strobe flop alone scales as much as the old buffer did, so the hold still moves by about 80 ps across the corners against a laser delay that does not. A transient of the monitor chain showed that the follow error grows steeply when the hold is more than about 50 ps late and only slowly when it is early, so the hold is set early at tt. A delay that tracks the predriver (a resistor-loaded stage like ld_predrv's) is the way to remove the remaining spread.
+The strobe flop alone scales as much as the old buffer did, so the hold still moves by about 80 ps across the corners against a laser delay that does not. A transient of the monitor chain showed that the follow error grows steeply when the hold is more than about 50 ps late and only slowly when it is early, so the hold is set early at tt.
+
+A replica of ld_predrv's resistor-loaded stage in the hold path was considered and not built. The laser's delay from CLK is flat because most of it is the bench's fixed 100 ps data launch, while a replica stage slows at ss_cold like every other delay here (res_high_po is at its high corner there). Any delay added after CLK therefore moves the hold later at ss_cold by more than at tt and ff_hot, and cannot narrow the 80 ps spread. Narrowing it needs a delay that falls at the slow corner, for example an RC ramp sensed near VDD by a PMOS-threshold stage, and that has not been tried. The hold instant is unchanged in this pass.
 
 ## 3. Open checks
 
