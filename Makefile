@@ -44,6 +44,7 @@ setup:
 
 all: rtl
 	python3 -m measure.stimulus --check
+	python3 benches/mon_deck.py --check
 
 stimulus:
 	python3 -m measure.stimulus

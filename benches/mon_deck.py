@@ -319,5 +319,17 @@ echo "vr_minus_vx_gap_v = $&gapdrop"
 """
 
 
+def main(argv=None):
+    check = "--check" in (argv if argv is not None else sys.argv[1:])
+    path = HERE / "mon.sp"
+    if check:
+        if not path.exists() or path.read_text() != deck():
+            print("benches/mon.sp differs from what benches/mon_deck.py writes", file=sys.stderr)
+            return 1
+        return 0
+    path.write_text(deck())
+    return 0
+
+
 if __name__ == "__main__":
-    (HERE / "mon.sp").write_text(deck())
+    sys.exit(main())

@@ -2,9 +2,15 @@
 # test_stimulus.py  PRBS7 and bit-source timing
 # ------------------------------------------------------------------
 
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from measure import stimulus
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def runs(bits, level):
@@ -56,3 +62,9 @@ def test_garbled_bits_fail():
 
 def test_committed_files_are_current():
     assert stimulus.main(["--check"]) == 0
+
+
+def test_generated_mon_bench_is_current():
+    check = subprocess.run([sys.executable, str(ROOT / "benches" / "mon_deck.py"), "--check"],
+                           capture_output=True, text=True)
+    assert check.returncode == 0, check.stderr
