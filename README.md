@@ -43,7 +43,50 @@ The figure below shows the blocks and the signals between them.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads. No
+block is drawn yet, so none comes from an extracted layout, and the
+real-number model is not built. Each figure was printed by
+`signoff sim signoff/rodapc.toml BENCH --corner CORNER` for the bench and
+corner named, and `signoff run` repeats the same runs in CI. The worst value
+over the corners that the row names is given, with the corner where it
+occurs. Limits are the specification's.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| rise, iref 120 / 240 | eye.rise_ps | at most 200 ps | 23.2 / 28.7 | 23.9 / 31.7 | 25.6 / 32.6 | met |
+| fall, iref 120 / 240 | eye.fall_ps | at most 200 ps | 80.1 / 66.1 | 78.9 / 65.8 | 82.3 / 67.8 | met |
+| jitter, iref 120 / 240 | eye.dj_ps | at most 60 ps | 4.4 / 1.4 | 5.7 / 2.7 | 1.4 / 5.7 | met |
+| rise_stretch, fall_stretch | eye.rise_ps, eye.fall_ps | at most 150 ps at tt | 28.7, 80.1 | | | met (stretch) |
+| density | mon.density_pct | at most 4% | 0.28 | 0.00 | 0.33 | met |
+| density_stretch | mon.density_pct | at most 2% at tt | 0.28 | | | met (stretch) |
+| latch | latch.resolve_ns | at most 1.6 ns | 0.61 | 1.16 | 0.45 | met |
+| spread | thr.threshold_ua | sigma/mean at most 0.02667, 30 samples at tt | 0.0384 | | | open |
+| burst_on | burst.on_ns | at most 5 ns at ff_hot | 1.99 | 3.09 | 1.93 | met |
+| burst_off | burst.off_ns | at most 5 ns at ff_hot | 0.23 | 0.34 | 0.19 | met |
+| off_current | burst.off_ua | at most 50 uA at ff_hot | 5.3 | 5.2 | 5.4 | met |
+| power | power.total_mw | at most 115 mW at tt | 64.7 | | | met |
+| apc_settle | apc.settle_bursts | at most 6 at tt | APC_TT_SETTLE | APC_SS_SETTLE | APC_FF_SETTLE | APC_SETTLE_STATUS |
+| apc_setpoint | apc.setpoint_pct | -8% to 8% | APC_TT_SET | APC_SS_SET | APC_FF_SET | APC_SET_STATUS |
+| model_settle, model_density, model_agreement | model.* | | | | | not built |
+| ctrl_bench | ctrl.failures | 0 | | | | not built |
+| ctrl_reset | ctrl.unknowns | 0 | 0 | | | met |
+| flow_setup, flow_hold, flow_route | flow.* | | | | | not built |
+
+The project adds rows of its own for cases found in the review of the plan
+(doc/design_review.rst). They are judged like the locked rows.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| isolated_240 | mon.isolated_240_codes | at most 0.5 codes | 0.48 | 0.32 | 0.68 | open |
+| follow | mon.follow_pct | at most 4% | 0.33 | 1.31 | 0.33 | met |
+| burst_on_cold, burst_off_cold | burst.on_ns, burst.off_ns | printed at ss_cold | | 3.09, 0.34 | | met (stretch) |
+
+The benches also print the headroom of the output stage (vh_v, tail_v and
+cascode_v, the lowest values during ones) and the switch-gate edge. At
+ss_cold and iref 240 the predriver rail VH is 1.33 V, the tail node dips to
+0.15 V for about 40 ps at each switching instant, and the gate edge is
+65 ps. Open items, with their best figures, are listed in signoff/pending.
+
 
 ## 3. Use
 

@@ -95,7 +95,7 @@ Three designs have been run in the mon bench against the density row and the pro
 
 | Attempt | Change | density_pct (tt, ss_cold) | isolated_240_codes (tt, ss_cold) |
 |---|---|---|---|
-| 1 | PMOS common gate at about 270 uA | 7.5, not run | not run |
+| 1 | PMOS common gate at about 270 uA, laser driven by a bench stand-in for the driver | 7.48, 5.83 (9.54 at ff_hot) | 9.60, 10.8 (11.6 at ff_hot) |
 | 2 | NMOS common gate at 300 uA, bias and reference sunk at MON | 3.57, 4.32 | 4.18, 5.50 |
 | 3 | Common gate at 600 uA behind an lvt cascode with a bleed, sinks with saturation margin, VR as a full replica, faster hold node | 0.28, 0.00 (0.33 at ff_hot) | 0.48, 0.32 (0.68 at ff_hot) |
 
