@@ -101,7 +101,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata eye.txt v(li)
 
-* headroom during ones, after the lead-in
+* headroom during ones, after the settling bits
 let tnow   = time
 let lione  = v(li) gt 0.5 * (vecmax(v(li)) + vecmin(v(li)))
 let valid  = lione * (tnow gt 10n)

@@ -65,12 +65,18 @@ occurs. Limits are the specification's.
 | burst_off | burst.off_ns | at most 5 ns at ff_hot | 0.23 | 0.34 | 0.19 | met |
 | off_current | burst.off_ua | at most 50 uA at ff_hot | 5.3 | 5.2 | 5.4 | met |
 | power | power.total_mw | at most 115 mW at tt | 64.7 | | | met |
-| apc_settle | apc.settle_bursts | at most 6 at tt | APC_TT_SETTLE | APC_SS_SETTLE | APC_FF_SETTLE | APC_SETTLE_STATUS |
-| apc_setpoint | apc.setpoint_pct | -8% to 8% | APC_TT_SET | APC_SS_SET | APC_FF_SET | APC_SET_STATUS |
+| apc_settle | apc.settle_bursts | at most 6 at tt (printed at every corner) | 5 | 4 | 5 | met |
+| apc_setpoint | apc.setpoint_pct | -8% to 8% | 0.86 | 0.91 | -1.71 | met |
 | model_settle, model_density, model_agreement | model.* | | | | | not built |
 | ctrl_bench | ctrl.failures | 0 | | | | not built |
 | ctrl_reset | ctrl.unknowns | 0 | 0 | | | met |
 | flow_setup, flow_hold, flow_route | flow.* | | | | | not built |
+
+In the closed-loop runs the bench finds the lowest code whose one level
+reaches the reference (57 at tt, 61 at ss_cold, 53 at ff_hot), loads the
+counter four codes below it, and lets the controller act. At tt the code
+climbed 53, 54, 55, 56, 57, stepped down after the fifth burst and then
+alternated between 56 and 57.
 
 The project adds rows of its own for cases found in the review of the plan
 (doc/design_review.rst). They are judged like the locked rows.
