@@ -36,7 +36,7 @@ test-rtl: $(RTL_TESTS:%=build/rtl/apc_ctrl_%_tb.vvp)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test stimulus transmitter
+.PHONY: all plots setup test stimulus transmitter
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
@@ -51,6 +51,12 @@ stimulus:
 
 transmitter: setup rtl
 	signoff sim signoff/rodapc.toml apc --corner tt
+
+# Figures of the documents, from the folder that make transmitter leaves.
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
+		"matplotlib>=3.7"
+	python3 doc/plots.py
 
 # Sign-off runs even when a unit test fails, so that one run shows both.
 test: all

@@ -56,6 +56,8 @@ save v(stb) v(dec) v(vdd)
 * steps.
 set low = 95e-6
 set high = 145e-6
+set low0 = $low
+set high0 = $high
 set step = 0
 while $step lt 11
   let middle = ($low + $high) / 2
@@ -99,8 +101,10 @@ while $step lt 11
   set step = $&step
 end
 
-* a threshold at an end of the bracket was never crossed
-if $low eq 95e-6 | $high eq 145e-6
+* A bracket end that never moved means the threshold was never crossed.
+* Compare the strings as set, because ngspice does not match a string
+* variable against a number written in the deck.
+if $low eq $low0 | $high eq $high0
   echo "thr: the threshold lies outside the bracket"
   quit 1
 end

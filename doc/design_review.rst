@@ -130,7 +130,10 @@ held for the plan as written and is fixed as follows.
        one did not. The density row compares two ones that are both
        followed by a zero and cannot see it.
      - Set-point follows mark density
-     - The delay match from CLK to the hold includes the strobe gate.
+     - The strobe flop drives STB directly, so the whole delay from CLK to
+       the hold, strobe gate included, is matched against the real
+       driver's delay to the laser. The hold still moves by about 80 ps
+       across corners, which signoff/pending lists.
      - mon bench prints follow_pct (a one followed by a one against a run of
        seven), held to 4% at every corner by the project row follow; the
        model's density row is listed as not built.
@@ -154,8 +157,11 @@ held for the plan as written and is fixed as follows.
        isolated one reads over three codes low at 240 uA.
      - Blocks isolated_240 and model_settle
      - Matched source followers isolate the hold stage and latch from Vx
-       and VR, and the budgets are recounted with them.
-     - mon bench, project row isolated_240.
+       and VR, and the budgets are recounted with them. The common gate
+       was also cascoded, which brought the MON pole from 154 ps to about
+       95 ps.
+     - mon bench, project row isolated_240 (met at tt and ss_cold, open at
+       ff_hot and listed).
 
 3. Changes to the plan made during design
 =========================================

@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------
+# test_thr_search.py  threshold bisection of the thr bench
+# ------------------------------------------------------------------
+"""Run benches/thr.sp around stand-in blocks whose threshold is known."""
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+STAND_INS = """
+.param vdd=1.8 vddl=3.3
+
+.subckt ld_bias IBIAS VBD VBP VCAS VBN IBM VDD VDDL VSS
+Rbias IBIAS VSS 10k
+Rmon  IBM   VSS 10k
+.ends
+
+* VX - VR = 2 kohm (I_mon - threshold)
+.subckt mon_fe MON IREF IBM VX VR VDD VSS
+Vsense MON   VSS  0.5
+Rref   IREF  VSS  1k
+Bvx    VX    VSS  V = 1 + 2k * (i(Vsense) - {threshold})
+Bvr    VR    VSS  V = 1
+.ends
+
+.subckt mon_latch VX VR STB DEC VDD VSS
+Bdec DEC VSS V = {sign} * (V(VX) - V(VR)) > 0 ? V(VDD) : 0
+.ends
+
+.subckt strobe_gen CLK TXD_P ARM RST_N STB WCLK FIRED VDD VSS
+Vstb  STB   VSS  pulse(0 {strobe} 2n 50p 50p 1.6n 5n)
+Rwclk WCLK  VSS  10k
+Rfire FIRED VSS  10k
+.ends
+"""
+
+
+def search(tmp_path, threshold="123u", sign=1, strobe="{vdd}"):
+    (tmp_path / ".spiceinit").write_text(
+        f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    bench = (ROOT / "benches" / "thr.sp").read_text()
+    parameters = f".param threshold={threshold} sign={sign} strobe={strobe}\n"
+    deck = "* thr bench around stand-ins\n" + parameters + STAND_INS + bench
+    (tmp_path / "thr.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "thr.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300)
+    return run.returncode, run.stdout + run.stderr
+
+
+def threshold_of(output):
+    for line in output.splitlines():
+        if line.startswith("threshold_ua = "):
+            return float(line.split("=")[1])
+    return None
+
+
+@pytest.mark.parametrize("known", [104.4, 123.0, 141.7])
+def test_finds_a_known_threshold(tmp_path, known):
+    code, output = search(tmp_path, threshold=f"{known}u")
+    assert code == 0, output
+    assert threshold_of(output) == pytest.approx(known, abs=0.05)
+
+
+def test_inverted_decision_fails(tmp_path):
+    code, output = search(tmp_path, sign=-1)
+    assert code != 0
+    assert threshold_of(output) is None
+
+
+def test_threshold_outside_the_bracket_fails(tmp_path):
+    code, output = search(tmp_path, threshold="160u")
+    assert code != 0
+    assert threshold_of(output) is None
+
+
+def test_missing_strobes_fail(tmp_path):
+    code, output = search(tmp_path, strobe="0")
+    assert code != 0
+    assert threshold_of(output) is None

@@ -76,7 +76,14 @@ In the closed-loop runs the bench finds the lowest code whose one level
 reaches the reference (57 at tt, 61 at ss_cold, 53 at ff_hot), loads the
 counter four codes below it, and lets the controller act. At tt the code
 climbed 53, 54, 55, 56, 57, stepped down after the fifth burst and then
-alternated between 56 and 57.
+alternated between 56 and 57. The figure below shows that run; it is drawn
+by `make plots` from the waveforms that `make transmitter` leaves.
+
+![Closed-loop APC at tt](doc/apc_tt.png)
+
+The photocurrent peaks about 20% above its one level for less than 100 ps at
+each rising edge that follows a zero. The laser current overshoots there,
+which no row bounds; the monitor path filters it.
 
 The project adds rows of its own for cases found in the review of the plan
 (doc/design_review.rst). They are judged like the locked rows.
