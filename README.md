@@ -45,11 +45,12 @@ The figure below shows the blocks and the signals between them.
 
 Every figure below comes from the schematic with estimated wire loads. No
 block is drawn yet, so none comes from an extracted layout, and the
-real-number model is not built. Each figure was printed by
-`signoff sim signoff/rodapc.toml BENCH --corner CORNER` for the bench and
-corner named, and `signoff run` repeats the same runs in CI. The worst value
-over the corners that the row names is given, with the corner where it
-occurs. Limits are the specification's.
+real-number model is not built. The figures at the corners where a row is
+judged were printed by the whole `signoff run signoff/rodapc.toml` of
+`.ci/run`, which ended SIGNOFF OPEN. The figures at other corners (burst at
+tt, apc_settle at ss_cold and ff_hot) were printed by
+`signoff sim signoff/rodapc.toml BENCH --corner CORNER` on the same
+circuits. Limits are the specification's.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -57,7 +58,7 @@ occurs. Limits are the specification's.
 | fall, iref 120 / 240 | eye.fall_ps | at most 200 ps | 80.1 / 66.1 | 78.9 / 65.8 | 82.3 / 67.8 | met |
 | jitter, iref 120 / 240 | eye.dj_ps | at most 60 ps | 4.4 / 1.4 | 5.7 / 2.7 | 1.4 / 5.7 | met |
 | rise_stretch, fall_stretch | eye.rise_ps, eye.fall_ps | at most 150 ps at tt | 28.7, 80.1 | | | met (stretch) |
-| density | mon.density_pct | at most 4% | 0.28 | 0.00 | 0.33 | met |
+| density | mon.density_pct | at most 4% | 0.28 | 0.05 | 0.33 | met |
 | density_stretch | mon.density_pct | at most 2% at tt | 0.28 | | | met (stretch) |
 | latch | latch.resolve_ns | at most 1.6 ns | 0.61 | 1.16 | 0.45 | met |
 | spread | thr.threshold_ua | sigma/mean at most 0.02667, 30 samples at tt | 0.0384 | | | open |
@@ -90,8 +91,8 @@ The project adds rows of its own for cases found in the review of the plan
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| isolated_240 | mon.isolated_240_codes | at most 0.5 codes | 0.48 | 0.32 | 0.68 | open |
-| follow | mon.follow_pct | at most 4% | 0.33 | 1.31 | 0.33 | met |
+| isolated_240 | mon.isolated_240_codes | at most 0.5 codes | 0.48 | 0.34 | 0.68 | open |
+| follow | mon.follow_pct | at most 4% | 0.33 | 1.20 | 0.33 | met |
 | burst_on_cold, burst_off_cold | burst.on_ns, burst.off_ns | printed at ss_cold | | 3.09, 0.34 | | met (stretch) |
 
 The benches also print the headroom of the output stage (vh_v, tail_v and
@@ -119,6 +120,12 @@ the measurements and their tests. `make test` runs `signoff run` on every
 configuration in signoff/ and then prints signoff/pending. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item is on the pending list.
+
+The whole CI run (`bash .ci/run` on a clean clone, with every bench at every
+corner it is judged at, 30 mismatch samples and both planted faults) took
+2,106 s of wall time on this machine's 8 cores, and 174 minutes of CPU. The
+three closed-loop apc runs, about 25 minutes each, are the longest, so a
+machine with 2 cores needs well over an hour.
 
 ## 4. Repository
 
