@@ -8,7 +8,6 @@ falls. On time ends when the current enters the band within 10% of it
 for good; off time ends when the current leaves that band for good.
 """
 
-
 import numpy
 
 from measure.waveform import MeasureError, crossings, read, run, run_folder, sample

@@ -8,7 +8,6 @@ levels are the current at the centre of the last bit of the longest run
 of ones and of zeros, where the current has settled furthest.
 """
 
-
 from measure import stimulus
 from measure.waveform import MeasureError, crossings, folded, read, run, run_folder, sample
 
