@@ -4,7 +4,7 @@
 
 IVERILOG   ?= iverilog
 VVP        ?= vvp
-RTL_TESTS  := reset r7 long_burst step
+RTL_TESTS  := reset r7 long_burst step frozen
 
 .PHONY: rtl test-rtl
 
@@ -31,40 +31,98 @@ test-rtl: $(RTL_TESTS:%=build/rtl/apc_ctrl_%_tb.vvp)
 	exit $$status
 
 # ------------------------------------------------------------------
+# Drawn output core
+# ------------------------------------------------------------------
+
+PYTHON     ?= python3
+
+.PHONY: layout layout-plot
+
+layout: build/extracted/ld_core.merged.spice
+
+build/layout/ld_core.gds: layout/ld_core.py
+	mkdir -p $(@D)
+	$(PYTHON) layout/ld_core.py $@
+
+# Magic's extraction is finger by finger. The benches simulate one
+# device for each set of parallel fingers, which runs several times faster.
+build/extracted/ld_core.merged.spice: build/layout/ld_core.gds spice/ld_core.sp layout/extract.toml layout/merge.py
+	signoff extract layout/extract.toml ld_core --to build/extracted/magic
+	$(PYTHON) layout/merge.py build/extracted/magic/ld_core.spice $@
+
+layout-plot: build/layout/ld_core.gds
+	$(PYTHON) layout/plot.py build/layout/ld_core.gds doc/ld_core_layout.png
+
+# ------------------------------------------------------------------
 # Whole project
 # ------------------------------------------------------------------
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := signoff/rodapc.toml signoff/ld_core.toml
+PIP     := python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
 .PHONY: all plots setup test stimulus transmitter
 
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
-		-r requirements.txt
+	$(PIP) -r requirements.txt
 
-all: rtl
+all: rtl layout
 	python3 -m measure.stimulus --check
+	python3 -m measure.burst --check
 	python3 benches/mon_deck.py --check
 
 stimulus:
 	python3 -m measure.stimulus
 
-transmitter: setup rtl
+transmitter: setup rtl layout
 	signoff sim signoff/rodapc.toml apc --corner tt
 
 # Figures of the documents, from the folder that make transmitter leaves.
 plots:
-	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
-		"matplotlib>=3.7"
+	$(PIP) "matplotlib>=3.7"
 	python3 doc/plots.py
 
 # Sign-off runs even when a unit test fails, so that one run shows both.
-test: all
+# The drawn core's configuration runs beside the transmitter's, whose
+# closed-loop runs are the longest, and its log is printed after it.
+test: setup all
 	@status=0; \
 	python3 -m pytest -q tests || status=1; \
-	for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
-	done; \
+	signoff run signoff/ld_core.toml -j 2 > build/ld_core.signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/rodapc.toml || status=1; \
+	wait $$core || status=1; \
+	cat build/ld_core.signoff.log; \
 	echo "signoff/pending:"; \
 	cat signoff/pending; \
 	exit $$status
+
+# ------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------
+
+CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
+
+.PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent
+
+# Each block's shortest bench at the four crossings of the ranges.
+crossings: rtl layout
+	signoff sim benches/crossings.toml eye burst mon latch thr --corner $(CROSSINGS) \
+		--out build/signoff/crossings
+	signoff sim benches/core_crossings.toml core --corner $(CROSSINGS) \
+		--out build/signoff/core_crossings
+
+stopped-clock:
+	signoff sim benches/records.toml stopped_clock --corner tt,ss_cold,ff_hot
+
+# Closed-loop runs with an input fault. signoff sim exits 1 because the
+# apc rows get no figure, so the bench's own output is checked instead.
+apc-mon-open: rtl layout
+	-APC_INPUT_FAULT=mon_open signoff sim signoff/rodapc.toml apc --corner tt \
+		--out build/signoff/apc_mon_open
+	test $$(grep -cE '^(final_code|sat_hi|sat_lo) = [0-9]+$$' \
+		build/signoff/apc_mon_open/spec/apc/tt/command.log) -eq 3
+
+apc-ibias-absent: rtl layout
+	-APC_INPUT_FAULT=ibias_absent signoff sim signoff/rodapc.toml apc --corner tt \
+		--out build/signoff/apc_ibias_absent
+	test $$(grep -cE '^(final_code|sat_hi|sat_lo) = [0-9]+$$' \
+		build/signoff/apc_ibias_absent/spec/apc/tt/command.log) -eq 3

@@ -31,7 +31,12 @@ MONITOR_GAIN = 0.08 * 0.3     # photodiode A/W times laser W/A
 THRESHOLD = 1e-3              # laser threshold current, A
 PRESET_BELOW = 4
 SEARCH_CODES = 6              # codes either side of the full-scale estimate
-SETTLE_NS = 30.0              # DAC characterisation run
+
+# Input faults of the recorded runs outside CI, chosen by APC_INPUT_FAULT.
+# Their preset sits four codes below full scale, so that a run of eight
+# bursts shows whether the code saturates and raises SAT_HI.
+FAULTS = ("mon_open", "ibias_absent")
+FAULT_PRESET = 123
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICEINIT = """set num_threads=1
@@ -48,6 +53,14 @@ def environment():
                 for name in ("dir", "header", "netlist", "vdd", "vddl")}
     except KeyError as missing:
         raise MeasureError(f"signoff variable {missing} is not set") from None
+
+
+def input_fault():
+    """The input fault of this run, or None for the normal run."""
+    fault = os.environ.get("APC_INPUT_FAULT", "")
+    if fault and fault not in FAULTS:
+        raise MeasureError(f"APC_INPUT_FAULT={fault} is none of {', '.join(FAULTS)}")
+    return fault or None
 
 
 def bit_sources(prefix, value, width, vdd):
@@ -82,9 +95,8 @@ def dac_deck(env, codes):
     for code in codes:
         alters = "\n".join(f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0:g}"
                            for bit in range(apc.CODE_BITS))
-        runs.append(f"{alters}\ntran 20p {SETTLE_NS}n\n"
-                    f"meas tran level{code} avg v(li) from={SETTLE_NS - 2}n to={SETTLE_NS}n\n"
-                    f"echo \"laser_current {code} $&level{code}\"")
+        runs.append(f"{alters}\nop\nlet level = v(li)\n"
+                    f"echo \"laser_current {code} $&level\"")
     return f"""* apc bench, DAC currents
 .include {env['header']}
 .include {env['netlist']}
@@ -150,8 +162,11 @@ def lowest_code(env, folder):
 # ------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------
-def loop_deck(env, preset):
+def loop_deck(env, preset, fault=None):
     vdd = float(env["vdd"])
+    bias = "" if fault == "ibias_absent" else "Iibias   0 ibias 20u"
+    # An open MON pin leaves the photodiode shorted across VDDL.
+    monitor = "vddl" if fault == "mon_open" else "mon"
     data, _ = stimulus.bursts(stimulus.BURSTS)
     stop_ns = (stimulus.START_PS + len(data) * stimulus.BIT_PS) / 1000 + 1
     codes = " ".join(f"v(code{bit})" for bit in range(apc.CODE_BITS))
@@ -165,12 +180,14 @@ def loop_deck(env, preset):
 
 * The loop runs at ngspice's default tolerance and a 20 ps step ceiling,
 * twice as fast as the block benches' settings, because its figures are
-* whole codes and a mean over many bits.
-.options reltol=1e-3
+* whole codes and a mean over many bits. Device bypass skips the many
+* bias and DAC devices that sit still, which saves about a quarter of
+* the CPU time.
+.options reltol=1e-3 bypass=1
 
 Vdd      vdd   0 {{vdd}}
 Vddl     vddl  0 {{vddl}}
-Iibias   0 ibias 20u
+{bias}
 Iiref    0 iref  {REFERENCE:g}
 Vrst     rst_s 0 pwl(0 0 1.45n 0 1.55n {{vdd}})
 Rrst     rst_s rst_n 100
@@ -189,16 +206,16 @@ xdut     vdd 0 vddl out mon txd_p txd_n clk ben rst_n ibias iref
 +        pre0 pre1 pre2 pre3 code_ld code_in0 code_in1 code_in2 code_in3
 +        code_in4 code_in5 code_in6 apc_en code0 code1 code2 code3 code4
 +        code5 code6 sat_hi sat_lo                                   rodapc
-xlaser   vddl out mon li pd laser
+xlaser   vddl out {monitor} li pd laser
 
-.save {codes} v(pd)
+.save {codes} v(pd) v(sat_hi) v(sat_lo)
 .tran 20p {stop_ns:.1f}n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata apc.txt {codes} v(pd)
+wrdata apc.txt {codes} v(pd) v(sat_hi) v(sat_lo)
 .endc
 .end
 """
@@ -206,6 +223,7 @@ wrdata apc.txt {codes} v(pd)
 
 def main():
     env = environment()
+    fault = input_fault()
     folder = pathlib.Path(env["dir"])
     (folder / ".spiceinit").write_text(SPICEINIT)
     program = ROOT / "build" / "rtl" / "apc_ctrl.vvp"
@@ -216,18 +234,33 @@ def main():
         link.unlink()
     link.symlink_to(program)
 
-    lowest, step = lowest_code(env, folder)
-    preset = lowest - PRESET_BELOW
-    print(f"lsb_ua = {step * 1e6:.3f}")
-    print(f"lowest_code = {lowest}")
+    if fault:
+        preset = FAULT_PRESET
+    else:
+        lowest, step = lowest_code(env, folder)
+        preset = lowest - PRESET_BELOW
+        print(f"lsb_ua = {step * 1e6:.3f}")
+        print(f"lowest_code = {lowest}")
 
-    simulate(folder, "loop", loop_deck(env, preset))
+    simulate(folder, "loop", loop_deck(env, preset, fault))
+    vdd = float(env["vdd"])
     names = [f"v(code{bit})" for bit in range(apc.CODE_BITS)]
-    table = read(folder / "apc.txt", names + ["v(pd)"])
+    table = read(folder / "apc.txt", names + ["v(pd)", "v(sat_hi)", "v(sat_lo)"])
     data, enable = stimulus.bursts(stimulus.BURSTS)
+    levels = [table[name] for name in names]
+    if fault:
+        history = apc.codes(table["time"], levels, enable, vdd)
+        end = table["time"][-1]
+        flags = apc.flags(table["time"], [table["v(sat_hi)"], table["v(sat_lo)"]], end, vdd)
+        print(f"input fault: {fault}")
+        print("codes: " + " ".join(str(code) for code in history))
+        print(f"final_code = {history[-1]}")
+        print(f"sat_hi = {flags[0]}")
+        print(f"sat_lo = {flags[1]}")
+        return
+
     settled, setpoint, history = apc.analyse(
-        table["time"], [table[name] for name in names], table["v(pd)"],
-        data, enable, float(env["vdd"]), REFERENCE)
+        table["time"], levels, table["v(pd)"], data, enable, vdd, REFERENCE)
     print("codes: " + " ".join(str(code) for code in history))
     print(f"settle_bursts = {settled}")
     print(f"setpoint_pct = {setpoint:.3f}")

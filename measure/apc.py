@@ -5,9 +5,10 @@
 
 The code is read at the end of every gap, just before the next burst,
 where the controller has long finished stepping. The one level of a burst
-is the photocurrent at the end of every run of at least four ones, where
-the laser has settled, taken in the data plane so that the driver delay
-keeps the sample inside the bit.
+is the photocurrent in the last bit of every run of at least four ones,
+where the laser has settled. It is taken a quarter bit before the data
+edge that ends the run, because the turn-off starts moving the laser
+current (about 1% up) before the data edge reaches the data plane.
 """
 
 import numpy
@@ -19,6 +20,7 @@ BIT = stimulus.BIT_PS * 1e-12
 START = stimulus.START_PS * 1e-12
 LAUNCH = stimulus.LAUNCH_PS * 1e-12
 RUN_BITS = 4
+ONE_SAMPLE = 0.25            # bits before the data edge that ends a run
 CODE_BITS = 7
 
 
@@ -36,15 +38,20 @@ def burst_bounds(enable):
     return bounds
 
 
-def read_code(time, levels, at, vdd):
-    """Code from the seven bit voltages at time at; a bit between rails fails."""
-    code = 0
-    for weight, level in enumerate(levels):
+def flags(time, levels, at, vdd):
+    """Logic levels of some outputs at time at; a level between rails fails."""
+    found = []
+    for index, level in enumerate(levels):
         value = sample(time, level, at)
         if 0.2 * vdd < value < 0.8 * vdd:
-            raise MeasureError(f"code bit {weight} is at {value:.2f} V at {at * 1e9:.1f} ns")
-        code |= (value > vdd / 2) << weight
-    return code
+            raise MeasureError(f"output {index} is at {value:.2f} V at {at * 1e9:.1f} ns")
+        found.append(int(value > vdd / 2))
+    return found
+
+
+def read_code(time, levels, at, vdd):
+    """Code from the seven bit voltages at time at; a bit between rails fails."""
+    return sum(bit << weight for weight, bit in enumerate(flags(time, levels, at, vdd)))
 
 
 def codes(time, levels, enable, vdd):
@@ -71,7 +78,8 @@ def one_levels(time, photocurrent, data, first, last):
         length = length + 1 if data[index] else 0
         ends = index + 1 == last or not data[index + 1]
         if data[index] and ends and length >= RUN_BITS:
-            values.append(sample(time, photocurrent, START + (index + 1) * BIT + LAUNCH))
+            at = START + (index + 1 - ONE_SAMPLE) * BIT + LAUNCH
+            values.append(sample(time, photocurrent, at))
     return values
 
 

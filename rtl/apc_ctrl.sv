@@ -62,15 +62,15 @@ module apc_ctrl (
         end
     end
 
-    logic burst, burst_end, idle, load_request;
+    logic burst, idle, load_request;
 
     assign burst        = ben_sync[1];
-    assign burst_end    = ben_last && !burst;
     assign load_request = load_sync[1] && !load_last;
 
-    // Changes to the code wait until both synchroniser stages read BEN low,
-    // so a load pending at a burst start cannot reach the DAC after its
-    // gates have been on for more than one word.
+    // The code changes only at an edge with both synchroniser stages low,
+    // so the synchronised BEN is low on either side of every change. A
+    // gap too short to show two low samples defers the step to the next
+    // gap, and the votes of the bursts on either side add up.
     assign idle = !burst && !ben_sync[0];
 
     // ------------------------------------------------------------------
@@ -139,22 +139,30 @@ module apc_ctrl (
     // Code counter
     // ------------------------------------------------------------------
 
+    logic step_due;
+
     always_ff @(posedge wclk or negedge reset_n) begin
         if (!reset_n) begin
-            votes <= '0;
-            code  <= '0;
+            votes    <= '0;
+            step_due <= 1'b0;
+            code     <= '0;
         end else if (idle && load_pending) begin
-            votes <= '0;
-            code  <= load_value;
-        end else if (burst_end) begin
-            votes <= '0;
+            votes    <= '0;
+            step_due <= 1'b0;
+            code     <= load_value;
+        end else if (idle && step_due) begin
+            votes    <= '0;
+            step_due <= 1'b0;
             if (enabled) begin
                 if (votes > 0 && code != 7'd0)        code <= code - 7'd1;
                 else if (votes < 0 && code != 7'd127) code <= code + 7'd1;
             end
-        end else if (vote_valid) begin
-            if (vote_above && votes != VOTE_MAX)       votes <= votes + 1;
-            else if (!vote_above && votes != VOTE_MIN) votes <= votes - 1;
+        end else if (burst) begin
+            step_due <= 1'b1;
+            if (vote_valid) begin
+                if (vote_above && votes != VOTE_MAX)       votes <= votes + 1;
+                else if (!vote_above && votes != VOTE_MIN) votes <= votes - 1;
+            end
         end
     end
 

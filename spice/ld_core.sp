@@ -6,8 +6,9 @@
 * DAC unit, 80 uA
 * ------------------------------------------------------------------
 .subckt ld_core_unit T G VSS
-* W 6 L 0.5 keeps the knee near 0.22 V and the gate charge small
-XM T G VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* W 6 L 0.5 keeps the knee near 0.22 V and the gate charge small. Two
+* 3 um fingers share the drain, so every unit is one array site.
+XM T G VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 .ends ld_core_unit
 
 * ------------------------------------------------------------------
@@ -57,11 +58,6 @@ XSN B SWN T VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=23.2 pd=18
 
 * dummy load, four 400 ohm strips for current density
 XRD VDDL DUMMY VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 m=4
-
-* wire estimates
-CWT T   VSS 60f
-CWA A   VSS 30f
-CWB B   VSS 30f
 
 * bit gates
 XG0 CODE0 BEN VBD GD0 VDD VSS ld_core_gate wsw=1.0

@@ -20,6 +20,10 @@ XT1  C1  VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=11.6 p
 * crossing so that ones leave wider, which cancels that distortion.
 XO1  S1N VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 
+* A 25 uA bleed keeps S1P about 7 mV below VDD, because the burst end
+* lifts the switch gates and kicks S1P 1.5 mV above VDD at ff_hot.
+XO2  S1P VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ------------------------------------------------------------------
 * stage 2, 5.5 mA into 130 ohm from VH
 * ------------------------------------------------------------------

@@ -80,3 +80,60 @@ def test_record_too_short_fails():
     with pytest.raises(MeasureError):
         apc.analyse(time[keep], [level[keep] for level in levels], current[keep],
                     DATA, ENABLE, VDD, 120e-6)
+
+
+def test_flags_read_each_output_in_its_own_place():
+    time = numpy.linspace(0, 10e-9, 11)
+    high, low = numpy.full_like(time, VDD), numpy.zeros_like(time)
+    assert apc.flags(time, [high, low], 10e-9, VDD) == [1, 0]
+    assert apc.flags(time, [low, high], 10e-9, VDD) == [0, 1]
+
+
+def test_flag_between_rails_or_outside_the_record_fails():
+    time = numpy.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        apc.flags(time, [numpy.full_like(time, VDD / 2)], 10e-9, VDD)
+    with pytest.raises(MeasureError):
+        apc.flags(time, [numpy.zeros_like(time)], 11e-9, VDD)
+
+
+def bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "apc.py"
+    spec = importlib.util.spec_from_file_location("apc_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_input_fault_is_read_from_the_environment(monkeypatch):
+    module = bench()
+    monkeypatch.delenv("APC_INPUT_FAULT", raising=False)
+    assert module.input_fault() is None
+    monkeypatch.setenv("APC_INPUT_FAULT", "mon_open")
+    assert module.input_fault() == "mon_open"
+    monkeypatch.setenv("APC_INPUT_FAULT", "mon-open")
+    with pytest.raises(MeasureError):
+        module.input_fault()
+
+
+def test_fault_decks_cut_only_their_own_input():
+    module = bench()
+    env = {"header": "h", "netlist": "n", "vdd": "1.8", "vddl": "3.3", "dir": "."}
+    normal = module.loop_deck(env, 53)
+    assert "Iibias   0 ibias 20u" in normal and "xlaser   vddl out mon li pd laser" in normal
+    opened = module.loop_deck(env, 53, "mon_open")
+    assert "xlaser   vddl out vddl li pd laser" in opened and "Iibias" in opened
+    absent = module.loop_deck(env, 53, "ibias_absent")
+    assert "Iibias" not in absent and "xlaser   vddl out mon li pd laser" in absent
+
+
+def test_turn_off_bump_at_the_data_edge_is_not_a_one_level():
+    time, levels, current = record([54, 55, 56, 57, 58, 57, 58], [120e-6] * 6, delay=150e-12)
+    for index in range(len(DATA) - 1):
+        if DATA[index] and not DATA[index + 1]:
+            edge = apc.START + (index + 1) * apc.BIT + apc.LAUNCH
+            current[(time >= edge - 30e-12) & (time < edge + 30e-12)] = 130e-6
+    _, setpoint, _ = apc.analyse(time, levels, current, DATA, ENABLE, VDD, 120e-6)
+    assert setpoint == pytest.approx(0.0, abs=0.01)

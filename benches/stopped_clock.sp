@@ -1,0 +1,93 @@
+* ------------------------------------------------------------------
+* stopped_clock.sp  strobe output with the bit clock stopped
+* ------------------------------------------------------------------
+
+* ------------------------------------------------------------------
+* Supplies and levels
+* ------------------------------------------------------------------
+Vdd     vdd     0       {vdd}
+
+.param tbit=803.86p
+
+* ------------------------------------------------------------------
+* Clocks
+* ------------------------------------------------------------------
+* Each clock stops after a count of pulses and rests low (l) or high
+* (h). The counts put the last rising edge inside a strobe (on), or
+* between strobes at two phases of the word (off, mid), which the
+* levels at 10 ns show.
+Vclklon   clklons   0  pulse(0 {vdd} {tbit/2} 60p 60p {tbit/2-60p} {tbit} 44)
+Vclkloff  clkloffs  0  pulse(0 {vdd} {tbit/2} 60p 60p {tbit/2-60p} {tbit} 47)
+Vclkhon   clkhons   0  pulse({vdd} 0 {tbit} 60p 60p {tbit/2-60p} {tbit} 43)
+Vclkhoff  clkhoffs  0  pulse({vdd} 0 {tbit} 60p 60p {tbit/2-60p} {tbit} 46)
+Vclkhmid  clkhmids  0  pulse({vdd} 0 {tbit} 60p 60p {tbit/2-60p} {tbit} 44)
+Rclklon   clklons   clklon   100
+Rclkloff  clkloffs  clkloff  100
+Rclkhon   clkhons   clkhon   100
+Rclkhoff  clkhoffs  clkhoff  100
+Rclkhmid  clkhmids  clkhmid  100
+
+* ------------------------------------------------------------------
+* Data, arm and reset
+* ------------------------------------------------------------------
+Vtxd    txds    0       {vdd}
+Rtxd    txds    txd     100
+Varm    arms    0       {vdd}
+Rarm    arms    arm     100
+Vrst    rsts    0       pwl(0 0 1.45n 0 1.55n {vdd})
+Rrst    rsts    rst_n   100
+
+* ------------------------------------------------------------------
+* Strobe generators, each with the top level's loads
+* ------------------------------------------------------------------
+.subckt stopped_clock_strobe CLK TXD ARM RST_N STB VDD VSS
+Xstrobe  CLK TXD ARM RST_N STB WCLK FIRED VDD VSS strobe_gen
+Xlatch   VX VR STB DEC VDD VSS mon_latch
+Cstb     STB    VSS  10f
+Cwclk    WCLK   VSS  15f
+Cfired   FIRED  VSS  15f
+Cdec     DEC    VSS  5f
+Vin      VIN    VSS  {vdd-0.6}
+Rx       VIN    VX   2k
+Rr       VIN    VR   2k
+.ends stopped_clock_strobe
+
+Xlon   clklon  txd arm rst_n stblon  vdd 0 stopped_clock_strobe
+Xloff  clkloff txd arm rst_n stbloff vdd 0 stopped_clock_strobe
+Xhon   clkhon  txd arm rst_n stbhon  vdd 0 stopped_clock_strobe
+Xhoff  clkhoff txd arm rst_n stbhoff vdd 0 stopped_clock_strobe
+Xhmid  clkhmid txd arm rst_n stbhmid vdd 0 stopped_clock_strobe
+
+.tran 20p 21u 0 2n
+
+.control
+set num_threads=1
+save v(stblon) v(stbloff) v(stbhon) v(stbhoff) v(stbhmid)
+run
+
+* Levels 10 ns, 1 us and 20 us after the last edge of the longest
+* clock, which is late enough for every instance.
+let tstop = 47 * 803.86p
+let t1 = tstop + 10n
+let t2 = tstop + 1u
+let t3 = tstop + 20u
+set at1 = $&t1
+set at2 = $&t2
+set at3 = $&t3
+foreach case lon loff hon hoff hmid
+  let level_10ns = -9
+  let level_1us  = -9
+  let level_20us = -9
+  meas tran level_10ns find v(stb$case) at=$at1
+  meas tran level_1us  find v(stb$case) at=$at2
+  meas tran level_20us find v(stb$case) at=$at3
+  if level_10ns lt -1 | level_1us lt -1 | level_20us lt -1
+    echo "stopped_clock: a level of $case was not found"
+    quit 1
+  end
+  echo "stb_{$case}_10ns_v = $&level_10ns"
+  echo "stb_{$case}_1us_v = $&level_1us"
+  echo "stb_{$case}_20us_v = $&level_20us"
+end
+.endc
+.end
