@@ -101,17 +101,23 @@ test: setup all
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent
+.PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent spread-record
 
-# Each block's shortest bench at the four crossings of the ranges.
+# Each block's shortest bench at the four crossings of the ranges. The
+# thr bench runs only with samples, so two are drawn for every bench.
 crossings: rtl layout
 	signoff sim benches/crossings.toml eye burst mon latch thr --corner $(CROSSINGS) \
-		--out build/signoff/crossings
+		--samples 2 --out build/signoff/crossings
 	signoff sim benches/core_crossings.toml core --corner $(CROSSINGS) \
 		--out build/signoff/core_crossings
 
 stopped-clock:
 	signoff sim benches/records.toml stopped_clock --corner tt,ss_cold,ff_hot
+
+# Spread at the ends of the reference span, for the datasheet.
+spread-record:
+	signoff sim signoff/rodapc.toml thr --corner tt --samples 30 --at iref=60u,240u \
+		--out build/signoff/spread_record
 
 # Closed-loop runs with an input fault. signoff sim exits 1 because the
 # apc rows get no figure, so the bench's own output is checked instead.

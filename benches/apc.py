@@ -33,7 +33,7 @@ PRESET_BELOW = 4
 SEARCH_CODES = 6              # codes either side of the full-scale estimate
 
 # Input faults of the recorded runs outside CI, chosen by APC_INPUT_FAULT.
-# Their preset sits four codes below full scale, so that a run of eight
+# Their preset sits four codes below full scale, so that the run of seven
 # bursts shows whether the code saturates and raises SAT_HI.
 FAULTS = ("mon_open", "ibias_absent")
 FAULT_PRESET = 123

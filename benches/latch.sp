@@ -1,3 +1,4 @@
+rodapc latch resolution behind the real strobe chain
 * ------------------------------------------------------------------
 * latch.sp  mon_latch resolution behind the real strobe chain
 * ------------------------------------------------------------------
@@ -48,8 +49,9 @@ Rr      sr      vr      2k
 * ------------------------------------------------------------------
 Xlatch  vx vr stb dec vdd 0 mon_latch
 
-* controller input and wire, estimate
-Cdec    dec     0       5f
+* wire estimates as in the top level
+Cstb    stb     0       10f
+Cdec    dec     0       15f
 
 .tran 5p 24n 0 20p
 

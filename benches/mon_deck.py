@@ -111,8 +111,9 @@ Xsink{copy}   ibm{copy} ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=
 Xfront{copy}  mon{copy} iref{copy} ibm{copy} vx{copy} vr{copy} vdd 0 mon_fe
 Xlatch{copy}  vx{copy} vr{copy} stb{copy} dec{copy} vdd 0 mon_latch
 Xstrobe{copy} clk txp arm rst_{group} stb{copy} wclk{copy} fired{copy} vdd 0 strobe_gen
-* controller input and wire, estimate
-Cdec{copy}    dec{copy}   0     5f
+* wire estimates as in the top level
+Cstb{copy}    stb{copy}   0     10f
+Cdec{copy}    dec{copy}   0     15f
 """
 
 

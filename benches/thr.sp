@@ -1,3 +1,4 @@
+rodapc monitor threshold for a long run of ones
 * ------------------------------------------------------------------
 * thr.sp  monitor threshold for a long run of ones
 * ------------------------------------------------------------------
@@ -9,14 +10,17 @@
 Vdd     vdd     0       {vdd}
 Vddl    vddl    0       {vddl}
 
-.param iph=120u
+* The reference may be moved with --at iref=60u for the datasheet.
+.param iref=120u
+.param iph={iref}
+.csparam reference={iref}
 
 * A settled run of ones is a constant photocurrent, so a current source
 * stands in for the photodiode, with the photodiode's own capacitance.
 Iph     vddl    mon     {iph}
 Cpd     mon     vddl    0.3p
 
-Iref    vdd     iref    120u
+Iref    vdd     iref    {iref}
 Ibias   vdd     ibias   20u
 
 * ------------------------------------------------------------------
@@ -26,8 +30,9 @@ Xbias   ibias vbd vbp vcas vbn ibm vdd vddl 0 ld_bias
 Xfront  mon iref ibm vx vr vdd 0 mon_fe
 Xlatch  vx vr stb dec vdd 0 mon_latch
 
-* controller input and wire, estimate
-Cdec    dec     0       5f
+* wire estimates as in the top level
+Cstb    stb     0       10f
+Cdec    dec     0       15f
 
 * ------------------------------------------------------------------
 * Strobe chain, data held at one
@@ -41,7 +46,7 @@ Vrst    rsts    0       pwl(0 0 1.45n 0 1.55n {vdd})
 Rrst    rsts    rst_n   100
 Xstrobe clk txd arm rst_n stb wclk fired vdd 0 strobe_gen
 
-.tran 10p 12n 0 50p
+.tran 10p 10.6n 0 50p
 
 .control
 set num_threads=1
@@ -50,16 +55,18 @@ save v(stb) v(dec) v(vdd)
 * ------------------------------------------------------------------
 * Bisection over the photocurrent
 * ------------------------------------------------------------------
-* Two strobes a step, read from the SR output after each strobe ends.
-* Where they split, the photocurrent is taken as the threshold and the
-* bracket closes on it. The bracket of 50 uA closes to 0.024 uA in 11
-* steps.
-set low = 95e-6
-set high = 145e-6
+* Two strobes a step, read from the SR output just after each strobe
+* ends. Where they split, the photocurrent is taken as the threshold
+* and the bracket closes on it. The bracket of 20% either side of the
+* reference closes to 0.08% of it in 9 steps.
+let low = 0.8 * reference
+let high = 1.2 * reference
+set low = $&low
+set high = $&high
 set low0 = $low
 set high0 = $high
 set step = 0
-while $step lt 11
+while $step lt 9
   let middle = ($low + $high) / 2
   set middle = $&middle
   alterparam iph=$middle
@@ -75,8 +82,8 @@ while $step lt 11
     echo "thr: strobe_gen gave fewer than two strobes"
     quit 1
   end
-  let e1 = s1 + 3e-9
-  let e2 = s2 + 3e-9
+  let e1 = s1 + 1.75e-9
+  let e2 = s2 + 1.75e-9
   let d1 = -10
   let d2 = -10
   meas tran d1 find decn at=e1
@@ -103,7 +110,7 @@ end
 
 * A bracket end that never moved means the threshold was never crossed.
 * Compare the strings as set, because ngspice does not match a string
-* variable against a number written in the deck.
+* variable against a computed number.
 if $low eq $low0 | $high eq $high0
   echo "thr: the threshold lies outside the bracket"
   quit 1

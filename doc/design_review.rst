@@ -92,8 +92,9 @@ that covers it.
        shown only by SAT_HI.
      - Lesser
      - SAT_HI at 127; the end-of-life alarm must cover the case later.
-     - Saturation in the Icarus tests; the transistor run with MON open is
-       listed as not run in signoff/pending.
+     - Saturation in the Icarus tests, and the closed-loop run with MON
+       open (make apc-mon-open), which reached code 127 with SAT_HI at tt
+       (doc/notes/apc_loop.md section 6).
    * - L2
      - The predriver edge at the switch gates was 94 to 110 ps at ss_cold
        against a 90 ps budget.
@@ -167,9 +168,8 @@ held for the plan as written and is fixed as follows.
 =========================================
 
 The circuits depart from the plan where simulation showed the plan could
-not meet its rows. The changes below alter the architecture and have not
-yet had a review of their own by a separate reader, which signoff/pending
-lists.
+not meet its rows. The changes below alter the architecture, and section 4
+gives the findings of their own review.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,129 @@ lists.
      - A 16-bit signed vote counter, and loads and APC_EN applied only
        while both BEN synchroniser stages read low.
      - Cases S3 and R7 (doc/notes/apc_ctrl.md).
+   * - ld_core
+     - Drawn by layout/ld_core.py. The DAC unit is two 3 um fingers of the
+       same W and L, the wire estimates on T, A and B are gone, and the
+       benches simulate the extraction with parallel fingers merged.
+     - Layout, extraction and edges in doc/notes/ld_core_layout.md. The
+       units stay repeated instances, and a merged device draws one
+       mismatch value per bit at the sigma of its total area.
+   * - ld_bias
+     - A 5 V cascode over the VCAS sink, and the VBD diode built from
+       copies of the two-finger DAC unit.
+     - Finding D2 and the unit change of ld_core (doc/notes/ld_bias.md).
+
+4. Review of the changes made during design
+===========================================
+
+The changes of section 3 were read by a reviewer who had no part in them,
+working concrete cases by hand with the kit's model parameters. Where the
+reviewer's count needed a measurement, the project's benches made it (the
+burst bench for D2, the thr bench split by group for D1, the block benches
+at the crossings for D11). No requirement was eased. The table gives each
+finding with the fix made in the circuits and the test or run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The spread budget counted a few mV of offset for the followers and
+       the latch together. With the kit's own coefficients the native
+       followers carry about 3.1 uA of threshold sigma and the lvt input
+       pair about 2.9 uA, each near the 3.15 uA allowed for all.
+     - Blocks the spread row
+     - Not fixed. Eight variants of the comparator input and the bias
+       were judged with 30 samples each (doc/notes/mon_latch.md section
+       3). The best, nfet_01v8 followers in deep n-well with a larger lvt
+       pair, reached 0.0250 but left isolated_240 at 1.3 codes and follow
+       at 7% and was not kept. The row stays open.
+     - thr bench, 30 samples at tt (locked row spread), and the split by
+       group recorded in doc/notes/mon_fe.md.
+   * - D2
+     - VCAS, the drain of the 1.8 V sink XNF, sat at 1.92 V in bursts at
+       ss_cold and reached 2.02 V just after BEN fell.
+     - Device rating
+     - A 5 V cascode XKF over XNF, and a 25 uA bleed that holds the first
+       predriver stage below VDD. What still passes 1.98 V at ff_hot is a
+       40 ps kick of the bit-gate logic of ld_core at the BEN edges, so
+       the row stays open.
+     - burst bench prints burst.rating_v, the highest voltage across any
+       two terminals of every 1.8 V device of ld_core, ld_bias and
+       ld_predrv, held to 1.98 V at every corner by the project row
+       rating.
+   * - D3
+     - CI took 35 minutes, with the three closed-loop runs starting about
+       10 minutes in and a DAC search of 15 transients.
+     - Misses the CI aim
+     - The lock starts with the longest rows, the DAC search uses
+       operating points and the 20 ps step ceiling is kept to the bursts.
+     - Wall and CPU time of the whole CI run in the README.
+   * - D4
+     - The mon bench loaded STB with the latch alone, while the top level
+       adds 10 fF of wire, so the hold came about 14 ps later in the
+       transmitter than in the bench.
+     - Hides part of the hold error
+     - Every bench with STB loads it as the top level does.
+     - mon, thr and latch benches.
+   * - D5
+     - A code load could land inside the preamble, and an end-of-burst step
+       after a gap of under three words landed in the next burst with the
+       DAC gates on.
+     - Corrupts a burst start
+     - The code reaching the DAC is frozen while the synchronised BEN is
+       high, and a step or load waits for the gap.
+     - Icarus test apc_ctrl_frozen_tb (gaps of one, two and three words,
+       a load at each of the first four words of a burst).
+   * - D6
+     - The spread is fixed in uA, so at a 60 uA reference it is about twice
+       the percentage at 120 uA.
+     - Lesser
+     - Recorded for the datasheet.
+     - make spread-record (30 samples at 60 and 240 uA at tt).
+   * - D7
+     - The Vx clamp does not act at tt and ff_hot, and the lvt cascode
+       XNCC is near triode in zeros at the fast, hot, low-supply crossing.
+     - Lesser
+     - None needed. At the fast, hot, low-supply crossing XNCC stays
+       82 mV above its saturation voltage at 240 uA, and the lowest VX in
+       zeros is 0.852 V against VR at 1.210 V.
+     - mon bench at the fast, hot, low-supply crossing (doc/crossings.md).
+   * - D8
+     - With IBIAS absent the monitor is unbiased and decisions follow the
+       latch's offset, so the code can drift to 127.
+     - Lesser
+     - Recorded. The end-of-life alarm must cover it.
+     - make apc-ibias-absent, which reached code 127 with SAT_HI at tt
+       (doc/notes/apc_loop.md section 6).
+   * - D9
+     - The strobe_gen flops are dynamic, so a stopped bit clock can leave
+       STB stuck.
+     - Lesser
+     - CLK must run while RST_N is high, as the datasheet states.
+     - make stopped-clock, recorded in doc/notes/strobe_gen.md.
+   * - D10
+     - Kit devices with m= get one mismatch draw at the sigma of a single
+       copy, so matching judged through them reads too good.
+     - Lesser
+     - Devices whose matching is judged use nf or repeated instances.
+     - burst, eye, power and apc benches with the mirrors of ld_bias
+       as nf devices or repeated instances (doc/notes/ld_bias.md section
+       3), and the DAC units repeated in ld_core.
+   * - D11
+     - At the passive crossing the hold came late (follow 3.54%) and the
+       tail node fell to 0.13 V at 240 uA, and at the slow, cold,
+       high-supply crossing isolated_240 read 0.684 codes.
+     - Lesser
+     - Not fixed. No hold path that tracks the driver is built
+       (doc/notes/strobe_gen.md section 4), and a VH replica foot gated
+       from VBN raised the tail only to 0.199 V with more jitter
+       (doc/notes/ld_bias.md section 4). Both stay open.
+     - Crossing runs in doc/crossings.md, and the rows of
+       benches/crossings.toml run by make crossings.

@@ -21,7 +21,10 @@ START_PS = 2000.0             # first clock edge, after the biases settle
 LAUNCH_PS = 100.0             # data after the clock edge
 RAMP_PS = 100.0               # 0-100% of a linear edge, 60 ps at 20-80%
 SOURCE_OHM = 100.0
-BURSTS = 8                    # closed-loop run of the apc bench
+BURSTS = 7                    # closed-loop run of the apc bench
+
+# Seven bursts are the fewest that judge the apc rows: a loop that meets
+# apc_settle steps down by the sixth, and the seventh gives a set-point.
 
 HERE = pathlib.Path(__file__).resolve().parent
 OUTPUT = HERE.parent / "benches" / "stimulus"

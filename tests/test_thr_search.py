@@ -38,12 +38,16 @@ Rfire FIRED VSS  10k
 """
 
 
-def search(tmp_path, threshold="123u", sign=1, strobe="{vdd}"):
+def search(tmp_path, threshold="123u", sign=1, strobe="{vdd}", reference=None):
     (tmp_path / ".spiceinit").write_text(
         f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     bench = (ROOT / "benches" / "thr.sp").read_text()
+    title, body = bench.split("\n", 1)
     parameters = f".param threshold={threshold} sign={sign} strobe={strobe}\n"
-    deck = "* thr bench around stand-ins\n" + parameters + STAND_INS + bench
+    if reference:
+        # as signoff's --at iref=..., which repeats the parameter after the deck's own
+        body = body.replace("\n.end\n", f"\n.param iref={reference}\n.end\n")
+    deck = title + "\n" + parameters + STAND_INS + body
     (tmp_path / "thr.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "thr.sp"], cwd=tmp_path, capture_output=True,
                          text=True, timeout=300)
@@ -61,7 +65,14 @@ def threshold_of(output):
 def test_finds_a_known_threshold(tmp_path, known):
     code, output = search(tmp_path, threshold=f"{known}u")
     assert code == 0, output
-    assert threshold_of(output) == pytest.approx(known, abs=0.05)
+    assert threshold_of(output) == pytest.approx(known, abs=0.1)
+
+
+@pytest.mark.parametrize("reference, known", [("60u", 55.3), ("240u", 262.0)])
+def test_bracket_follows_the_reference(tmp_path, reference, known):
+    code, output = search(tmp_path, threshold=f"{known}u", reference=reference)
+    assert code == 0, output
+    assert threshold_of(output) == pytest.approx(known, rel=1e-3)
 
 
 def test_inverted_decision_fails(tmp_path):

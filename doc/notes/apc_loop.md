@@ -40,7 +40,7 @@ Device bypass (`.options bypass=1`), which skips the evaluation of devices whose
 
 ## 6. Runs with an input fault
 
-The apc bench runs the closed loop with an input fault when APC_INPUT_FAULT is set to mon_open (the MON pin left open, with the photodiode shorted across VDDL) or ibias_absent (no current into IBIAS). The variable is read by the bench command only, and no circuit block has a switch for it. These runs skip the DAC search, preset the counter to 123, four codes below full scale, and print the codes, the final code and the SAT_HI and SAT_LO levels at the end of the run. They are recorded outside CI, at tt, and the results are listed below.
+The apc bench runs the closed loop with an input fault when APC_INPUT_FAULT is set to mon_open (the MON pin left open, with the photodiode shorted across VDDL) or ibias_absent (no current into IBIAS). The variable is read by the bench command only, and no circuit block has a switch for it. These runs skip the DAC search, preset the counter to 123, four codes below full scale, and print the codes, the final code and the SAT_HI and SAT_LO levels at the end of the run. They are recorded outside CI, at tt, and the results are listed below. Both runs were made with eight bursts, before the bench went to seven (section 7), so their last entry is the code after the eighth burst.
 
 | Fault | Command | Codes before each burst and at the end | final_code | sat_hi | sat_lo |
 |---|---|---|---|---|---|
@@ -48,3 +48,7 @@ The apc bench runs the closed loop with an input fault when APC_INPUT_FAULT is s
 | IBIAS absent | `APC_INPUT_FAULT=ibias_absent signoff sim signoff/rodapc.toml apc --corner tt` | 123 124 125 124 125 125 126 127 127 | 127 | 1 | 0 |
 
 With MON open every decision reads below, and the code climbs one step a burst to 127 and holds there with SAT_HI raised. With IBIAS absent the DAC and the pre-bias carry no current and the monitor is unbiased, so the decisions follow the latch's offset: the code stepped down once and held once on the way, and still reached 127. signoff sim ends with status 1 on both runs, because the rows of the apc bench get no figure from them.
+
+## 7. Seven bursts
+
+The loop runs seven bursts in place of eight. A loop that meets apc_settle steps down by the end of the sixth burst, and the seventh then gives the set-point, so seven are the fewest that judge both rows. The cut saves an eighth of the closed-loop time at each of the three corners, which CI needs to stay within its CPU budget.

@@ -34,20 +34,47 @@ The isolated one must settle within one bit from its own edge at the laser. The 
 
 The photodiode gives 0.30 pF of the MON capacitance, and the common gate, the sink cascode and the wiring of the stack the rest. A wider common gate adds more capacitance than transconductance at 600 uA, because the kit's 0.15 um device is near velocity saturation (gm/Id of about 10 per volt), so the MON pole stays near 95 ps at ss_cold and ff_hot. The earlier count of 80 ps for MON left out the common gate's own output resistance, and the count of 40 ps for the hold node left out the switch resistance.
 
-## 3. Spread budget
+## 3. Spread
 
-The budget below is the sigma of the threshold in uA at 120 uA, counted from device areas.
+### 3.1 Split of the first cut by device group
 
-| Source | Sigma |
-|---|---|
-| I0 sink against its copy at VR, 600 uA, 1600 um2 each | 1.1 uA |
-| Bleed against its copy, 340 uA, 136 um2 each | 1.5 uA |
-| IREF copy, 640 um2 each | 0.2 uA |
-| Load against its copy, 43 um2 each | 0.6 uA |
-| Followers and StrongARM pair, about 3 mV at VX | 1.6 uA |
-| Root sum | 2.5 uA, 2.1% |
+The threshold moves linearly with the threshold-voltage mismatch of each matched pair, so the spread splits into one share a pair. The kit draws only vth0 per device (the combined models' sw_mm_vth0 terms over sqrt(l w mult)), and ngspice reports each draw as the instance parameter delvto. Two measurements of the first cut, both at tt, are listed below.
 
-The thr bench with 30 mismatch samples at tt gave thresholds from 110.0 uA to 126.3 uA, a mean of 118.2 uA and a sigma of 4.54 uA, which is 3.84% of the mean against the specification's 2.67% (8% at three sigma). The measured sigma is nearly twice the count above, so at least one source is larger than its count. The bleed pair, the native followers and the StrongARM pair are the first suspects, and no run has yet split the spread by source. The design of the second pass was never run with mismatch, so it is not known whether this pass made the spread worse.
+- Regression. The thresholds of the 30 samples of `signoff sim signoff/rodapc.toml thr --corner tt --samples 30` (sigma 4.54 uA, mean 118.1 uA) were fitted against the drawn difference of each pair, read with an operating point of the same cells under the same seeds. A run that keeps the instance count draws the same values, which was checked on the followers. The fit leaves 2.0 uA unexplained, which holds the resistors, the capacitors and the fitting noise of 14 groups in 30 samples.
+- Injection. A 5 mV source in series with one gate of a pair moved the threshold of a thr run without mismatch, with 9 bisection steps of 0.09 uA. The share is that sensitivity times the sigma of the pair's drawn difference.
+
+The area scaling of the design review (D1), one group at a time over 30 samples, was not repeated, because each group costs a whole mismatch run while the regression gives every group from one.
+
+| Group | Devices | Sigma of the pair difference | Regression, uA per mV | Injection, uA per mV | Share by regression |
+|---|---|---|---|---|---|
+| Followers | XFX, XFR | 4.58 mV | 0.51 | 0.54 | 2.3 uA |
+| StrongARM input pair | XM1, XM2 | 8.00 mV | 0.42 | 0.73 | 3.3 uA |
+| PMOS cross-coupled pair | XM3, XM4 | 13.1 mV | 0.12 | 0.23 | 1.5 uA |
+| NMOS cross-coupled pair | XM5, XM6 | 27.4 mV | 0.06 | 0.05 | 1.6 uA |
+| Bleed | XPB, XPBR | 0.71 mV | 2.6 | 2.4 | 1.8 uA |
+| I0 sinks | XNB, XNB2 | 0.13 mV | 6.5 | above 6 | 0.8 uA |
+| IREF copy | XNR, XNRD | 0.19 mV | 3.0 | 1.5 | 0.6 uA |
+| Track switches | XSX, XSR | 9.3 mV | 0.02 | 0.05 | 0.2 uA |
+| Sink cascodes, cascodes, common gates, clamps | | | 0.08 to 0.15 | 0.01 to 0.05 | 0.2 to 0.6 uA each |
+
+The two methods agree for the followers and the bleed, where the device moves a current or a voltage directly. For the latch pairs the injected source gives about 1.8 times the regression's sensitivity, and the injected shares add up to more than the measured sigma, so the regression is taken as the split. The followers, the input pair and the cross-coupled pairs carry about 4.6 uA together, and the bleed 1.8 uA, against 3.15 uA allowed for everything (sigma/mean 0.02667 of 118 uA). Cutting the followers and the input pair to about 1.3 uA each, as the design review proposed, is therefore not enough alone, and the cross-coupled pairs and the bleed must come down too.
+
+### 3.2 Redesign attempts
+
+Eight variants of the followers and the latch were tried (mon_latch notes, section 3), all with each bleed device at 656 um2 (w=328 l=2, nearly five times its first area at the same current). The last one, variant 8, met the spread row, and the regression on it (30 samples at tt, with the draws of the PMOS cross-coupled pair scaled to its new area) gives the shares below.
+
+| Group | Sigma of the pair difference | Regression, uA per mV | Share |
+|---|---|---|---|
+| Followers | 1.16 mV | 0.66 | 0.77 uA |
+| StrongARM input pair | 5.92 mV | 0.31 | 1.85 uA |
+| PMOS cross-coupled pair | 6.90 mV | 0.27 | 1.84 uA |
+| NMOS cross-coupled pair | 29.0 mV | 0.04 | 1.14 uA |
+| Bleed | 0.33 mV | 3.4 | 1.12 uA |
+| Track switches | 9.77 mV | 0.04 | 0.36 uA |
+| IREF copy, I0 sinks, cascodes, resets of OP and ON | | | 0.14 to 0.24 uA each |
+| Left unexplained by the fit | | | 1.03 uA |
+
+That run gave a sigma of 2.96 uA on a mean of 118.6 uA, so sigma/mean 0.0250 against the specification's 0.02667, but variant 8 broke isolated_240 at every corner and follow at ss_cold (mon_latch notes, section 3). The cells therefore stay those of the first cut, and the spread row stays open. On the committed cells, with the bench of this pass, `signoff sim signoff/rodapc.toml thr --corner tt --samples 30` gives sigma/mean 0.0513 (sigma 6.21 uA, thresholds 108.8 to 134.3 uA). That run and variant 8's drew the same values for every device, whose counts match, while the first cut's figure of 0.0384 came before ld_bias gained repeated instances, which shifted every later draw, and before STB and DEC carried the top level's loads.
 
 ## 4. Design failures met
 
@@ -71,23 +98,33 @@ At L = 0.15 um the common gate's output resistance of about 4.3 kohm against the
 
 The faster mon bench first searched photodiode gains from 0.94 to 1.08 for every copy. At ff_hot the output stage gives a one level of 131 uA of photocurrent at unit gain, so the threshold of 120 uA lies near a gain of 0.92, and the bench failed with "copy a never crossed its threshold". A coarse run at unit gain now reads the one levels, and each bracket is set from 6% below to 8% above the copy's reference in photocurrent.
 
+### 4.6 Bench time
+
+The mon bench takes nine transients of 20 ns a corner (a coarse run and eight bisection steps), and each transient costs 90 to 120 s of one thread, because the two output stages and five copies of mon_fe, mon_latch and strobe_gen switch at every clock edge. Two ways to cut that were tried, and neither is kept.
+
+- A step ceiling of 200 ps instead of 50 ps gave 1254 time points against 1317, because the clock and data edges set the step.
+- A search that also read the held difference at each latch input, as the latch clock falls, and used it to place the trials. The copies' latches are the same circuit, so their decisions bracket a common deciding difference, and each copy's held differences map it onto its gain. On stand-in blocks it closed every bracket in 5 to 7 transients. On the real cells the copies decided up to about 0.2 mV of held difference apart (the 240 uA copies about 0.5 mV below the 120 uA ones at ss_cold), so end checks placed from the common level seldom straddled a copy's own threshold, and the search still had open brackets after 9 transients at tt, ss_cold and ff_hot. A first form of it that took each threshold at the common level without end checks of its own finished in 5 transients at tt, but read the isolated one 0.07% and isolated_240 0.055 codes away from the bisection.
+
+The bench therefore keeps its bisection. tests/test_mon_search.py runs it around stand-in blocks with known thresholds, in both orders of isolated one against run of seven, with a latch offset, with copies that decide 0.5 mV apart, and in broken cases (a decision of the wrong sign, a threshold outside the bracket, an output that ignores the photocurrent, no strobe), each of which must fail.
+
 ## 5. Results
 
-The mon bench drives the two lasers through ld_bias, ld_predrv and ld_core at the operating points of 120 uA and 240 uA, and each monitor copy has its own strobe_gen. The pattern is 22 bits long, each group of copies leaves reset in the bit that it reads, and each threshold takes a coarse run and eight bisection steps, about 14 minutes of one thread a corner on a shared machine. Its figures are listed below. The ss_cold column was taken with the fixed bracket of section 4.5, which held its thresholds.
+The mon bench drives the two lasers through ld_bias, ld_predrv and ld_core at the operating points of 120 uA and 240 uA, and each monitor copy has its own strobe_gen. The pattern is 22 bits long, each group of copies leaves reset in the bit that it reads, and each threshold takes a coarse run and eight bisection steps. STB carries the top level's 10 fF of wire and DEC its 15 fF. The figures below are from `signoff sim signoff/rodapc.toml mon --corner CORNER` on the committed cells, each about 14.4 minutes of one thread on a loaded machine.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Isolated one, 120 uA | 118.94 uA | 120.45 uA | 119.07 uA |
-| Run of seven, 120 uA | 119.26 uA | 120.45 uA | 119.46 uA |
-| One followed by a one, 120 uA | 118.87 uA | 118.88 uA | 119.07 uA |
-| mon.density_pct | 0.275 | 0.000 | 0.330 |
-| mon.follow_pct | 0.330 | 1.311 | 0.330 |
-| mon.isolated_240_codes | 0.478 | 0.322 | 0.684 |
-| mon.vx_zeros_v | 0.933 V | 0.688 V | 1.202 V |
-| mon.vx_gap_v | 0.916 V | 0.688 V | 1.173 V |
-| VR - VX in zeros and in a gap | 0.395 V, 0.412 V | 0.429 V, 0.429 V | 0.353 V, 0.381 V |
+| Isolated one, 120 uA | 120.58 uA | no figure | 119.26 uA |
+| Run of seven, 120 uA | 120.77 uA | no figure | 119.92 uA |
+| One followed by a one, 120 uA | 118.87 uA | no figure | 118.74 uA |
+| mon.density_pct | 0.163 | no figure | 0.547 |
+| mon.follow_pct | 1.576 | no figure | 0.985 |
+| mon.isolated_240_codes | 0.478 | no figure | 0.684 |
+| mon.vx_zeros_v | 0.934 V | | 1.202 V |
+| mon.vx_gap_v | 0.916 V | | 1.173 V |
 
-The bench resolves each threshold to 0.03% of its reference, so a density of 0 at ss_cold means that both thresholds fell in the same final bracket. isolated_240 misses at ff_hot, where the hold comes about 60 ps before the laser's edge (strobe_gen notes, section 2) and the MON pole is slowest, and it is within 5% of its limit at tt.
+With the latch alone on STB the same cells gave follow 0.33% at tt and ff_hot. At ss_cold the bench failed with "copy a never crossed its threshold": the copies at the isolated one and the run of seven, at both references, read below their threshold at every step up to 8% above the reference. The deck of the previous pass, without the two loads and on the same cells, decided above for every copy at its first step (1% above the reference) at ss_cold, so the loads bring on the failure. The latch bench with the same loads still resolves in 1.24 ns at ss_cold, and the cause in the mon bench is not yet found.
+
+At the fast, hot, low-supply crossing the first run of the bench (`signoff sim CONFIG d7 --corner fast_hot_low`, a copy of the mon deck that saves the drain-source and saturation voltages of XNCC in the 240 uA copy) gave a lowest VX in zeros of 0.852 V against VR at 1.210 V, and XNCC kept at least 82 mV above its saturation voltage at 240 uA and 231 mV at 120 uA.
 
 ## 6. Attempts on density and isolated_240
 
@@ -101,7 +138,8 @@ Three designs have been run in the mon bench against the density row and the pro
 
 ## 7. Open items
 
-- The spread row misses (section 3), and its sources must be split by mismatch runs with one group of devices at a time.
-- The hold instant still moves by about 80 ps across the corners against the laser's edge (strobe_gen notes, section 2).
-- isolated_240 misses at ff_hot (0.68 codes) and has little margin at tt. A hold that tracks the laser's edge and a faster MON pole (about 95 ps at ss_cold and ff_hot) are the two terms left.
-- The clamp holds VX about 0.4 V below VR in zeros, not the 0.3 V of the plan, and the lvt cascode leaves saturation there at ss_cold. The run-of-seven and isolated thresholds are not affected in the bench, but a longer clamp device would restore the margin.
+- The spread row misses on the committed cells (section 3). Variant 8 of the mon_latch notes met it at 0.0250 but broke the monitor's settling.
+- The hold instant still moves by about 80 ps across the corners against the laser's edge, and no hold path that tracks the driver has been built (strobe_gen notes, section 4).
+- isolated_240 misses at ff_hot, and the figures of section 5 show what the top level's STB load did to follow.
+- The clamp holds VX about 0.4 V below VR in zeros, not the 0.3 V of the plan, and the lvt cascode leaves saturation there at ss_cold. At the fast, hot, low-supply crossing it keeps saturation (section 5).
+- The mon bench still takes nine transients a corner (section 4.6).
