@@ -33,7 +33,7 @@ The figure below shows the blocks and the signals between them.
 | Block | File | Function |
 |---|---|---|
 | ld_predrv | spice/ld_predrv.sp | Two-stage CML predriver, high level from a native follower |
-| ld_core | spice/ld_core.sp | Cascoded switch pair, 127-unit DAC, pre-bias sink, dummy load, gate switches |
+| ld_core | spice/ld_core.sp, layout/ld_core.py | Cascoded switch pair, 127-unit DAC, pre-bias sink, dummy load, gate switches; drawn and extracted |
 | ld_bias | spice/ld_bias.sp | Mirrors IBIAS into VBD, VBP, VCAS, VBN and the monitor bias |
 | mon_fe | spice/mon_fe.sp | Common-gate monitor input, reference subtraction, 2 kohm load and clamp |
 | mon_latch | spice/mon_latch.sp | Track-and-hold, StrongARM latch and SR output |
@@ -43,89 +43,57 @@ The figure below shows the blocks and the signals between them.
 
 ## 2. Results
 
-Every figure below comes from the schematic with estimated wire loads. No
-block is drawn yet, so none comes from an extracted layout, and the
-real-number model is not built. The figures at the corners where a row is
-judged were printed by the whole `signoff run signoff/rodapc.toml` of
-`.ci/run`, which ended SIGNOFF OPEN. The figures at other corners (burst at
-tt, apc_settle at ss_cold and ff_hot) were printed by
-`signoff sim signoff/rodapc.toml BENCH --corner CORNER` on the same
-circuits. Limits are the specification's.
+The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.md), and every row that simulates it (eye, mon, burst, power and apc) uses its extracted netlist, with capacitance only and parallel fingers merged. Every other block is a schematic with estimated wire loads, and the real-number model is not built. The figures at the corners where a row is judged were printed by the whole `signoff run signoff/rodapc.toml` of `.ci/run`, which ended SIGNOFF OPEN. Limits are the specification's.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| rise, iref 120 / 240 | eye.rise_ps | at most 200 ps | 23.2 / 28.7 | 23.9 / 31.7 | 25.6 / 32.6 | met |
-| fall, iref 120 / 240 | eye.fall_ps | at most 200 ps | 80.1 / 66.1 | 78.9 / 65.8 | 82.3 / 67.8 | met |
-| jitter, iref 120 / 240 | eye.dj_ps | at most 60 ps | 4.4 / 1.4 | 5.7 / 2.7 | 1.4 / 5.7 | met |
-| rise_stretch, fall_stretch | eye.rise_ps, eye.fall_ps | at most 150 ps at tt | 28.7, 80.1 | | | met (stretch) |
-| density | mon.density_pct | at most 4% | 0.28 | 0.05 | 0.33 | met |
-| density_stretch | mon.density_pct | at most 2% at tt | 0.28 | | | met (stretch) |
-| latch | latch.resolve_ns | at most 1.6 ns | 0.61 | 1.16 | 0.45 | met |
-| spread | thr.threshold_ua | sigma/mean at most 0.02667, 30 samples at tt | 0.0384 | | | open |
-| burst_on | burst.on_ns | at most 5 ns at ff_hot | 1.99 | 3.09 | 1.93 | met |
-| burst_off | burst.off_ns | at most 5 ns at ff_hot | 0.23 | 0.34 | 0.19 | met |
-| off_current | burst.off_ua | at most 50 uA at ff_hot | 5.3 | 5.2 | 5.4 | met |
-| power | power.total_mw | at most 115 mW at tt | 64.7 | | | met |
-| apc_settle | apc.settle_bursts | at most 6 at tt (printed at every corner) | 5 | 4 | 5 | met |
-| apc_setpoint | apc.setpoint_pct | -8% to 8% | 0.86 | 0.91 | -1.71 | met |
-| model_settle, model_density, model_agreement | model.* | | | | | not built |
-| ctrl_bench | ctrl.failures | 0 | | | | not built |
-| ctrl_reset | ctrl.unknowns | 0 | 0 | | | met |
-| flow_setup, flow_hold, flow_route | flow.* | | | | | not built |
+| rise, fall, jitter | eye.* | 200 ps, 200 ps, 60 ps | met | met | met | met |
+| density, latch, apc_settle, apc_setpoint, burst_on, burst_off, off_current, power, ctrl_reset | as named | the specification's | met | met | met | met |
+| spread | thr.threshold_ua | sigma/mean at most 0.02667 | 0.0513 | | | open |
+| model, ctrl_bench, flow rows | | | | | | not built |
 
-In the closed-loop runs the bench finds the lowest code whose one level
-reaches the reference (57 at tt, 61 at ss_cold, 53 at ff_hot), loads the
-counter four codes below it, and lets the controller act. At tt the code
-climbed 53, 54, 55, 56, 57, stepped down after the fifth burst and then
-alternated between 56 and 57. The figure below shows that run; it is drawn
-by `make plots` from the waveforms that `make transmitter` leaves.
+The drawn core has its own configuration, signoff/ld_core.toml, judged on the extracted netlist with the predriver and bias as schematics. In the same CI run it ended SIGNOFF PASS, with zero DRC errors in KLayout and Magic, an LVS match and the planted layout fault caught by LVS.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| edge | core.edge_ps | at most 200 ps | met | met | met | met |
+
+The project adds rows of its own for cases found in the reviews (doc/design_review.rst). They are judged like the locked rows.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| follow | mon.follow_pct | at most 4% | met | 7.97 | met | open |
+| isolated_240 | mon.isolated_240_codes | at most 0.5 codes | met | met | 0.684 | open |
+| rating | burst.rating_v | at most 1.98 V | met | met | 2.03 | open |
+
+In the closed-loop runs the bench finds the lowest code whose one level reaches the reference from operating points of the DAC, loads the counter four codes below it, and runs seven bursts with the controller acting. The per-row figures of the run are in build/signoff/rodapc/spec/table.md after `make test`. The figure below shows the run at tt. It is drawn by `make plots` from the waveforms of that run.
 
 ![Closed-loop APC at tt](doc/apc_tt.png)
 
-The photocurrent peaks about 20% above its one level for less than 100 ps at
-each rising edge that follows a zero. The laser current overshoots there,
-which no row bounds; the monitor path filters it.
-
-The project adds rows of its own for cases found in the review of the plan
-(doc/design_review.rst). They are judged like the locked rows.
-
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| isolated_240 | mon.isolated_240_codes | at most 0.5 codes | 0.48 | 0.34 | 0.68 | open |
-| follow | mon.follow_pct | at most 4% | 0.33 | 1.20 | 0.33 | met |
-| burst_on_cold, burst_off_cold | burst.on_ns, burst.off_ns | printed at ss_cold | | 3.09, 0.34 | | met (stretch) |
-
-The benches also print the headroom of the output stage (vh_v, tail_v and
-cascode_v, the lowest values during ones) and the switch-gate edge. At
-ss_cold and iref 240 the predriver rail VH is 1.33 V, the tail node dips to
-0.15 V for about 40 ps at each switching instant, and the gate edge is
-65 ps. Open items, with their best figures, are listed in signoff/pending.
-
+The mon bench loads STB with the top level's 10 fF of wire besides the latch. With that load the hold comes late at ss_cold, and a one followed by a one reads 8% below a run of seven there, so the follow row is open until a hold path that tracks the driver is built (doc/notes/strobe_gen.md section 4). The device rating row is open at ff_hot, where the bit-gate logic of ld_core kicks about 50 mV above its 1.98 V rail for 40 ps at the BEN edges (doc/notes/ld_bias.md section 2). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md. Open items, with their best figures, are listed in signoff/pending.
 
 ## 3. Use
 
-Two commands cover the work. The first builds the controller and runs the
-whole transmitter in closed loop at the typical corner, the second runs every
-test and the sign-off:
+Two commands cover the work. The first draws and extracts ld_core, builds the controller and runs the whole transmitter in closed loop at the typical corner, and the second runs every test and the sign-off:
 
 ```
 make transmitter
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the
-machine, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog
-and the sky130A PDK under `$PDK_ROOT`. Python 3 with NumPy and pytest runs
-the measurements and their tests. `make test` runs `signoff run` on every
-configuration in signoff/ and then prints signoff/pending. The last line of
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Magic, Netgen, KLayout with its Python module, and the sky130A PDK under `$PDK_ROOT`. Python 3 with NumPy and pytest runs the measurements and their tests. `make test` runs pytest, then `signoff run` on signoff/rodapc.toml and, beside it, on signoff/ld_core.toml, and prints signoff/pending. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-The whole CI run (`bash .ci/run` on a clean clone, with every bench at every
-corner it is judged at, 30 mismatch samples and both planted faults) took
-2,106 s of wall time on this machine's 8 cores, and 174 minutes of CPU. The
-three closed-loop apc runs, about 25 minutes each, are the longest, so a
-machine with 2 cores needs well over an hour.
+The records below are made outside CI, and their results are kept in the notes named.
+
+| Command | Record | Notes |
+|---|---|---|
+| `make crossings` | Each block's shortest bench at the four crossings of the ranges | doc/crossings.md |
+| `make stopped-clock` | STB with the bit clock stopped, at tt, ss_cold and ff_hot | doc/notes/strobe_gen.md |
+| `make apc-mon-open`, `make apc-ibias-absent` | Closed loop at tt with MON open or IBIAS absent | doc/notes/apc_loop.md |
+| `make spread-record` | Spread at 60 and 240 uA, 30 samples at tt (not run yet) | |
+| `make layout-plot`, `make plots` | The figures of this page | |
+
+The whole CI run (`bash .ci/run` on a clean clone, with both configurations side by side) took 1,253 s of wall time on 8 cores, and 141.9 CPU-minutes (user plus system).
 
 ## 4. Repository
 
@@ -137,4 +105,5 @@ machine with 2 cores needs well over an hour.
 | measure/ | Waveform measurements of the benches, and the stimulus generator |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, Icarus testbenches, planted faults and test cases |
-| doc/ | Design review table and notes on design failures |
+| layout/ | klayout.db script of the drawn output core, the finger merge of its extraction and its picture |
+| doc/ | Design review table, crossing records, notes on design failures and figures |
