@@ -104,7 +104,7 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 .PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent spread-record
 
 # Each block's shortest bench at the four crossings of the ranges. The
-# thr bench runs only with samples, so two are drawn for every bench.
+# thr bench runs only with samples, so two are drawn where a row has samples.
 crossings: rtl layout
 	signoff sim benches/crossings.toml eye burst mon latch thr --corner $(CROSSINGS) \
 		--samples 2 --out build/signoff/crossings

@@ -65,7 +65,7 @@ def threshold_of(output):
 def test_finds_a_known_threshold(tmp_path, known):
     code, output = search(tmp_path, threshold=f"{known}u")
     assert code == 0, output
-    assert threshold_of(output) == pytest.approx(known, abs=0.1)
+    assert threshold_of(output) == pytest.approx(known, abs=0.05)
 
 
 @pytest.mark.parametrize("reference, known", [("60u", 55.3), ("240u", 262.0)])

@@ -32,7 +32,7 @@ The tt run was made with device bypass (section 5) and the other two without it.
 
 ## 5. CPU time of the apc bench
 
-The DAC search now runs one operating point per code instead of a transient of 30 ns each, and takes about 10 s at tt with the kit's models loaded. The closed loop takes the rest, 1518 s of the 1528 s of the whole bench at tt (`signoff sim signoff/rodapc.toml apc --corner tt`, on a machine shared with other runs). Its 86,649 time points have a median step of 12.9 ps in the bursts and 16.8 ps in the lead-in and gaps, where the bit clock keeps running, and only 31% and 42% of the steps sit at the 20 ps ceiling.
+The DAC search now runs one operating point per code instead of a transient of 30 ns each, and takes about 10 s at tt with the kit's models loaded. The closed loop takes the rest, 1518 s of the 1528 s of the whole bench at tt (`signoff sim signoff/rodapc.toml apc --corner tt`, on a machine shared with other runs). Its 86,649 time points have a median step of 12.9 ps in the bursts and 16.8 ps before the first burst and in the gaps, where the bit clock keeps running, and only 31% and 42% of the steps sit at the 20 ps ceiling.
 
 Lifting the ceiling was tried on the first 310 ns of the tt loop (lead-in and two bursts, ngspice alone on the loop deck). With the 20 ps ceiling the run took 494 s for 24,558 points, and with a 200 ps ceiling everywhere 452 s for 20,005 points, so the ceiling costs about 8% of the loop even when it is lifted in the bursts too. ngspice 45 has no ceiling that changes with time. A bench-only triangle source whose corners act as temporary breakpoints gave a 20 ps ceiling inside a window and 200 ps outside it in a small test deck, but its corners added steps inside the window (481 points against 353 with a plain ceiling), so it would cost more in the bursts than it saves in the gaps, and it is not used. Gear integration (method=gear) ran slower than the default on the same 310 ns. The ceiling therefore stays at 20 ps throughout.
 
