@@ -76,7 +76,8 @@ stimulus:
 transmitter: setup rtl layout
 	signoff sim signoff/rodapc.toml apc --corner tt
 
-# Figures of the documents, from the folder that make transmitter leaves.
+# Figures of the documents, from the folders that make test and make
+# spread-record leave.
 plots:
 	$(PIP) "matplotlib>=3.7"
 	python3 doc/plots.py
@@ -101,7 +102,7 @@ test: setup all
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent spread-record
+.PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent spread-record dac-record
 
 # Each block's shortest bench at the four crossings of the ranges. The
 # thr bench runs only with samples, so two are drawn where a row has samples.
@@ -114,9 +115,14 @@ crossings: rtl layout
 stopped-clock:
 	signoff sim benches/records.toml stopped_clock --corner tt,ss_cold,ff_hot
 
+# DAC transfer from operating points at every code, for the datasheet.
+dac-record: layout
+	signoff sim benches/records.toml dac --corner tt,ss_cold,ff_hot -j 3 \
+		--out build/signoff/dac_record
+
 # Spread at the ends of the reference span, for the datasheet.
 spread-record:
-	signoff sim signoff/rodapc.toml thr --corner tt --samples 30 --at iref=60u,240u \
+	signoff sim signoff/rodapc.toml thr --corner tt --samples 30 --at iref=60u,240u -j 2 \
 		--out build/signoff/spread_record
 
 # Closed-loop runs with an input fault. signoff sim exits 1 because the

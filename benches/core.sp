@@ -61,8 +61,10 @@ CWVBN vbn  0 30f
 * transient
 * ------------------------------------------------------------------
 
-* 2 ns lead-in, two PRBS7 periods and four spare bits
-.tran 1p 209.4n 0 2p
+* 2 ns lead-in, two PRBS7 periods and four spare bits. A 10 ps step
+* ceiling reads every edge within 1 ps of a 2 ps ceiling at tt, in a
+* third of the time, because the tolerance already sets the step on edges.
+.tran 1p 209.4n 0 10p
 
 .control
 save v(li)

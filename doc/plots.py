@@ -2,12 +2,16 @@
 # ------------------------------------------------------------------
 # plots.py  datasheet figures from bench waveforms
 # ------------------------------------------------------------------
-"""Draw doc/apc_tt.png from the apc bench's waveforms at tt.
+"""Draw the datasheet's figures from the folders of recorded runs.
 
-Run `make transmitter` first; the figure reads the run folder it leaves.
+The figures read the folder that `make test` leaves (build/signoff/rodapc)
+and those of `make spread-record` and `make dac-record`.
 """
 
+import glob
 import pathlib
+import re
+import statistics
 import sys
 
 import matplotlib
@@ -20,11 +24,19 @@ sys.path.insert(0, str(ROOT))
 from measure import apc, stimulus                                     # noqa: E402
 from measure.waveform import MeasureError, read, run                  # noqa: E402
 
-RUN = ROOT / "build" / "signoff" / "rodapc.sim.apc" / "spec" / "apc" / "tt"
+SPEC = ROOT / "build" / "signoff" / "rodapc" / "spec"
+RECORD = ROOT / "build" / "signoff" / "spread_record" / "spec"
+DAC = ROOT / "build" / "signoff" / "dac_record" / "spec" / "dac"
+RUN = SPEC / "apc" / "tt"
 REFERENCE_UA = 120
+SIZE = {"figsize": (6, 3.4), "dpi": 100}
 
 
-def main():
+# ------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------
+
+def closed_loop():
     names = [f"v(code{bit})" for bit in range(apc.CODE_BITS)]
     table = read(RUN / "apc.txt", names + ["v(pd)"])
     time_ns = table["time"] * 1e9
@@ -55,6 +67,111 @@ def main():
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "apc_tt.png")
+    plot.close(figure)
+
+
+# ------------------------------------------------------------------
+# Eye diagrams
+# ------------------------------------------------------------------
+
+def eye(corner):
+    table = read(SPEC / "eye" / f"{corner}_iref_120" / "eye.txt", ["v(li)"])
+    bit = stimulus.BIT_PS * 1e-12
+    period = 127 * bit
+    first = stimulus.START_PS * 1e-12 + period
+    time, current = table["time"], table["v(li)"]
+    inside = (time >= first) & (time < first + period)
+    if inside.sum() < 1000:
+        raise MeasureError(f"eye at {corner}: the second PRBS7 period is missing")
+    phase = ((time[inside] - first) % (2 * bit)) / bit
+    figure, axes = plot.subplots(**SIZE)
+    axes.plot(phase, current[inside] * 1e3, ",", color="C0")
+    axes.set_xlabel("time (bits)")
+    axes.set_ylabel("laser current (mA)")
+    axes.set_title(f"Laser current at {corner}, I_ref = 120 uA, PRBS7, extracted core",
+                   fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / f"eye_{corner}.png")
+    plot.close(figure)
+
+
+# ------------------------------------------------------------------
+# Threshold spread
+# ------------------------------------------------------------------
+
+def thresholds(folder, pattern):
+    values = []
+    for log in sorted(glob.glob(str(folder / "thr" / pattern / "run.log"))):
+        found = re.findall(r"^threshold_ua = ([-0-9.]+)$", pathlib.Path(log).read_text(), re.M)
+        if found:
+            values.append(float(found[-1]))
+    if len(values) < 2:
+        raise MeasureError(f"fewer than two thresholds under {folder}/thr/{pattern}")
+    return values
+
+
+def histogram():
+    values = thresholds(SPEC, "tt_sample_*")
+    figure, axes = plot.subplots(**SIZE)
+    axes.hist(values, bins=12, color="C0", edgecolor="white")
+    axes.axvline(REFERENCE_UA, color="C3", linestyle="--", linewidth=1)
+    axes.set_xlabel("threshold, equivalent monitor current (uA)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"Threshold at I_ref = 120 uA, {len(values)} mismatch samples at tt",
+                   fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "threshold_histogram.png")
+    plot.close(figure)
+
+
+def spread():
+    points = [(60, thresholds(RECORD, "tt_iref_60u_sample_*")),
+              (120, thresholds(SPEC, "tt_sample_*")),
+              (240, thresholds(RECORD, "tt_iref_240u_sample_*"))]
+    references = [reference for reference, _ in points]
+    shares = [100 * statistics.stdev(values) / statistics.mean(values) for _, values in points]
+    figure, axes = plot.subplots(**SIZE)
+    axes.plot(references, shares, "o-", color="C0", label="sigma / mean")
+    axes.axhline(100 * 0.02667, color="C3", linestyle="--", linewidth=1,
+                 label="limit at 120 uA")
+    axes.set_xlabel("I_ref (uA)")
+    axes.set_ylabel("threshold sigma (% of mean)")
+    axes.set_title("Untrimmed set-point spread against the reference, tt", fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "spread.png")
+    plot.close(figure)
+
+
+# ------------------------------------------------------------------
+# DAC transfer
+# ------------------------------------------------------------------
+
+def transfer():
+    figure, axes = plot.subplots(**SIZE)
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        path = DAC / corner / "dac.csv"
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing: run make dac-record first")
+        rows = [line.split(",") for line in path.read_text().splitlines()[1:]]
+        axes.plot([int(code) for code, _ in rows], [float(level) for _, level in rows],
+                  label=corner)
+    axes.set_xlabel("CODE")
+    axes.set_ylabel("laser current (mA), PRE 7")
+    axes.set_title("DAC transfer, operating points, extracted core", fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "dac_transfer.png")
+    plot.close(figure)
+
+
+def main():
+    closed_loop()
+    transfer()
+    for corner in ("tt", "ss_cold"):
+        eye(corner)
+    histogram()
+    spread()
 
 
 if __name__ == "__main__":

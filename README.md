@@ -43,7 +43,7 @@ The figure below shows the blocks and the signals between them.
 
 ## 2. Results
 
-The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.md), and every row that simulates it (eye, mon, burst, power and apc) uses its extracted netlist, with capacitance only and parallel fingers merged. Every other block is a schematic with estimated wire loads, and the real-number model is not built. The figures at the corners where a row is judged were printed by the whole `signoff run signoff/rodapc.toml` of `.ci/run`, which ended SIGNOFF OPEN. Limits are the specification's.
+The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.md), and every row that simulates it (eye, mon, burst, power and apc) uses its extracted netlist, with capacitance only and parallel fingers merged. Every other block is a schematic with estimated wire loads, and the real-number model is not built. The figures at the corners where a row is judged were printed by the whole `signoff run signoff/rodapc.toml` of `.ci/run`, which ended SIGNOFF OPEN. Limits are the specification's. The datasheet (doc/datasheet.md) gives pins, ratings, timing, application information and the recorded characteristics.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -90,8 +90,9 @@ The records below are made outside CI, and their results are kept in the notes n
 | `make crossings` | Each block's shortest bench at the four crossings of the ranges | doc/crossings.md |
 | `make stopped-clock` | STB with the bit clock stopped, at tt, ss_cold and ff_hot | doc/notes/strobe_gen.md |
 | `make apc-mon-open`, `make apc-ibias-absent` | Closed loop at tt with MON open or IBIAS absent | doc/notes/apc_loop.md |
-| `make spread-record` | Spread at 60 and 240 uA, 30 samples at tt (not run yet) | |
-| `make layout-plot`, `make plots` | The figures of this page | |
+| `make spread-record` | Spread at 60 and 240 uA, 30 samples at tt | doc/datasheet.md section 6 |
+| `make dac-record` | Laser current at every code, at tt, ss_cold and ff_hot | doc/datasheet.md section 6 |
+| `make layout-plot`, `make plots` | The figures of this page and of the datasheet | doc/datasheet.md |
 
 The whole CI run (`bash .ci/run` on a clean clone, with both configurations side by side) took 1,253 s of wall time on 8 cores, and 141.9 CPU-minutes (user plus system).
 

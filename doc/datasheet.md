@@ -1,0 +1,172 @@
+# rodapc datasheet
+
+## 1. Description
+
+rodapc is a burst-mode VCSEL driver with digital automatic power control (APC) for the 1.244 Gb/s upstream port of a GPON ONU, in SKY130. A cascoded NMOS current switch steers the current of a 7-bit DAC (80 uA a step, 10.16 mA at full scale) between the laser and a dummy load, and a gated sink adds 0 to 3 mA of pre-bias. The laser current reaches its one and zero levels with 20-80% edges well under 200 ps at every corner, with the output core drawn and extracted.
+
+The power control samples the monitor photodiode only at the end of one-bits. A common-gate stage subtracts the reference current IREF from the monitor current, a track-and-hold freezes the difference at the end of the last bit of a word when that bit is a one, and a StrongARM latch decides whether the one level is above or below the reference. The controller counts the decisions of a burst and steps the modulation code once per burst by their majority. The code is held in a counter between bursts, so the set-point follows the one level and not the mark density, and nothing droops in the gaps.
+
+The block diagram below shows the signals between the blocks.
+
+```
+ TXD_P/N ──> ld_predrv ──SWP/SWN──> ld_core ──OUT──> laser (VDDL) ~~> photodiode ──MON──┐
+                                     ^    ^                                              │
+ CODE[6:0], PRE[3:0], BEN ───────────┘    └── VBD, VBP, VCAS <── ld_bias <── IBIAS       │
+                                                     │ IBM                               v
+ IREF ───────────────────────────────────────────────┴─────────────────────────────> mon_fe
+                                                                                  VX │ VR
+ CLK, TXD_P ──> strobe_gen ──STB───────────────────────────────────────────────> mon_latch
+                  │     ^ ARM                                                        │ DEC
+                  │     │                                                            v
+                  └─WCLK, FIRED──> apc_ctrl (CLK/8) <────────────────────────────────┘
+                                      │ CODE[6:0], SAT_HI, SAT_LO
+                                      └──> ld_core
+```
+
+## 2. Pins
+
+The pins of the top level (spice/rodapc.sp) are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | Core supply, 1.62 to 1.98 V |
+| VDDL | supply | Laser supply, 3.0 to 3.6 V, laser anode and dummy load |
+| OUT | output | Laser cathode, up to VDDL while the laser is off |
+| MON | input | Monitor photodiode anode, current into the pin |
+| TXD_P, TXD_N | input | Complementary CMOS data, 1.244 Gb/s NRZ |
+| CLK | input | Bit clock, 1.244 GHz CMOS, data launched after its rising edge |
+| BEN | input | Burst enable, asynchronous |
+| RST_N | input | Reset, asserted low, asynchronous assert |
+| IBIAS | input | Bias current of 20 uA into the pin |
+| IREF | input | Reference current into the pin, 60 to 240 uA |
+| PRE[3:0] | input | Pre-bias, 200 uA a step, 0 to 3.0 mA |
+| CODE_LD, CODE_IN[6:0] | input | Loads the counter with CODE_IN between bursts |
+| APC_EN | input | Loop enable, the code holds while it is low |
+| CODE[6:0] | output | Modulation code, 80 uA a step |
+| SAT_HI, SAT_LO | output | Counter at 127 or at 0 |
+
+## 3. Absolute maximum ratings
+
+The 1.8 V devices of the output stage, the bias and the predriver are rated at 1.98 V across any two terminals, and the 5 V cascodes carry the rest of the laser supply. The ratings below follow from that. The burst bench prints the highest voltage across any two terminals of every 1.8 V device of ld_core, ld_bias and ld_predrv, from before BEN rises to 20 ns after it falls, as burst.rating_v. It stays within 1.98 V at tt and ss_cold. At ff_hot the bit-gate logic of ld_core kicks its own gates about 50 mV above VDD for about 40 ps at the BEN edges, so the rating row is open (section 10).
+
+| Parameter | Maximum |
+|---|---|
+| VDD to VSS | 1.98 V |
+| VDDL to VSS | 3.6 V |
+| OUT to VSS | VDDL |
+| Any 1.8 V device, between two terminals | 1.98 V |
+| Junction temperature | 85 C |
+
+## 4. Operating conditions
+
+The design is simulated at the corners and crossings below, and every figure of section 5 holds over them except where section 10 says otherwise.
+
+| Parameter | Minimum | Typical | Maximum |
+|---|---|---|---|
+| VDD | 1.62 V | 1.8 V | 1.98 V |
+| VDDL | 3.0 V | 3.3 V | 3.6 V |
+| Temperature | -20 C | 27 C | 85 C |
+| CLK frequency | | 1.244 GHz | |
+| IBIAS | | 20 uA | |
+| IREF | 60 uA | 120 uA | 240 uA |
+| Burst length, gap | 128 bits, 32 bits as judged | | |
+
+The corners of the sign-off are tt (1.8 V, 3.3 V, 27 C), ss_cold (ss, 1.62 V, 3.0 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 3.6 V, 85 C, resistors and capacitors low). The four crossings of these ranges are recorded in doc/crossings.md.
+
+The laser and photodiode of every figure are the bench model of the specification: 1.5 V turn-on, 40 ohm, 0.4 pF, 1 mA threshold and 0.3 W/A, with a photodiode of 0.08 A/W and 0.3 pF.
+
+## 5. Electrical characteristics
+
+The figures of every row at each corner are printed by `make test` into build/signoff/rodapc/spec/table.md and build/signoff/ld_core/spec/table.md, and the README's results table gives their status. doc/characteristics.py writes the table of this section from those runs, and it has not yet been run into this page.
+
+<!-- characteristics begin -->
+<!-- characteristics end -->
+
+The rows named isolated_240, follow and rating are the project's own, added where the design reviews found a case that the specification's rows do not reach. A stretch row gates nothing.
+
+## 6. Typical characteristics
+
+The figures of this section are drawn by `make plots` (doc/plots.py) from the run folders of `make test` and `make spread-record`.
+
+The eye of the laser current at tt and at ss_cold, with the drawn core extracted, is shown below (second PRBS7 period at I_ref = 120 uA, code 58 and PRE 7).
+
+![Eye at tt](eye_tt.png)
+
+![Eye at ss_cold](eye_ss_cold.png)
+
+The closed loop at tt is shown below. The counter is loaded four codes below the lowest code whose one level reaches the reference, and the code climbs one step a burst until the first step down, after which it dithers about the set-point.
+
+![Closed-loop APC at tt](apc_tt.png)
+
+The threshold of the 30 mismatch samples of the spread row is shown below as a histogram.
+
+![Threshold histogram](threshold_histogram.png)
+
+The untrimmed spread is fixed in microamperes rather than in percent, so it grows in share as the reference falls. The spread record (`make spread-record`, 30 samples at tt at each end of the reference span) gave the figures below. At 60 uA one sample decided outside the bench's bracket of 20% either side of the reference and gave no value, so the figure there is from 29 samples and understates the spread.
+
+| I_ref | Samples | Mean threshold | Sigma | Sigma / mean |
+|---|---|---|---|---|
+| 60 uA | 29 of 30 | 60.89 uA | 5.76 uA | 0.0946 |
+| 240 uA | 30 | 240.89 uA | 6.19 uA | 0.0257 |
+
+![Spread against the reference](spread.png)
+
+The DAC transfer below is the laser current at every code with PRE 7, from operating points of ld_bias, ld_predrv and the extracted ld_core (`make dac-record`). Its figures at the three corners are listed below, with INL and DNL against the straight line through codes 0 and 127.
+
+| Corner | Current at code 0 | Step | INL | DNL |
+|---|---|---|---|---|
+| tt | 1.373 mA | 79.38 uA | 1.52 LSB | 0.057 LSB |
+| ss_cold | 1.321 mA | 76.03 uA | 1.78 LSB | 0.074 LSB |
+| ff_hot | 1.420 mA | 83.28 uA | 1.64 LSB | 0.067 LSB |
+
+![DAC transfer](dac_transfer.png)
+
+The loop does not need a linear DAC, because it only steps the code by one and a DNL well under one LSB keeps every step positive. The noise of the monitor path (specification section 2.6) has not been estimated yet and stands in signoff/pending.
+
+## 7. Timing
+
+CLK is divided into eight-bit words by a self-correcting Johnson counter in strobe_gen, which gives the word clock WCLK (6.43 ns) to the controller. The strobe gate latches the last bit of a word ANDed with TXD_P and ARM while CLK is low, and STB rises at the next rising edge of CLK and lasts two bits. The track-and-hold of mon_latch closes as STB rises, and the StrongARM decides on the held pair for the rest of STB. The controller samples FIRED and DEC once a word, at a WCLK edge at least 2.4 ns after the strobe. So the loop takes at most one decision a word.
+
+The hold instant is taken from the strobe flop, whose delay follows the process, while the laser's edge comes at a nearly constant time after CLK. The track gate therefore closes about 25 ps before the laser's falling mid-swing at tt, about 16 ps after it at ss_cold (more with the wiring of the top level), and about 63 ps before it at ff_hot (doc/notes/strobe_gen.md sections 2 and 4).
+
+BEN is asynchronous. The controller synchronises it in two WCLK flops and raises ARM one word after it sees BEN high, so no strobe falls inside the burst-enable on-time. Decisions pass a pipeline of four words before they reach the vote counter, and the pipeline is discarded when the synchronised BEN falls, so no decision taken after the laser turned off is counted. Every change of the code, a step or a load, waits for a WCLK edge at which both synchroniser stages read BEN low. In gaps of two words or more the step comes three word clocks after BEN falls. A gap of one word defers the step to the next gap, and the votes of both bursts add up into one step. CODE_LD and APC_EN are synchronised in the same way and act only between bursts.
+
+The flops of strobe_gen are dynamic, so CLK must keep running while RST_N is high. A clock that stops inside a strobe leaves STB high for at least 20 us at ss_cold, and at ff_hot a clock that rests high in the middle of a word lets leakage raise STB within 1 us. No decision is counted in either case, because WCLK stops with CLK (`make stopped-clock`, doc/notes/strobe_gen.md section 5).
+
+## 8. Application information
+
+IBIAS sets every bias of the transmitter through the mirrors of ld_bias and must be 20 uA from a current source. With IBIAS absent the DAC and the pre-bias carry no current and the monitor is unbiased, and the code drifts to 127 (doc/notes/apc_loop.md section 6).
+
+IREF sets the one level. With a photodiode of responsivity R (A/W) on a laser of slope efficiency S (W/A) and threshold I_th, the loop settles where the monitor current of a one equals IREF, so the one level is I_th + IREF / (R S). With the model of section 4 (0.024 A/A) an IREF of 120 uA gives a one level of 6.0 mA. IREF must lie between 60 and 240 uA. Because the untrimmed spread is about 6 uA of threshold sigma (section 6), a reference near the top of the span gives the tightest set-point in percent.
+
+PRE sets the zero level, which the loop does not control. It should be chosen from the laser's threshold so that the zero level stays near threshold over temperature, which keeps the extinction ratio near 10 dB. The operating points of the specification are listed below.
+
+| I_ref | One level | PRE | Pre-bias | Modulation code | Modulation |
+|---|---|---|---|---|---|
+| 60 uA | 3.5 mA | 6 | 1.2 mA | 29 | 2.32 mA |
+| 120 uA | 6.0 mA | 7 | 1.4 mA | 58 | 4.64 mA |
+| 240 uA | 11.0 mA | 10 | 2.0 mA | 113 | 9.04 mA |
+| full scale | 13.16 mA | 15 | 3.0 mA | 127 | 10.16 mA |
+
+The counter steps one code a burst. At power-up CODE_IN should be loaded with CODE_LD to a code a few steps below the expected set-point, so that the loop settles within a few bursts without overshoot. APC_EN low holds the code. SAT_HI is raised at code 127, which is also where an open MON pin drives the code (doc/notes/apc_loop.md section 6), so SAT_HI should be read as a fault of the monitor or of the laser.
+
+## 9. Layout of the output core
+
+ld_core is drawn by layout/ld_core.py, a klayout.db script, and is 119.7 um by 219.4 um. The 127 DAC units and 15 pre-bias units form one common-centroid array of 208 sites with a ring of dummies, in which every bit of more than one unit has its centroid on the array's centre. The switch pair is interdigitated about a common centroid in one diffusion, and the two 5 V cascodes, the bit gates and the dummy load sit beside the array. Every net of the 13 mA path is drawn within the kit's current-density limits. The drawn core has no DRC error in KLayout or Magic and matches its schematic in LVS, and every row that simulates ld_core uses its extracted netlist (capacitance only). Floorplan, matching, current density and the extracted capacitance of T, A and OUT are given in doc/notes/ld_core_layout.md.
+
+![Drawn output core](ld_core_layout.png)
+
+## 10. Limitations
+
+The items below are open, with their best figures, and are listed in signoff/pending.
+
+| Item | Best figure | Record |
+|---|---|---|
+| Set-point spread (spread) | sigma/mean 0.0513 against 0.02667, 30 samples at tt | doc/notes/mon_fe.md section 3 |
+| One after a one (follow) | 7.97% against 4% at ss_cold | doc/notes/strobe_gen.md section 4 |
+| Isolated one at 240 uA (isolated_240) | 0.684 codes against 0.5 at ff_hot | doc/notes/mon_fe.md section 6 |
+| Device rating (rating) | 2.03 V against 1.98 V at ff_hot | doc/notes/ld_bias.md section 2 |
+| Tail node at the slow-transistor, fast-passive crossing | 0.136 V against a knee of about 0.22 V | doc/notes/ld_bias.md section 4 |
+| Real-number model, controller testbench, routed controller | not finished | signoff/pending |
+
+The hold instant follows the process while the laser's edge does not, which is the cause of the follow and isolated_240 items. Three hold paths have been tried and none kept the monitor bench working at every corner.
