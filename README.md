@@ -63,7 +63,7 @@ The project adds rows of its own for cases found in the reviews (doc/design_revi
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | follow | mon.follow_pct | at most 4% | met | 7.97 | met | open |
-| isolated_240 | mon.isolated_240_codes | at most 0.5 codes | met | met | 0.684 | open |
+| isolated_240 | mon.isolated_240_codes | at most 0.5 codes | met | met | 0.615 | open |
 | rating | burst.rating_v | at most 1.98 V | met | met | 2.03 | open |
 
 In the closed-loop runs the bench finds the lowest code whose one level reaches the reference from operating points of the DAC, loads the counter four codes below it, and runs seven bursts with the controller acting. The per-row figures of the run are in build/signoff/rodapc/spec/table.md after `make test`. The figure below shows the run at tt. It is drawn by `make plots` from the waveforms of that run.
@@ -94,7 +94,7 @@ The records below are made outside CI, and their results are kept in the notes n
 | `make dac-record` | Laser current at every code, at tt, ss_cold and ff_hot | doc/datasheet.md section 6 |
 | `make layout-plot`, `make plots` | The figures of this page and of the datasheet | doc/datasheet.md |
 
-The whole CI run (`bash .ci/run` on a clean clone, with both configurations side by side) took 1,253 s of wall time on 8 cores, and 141.9 CPU-minutes (user plus system).
+The whole CI run (`bash .ci/run` on a clean clone, with both configurations side by side) took 514 s of wall time on 8 cores, and 56.4 CPU-minutes (user plus system).
 
 ## 4. Repository
 
