@@ -76,8 +76,8 @@ stimulus:
 transmitter: setup rtl layout
 	signoff sim signoff/rodapc.toml apc --corner tt
 
-# Figures of the documents, from the folders that make test and make
-# spread-record leave.
+# Figures of the documents, from the folders that make test, make
+# spread-record and make dac-record leave.
 plots:
 	$(PIP) "matplotlib>=3.7"
 	python3 doc/plots.py

@@ -43,13 +43,8 @@ def load(path):
     with open(path, "rb") as handle:
         text = tomllib.load(handle)
     rows = list(text.get("spec", []))
-    benches = {bench["name"] for bench in text.get("bench", [])}
     included = text.get("include")
-    if included:
-        more_rows, more_benches = load(ROOT / included)
-        rows = more_rows + rows
-        benches |= more_benches
-    return rows, benches
+    return (load(ROOT / included) if included else []) + rows
 
 
 def source(config, row):
@@ -113,11 +108,11 @@ def lines(config, rows, found):
             low, high = min(values.values()), max(values.values())
             typical = f"{values['tt']:g}" if "tt" in values else ""
             name = row["name"] + (f" ({key[1]})" if key[1] else "")
+            met = all(within(row, value) for value in values.values())
             if row.get("stretch"):
-                status = "stretch, met" if all(within(row, v) for v in values.values()) \
-                    else "stretch, missed"
+                status = "stretch, met" if met else "stretch, missed"
             else:
-                status = "met" if all(within(row, v) for v in values.values()) else "open"
+                status = "met" if met else "open"
             out.append(f"| {name} | {row['about']} | {low:g} | {typical} | {high:g} | "
                        f"{limit(row)} | {source(config, row)} | {status} |")
     return out
@@ -134,7 +129,7 @@ def table(run):
         "|---|---|---|---|---|---|---|---|",
     ]
     for config, path in CONFIGS:
-        rows, _ = load(path)
+        rows = load(path)
         body += lines(config, rows, figures(config))
     return "\n".join(body)
 

@@ -32,6 +32,12 @@ REFERENCE_UA = 120
 SIZE = {"figsize": (6, 3.4), "dpi": 100}
 
 
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
+    plot.close(figure)
+
+
 # ------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------
@@ -65,9 +71,7 @@ def closed_loop():
     lower.set_xlabel("time (ns)")
     figure.suptitle("Closed-loop APC at tt, I_ref = 120 uA, counter loaded four codes low",
                     fontsize=9)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "apc_tt.png")
-    plot.close(figure)
+    save(figure, "apc_tt.png")
 
 
 # ------------------------------------------------------------------
@@ -90,9 +94,7 @@ def eye(corner):
     axes.set_ylabel("laser current (mA)")
     axes.set_title(f"Laser current at {corner}, I_ref = 120 uA, PRBS7, extracted core",
                    fontsize=9)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / f"eye_{corner}.png")
-    plot.close(figure)
+    save(figure, f"eye_{corner}.png")
 
 
 # ------------------------------------------------------------------
@@ -119,9 +121,7 @@ def histogram():
     axes.set_ylabel("samples")
     axes.set_title(f"Threshold at I_ref = 120 uA, {len(values)} mismatch samples at tt",
                    fontsize=9)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "threshold_histogram.png")
-    plot.close(figure)
+    save(figure, "threshold_histogram.png")
 
 
 def spread():
@@ -138,9 +138,7 @@ def spread():
     axes.set_ylabel("threshold sigma (% of mean)")
     axes.set_title("Untrimmed set-point spread against the reference, tt", fontsize=9)
     axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "spread.png")
-    plot.close(figure)
+    save(figure, "spread.png")
 
 
 # ------------------------------------------------------------------
@@ -160,9 +158,7 @@ def transfer():
     axes.set_ylabel("laser current (mA), PRE 7")
     axes.set_title("DAC transfer, operating points, extracted core", fontsize=9)
     axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "dac_transfer.png")
-    plot.close(figure)
+    save(figure, "dac_transfer.png")
 
 
 def main():
