@@ -102,7 +102,8 @@ test: setup all
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent spread-record dac-record
+.PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent spread-record dac-record \
+        noise-record
 
 # Each block's shortest bench at the four crossings of the ranges. The
 # thr bench runs only with samples, so two are drawn where a row has samples.
@@ -125,6 +126,12 @@ spread-record:
 	signoff sim signoff/rodapc.toml thr --corner tt --samples 30 --at iref=60u,240u -j 2 \
 		--out build/signoff/spread_record
 
+# Input-referred noise of the monitor path at the ends and middle of
+# the reference span, for the datasheet.
+noise-record:
+	signoff sim benches/records.toml noise --corner tt --at iref=60u,120u,240u \
+		--out build/signoff/noise_record
+
 # Closed-loop runs with an input fault. signoff sim exits 1 because the
 # apc rows get no figure, so the bench's own output is checked instead.
 apc-mon-open: rtl layout
@@ -138,3 +145,5 @@ apc-ibias-absent: rtl layout
 		--out build/signoff/apc_ibias_absent
 	test $$(grep -cE '^(final_code|sat_hi|sat_lo) = [0-9]+$$' \
 		build/signoff/apc_ibias_absent/spec/apc/tt/command.log) -eq 3
+
+include model/model.mk flow/flow.mk

@@ -121,7 +121,17 @@ The DAC transfer below is the laser current at every code with PRE 7, from opera
 
 ![DAC transfer](dac_transfer.png)
 
-The loop does not need a linear DAC, because it only steps the code by one and a DNL well under one LSB keeps every step positive. The noise of the monitor path (specification section 2.6) has not been estimated yet and stands in signoff/pending.
+The loop does not need a linear DAC, because it only steps the code by one and a DNL well under one LSB keeps every step positive.
+
+The input-referred noise of the monitor path at the latch threshold is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The front end, the followers and the track switches are taken from .noise in their tracking state (STB low, photocurrent equal to IREF), with the output noise of the held pair integrated from 1 kHz to 100 GHz and referred to the input through the low-frequency transimpedance. The StrongARM's own noise is added by hand as 2kTγVov/(CΔV), with about 0.3 V of overdrive on the lvt input pair, 8 fF on its integrating nodes and 0.45 V of swing before regeneration, which gives 0.83 mV. The figures below are from `make noise-record` at tt. The two current sinks of mon_fe (XNB and XNB2) carry most of the tracking noise, and the poly resistors contribute their thermal noise.
+
+| I_ref | Transimpedance | Tracking noise | Latch noise | Total | Total in codes |
+|---|---|---|---|---|---|
+| 60 uA | 1.296 kohm | 1.04 uA rms | 0.64 uA rms | 1.22 uA rms | 0.64 |
+| 120 uA | 1.296 kohm | 1.05 uA rms | 0.64 uA rms | 1.23 uA rms | 0.64 |
+| 240 uA | 1.296 kohm | 1.07 uA rms | 0.64 uA rms | 1.25 uA rms | 0.65 |
+
+One code is 1.92 uA of monitor current. A noise of about 0.64 codes rms spreads the decisions of a burst near the set-point, so the majority vote averages it and the code dithers by one step.
 
 ## 7. Timing
 
