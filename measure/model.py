@@ -1,0 +1,297 @@
+# ------------------------------------------------------------------
+# model.py  parameters and figures of the real-number model
+# ------------------------------------------------------------------
+
+import cmath
+import math
+import pathlib
+import re
+
+import numpy
+
+from measure.apc import first_step_down
+from measure.waveform import MeasureError
+
+# ------------------------------------------------------------------
+# Laser and photodiode of the specification
+# ------------------------------------------------------------------
+THRESHOLD_MA = 1.0
+SLOPE_W_A = 0.3
+RESPONSIVITY = 0.08
+CODE_BITS = 7
+
+NAMES = ([f"unit_ua_{bit}" for bit in range(CODE_BITS)]
+         + ["prebias_ma", "laser_tau_ps", "mon_tau_ps", "vx_tau_ps", "hold_tau_ps",
+            "hold_ps", "offset_ua"])
+POLES = ("laser_tau_ps", "mon_tau_ps", "vx_tau_ps", "hold_tau_ps")
+
+
+def monitor_ua(laser_ma):
+    """Monitor current of a settled laser current."""
+    return RESPONSIVITY * SLOPE_W_A * max(laser_ma - THRESHOLD_MA, 0.0) * 1000.0
+
+
+# ------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------
+def check_params(values):
+    names = set(values)
+    if names != set(NAMES):
+        missing = sorted(set(NAMES) - names)
+        unknown = sorted(names - set(NAMES))
+        raise MeasureError(f"parameters missing {missing}, unknown {unknown}")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"parameter {name} is {value}")
+    for bit in range(CODE_BITS):
+        if values[f"unit_ua_{bit}"] <= 0:
+            raise MeasureError(f"unit_ua_{bit} is not positive")
+    for name in POLES:
+        if values[name] < 0:
+            raise MeasureError(f"{name} is negative")
+
+
+def write_params(path, values, comment):
+    check_params(values)
+    lines = [f"# {comment}"]
+    lines += [f"{name:<14}{values[name]:.6g}" for name in NAMES]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such parameter file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise MeasureError(f"{path}:{number}: not a name and a value")
+        name, text = words
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} given twice")
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {text} is not a number") from None
+    check_params(values)
+    return values
+
+
+# ------------------------------------------------------------------
+# DAC
+# ------------------------------------------------------------------
+def dac_units(currents):
+    """Pre-bias in mA and the unit current of each bit in uA.
+
+    currents maps codes 0 and 2**bit to the laser current in A with the
+    data at one.
+    """
+    wanted = [0] + [1 << bit for bit in range(CODE_BITS)]
+    missing = [code for code in wanted if code not in currents]
+    if missing:
+        raise MeasureError(f"the DAC run lacks codes {missing}")
+    zero = currents[0]
+    if zero <= 0:
+        raise MeasureError(f"the pre-bias current is {zero:.4g} A")
+    units = [(currents[1 << bit] - zero) * 1e6 for bit in range(CODE_BITS)]
+    for bit, unit in enumerate(units):
+        if unit <= 0:
+            raise MeasureError(f"bit {bit} adds {unit:.4g} uA")
+    return zero * 1e3, units
+
+
+def one_level_ua(units_ua, prebias_ma, code):
+    modulation = sum(unit for bit, unit in enumerate(units_ua) if code >> bit & 1)
+    return monitor_ua(prebias_ma + modulation / 1000.0)
+
+
+def setpoint_code(units_ua, prebias_ma, reference_ua):
+    """Lowest code whose one level reaches the reference."""
+    for code in range(1 << CODE_BITS):
+        if one_level_ua(units_ua, prebias_ma, code) >= reference_ua:
+            return code
+    raise MeasureError(f"no code reaches {reference_ua:g} uA")
+
+
+# ------------------------------------------------------------------
+# Poles and edges
+# ------------------------------------------------------------------
+def pole_ps(frequency, ratio):
+    """Time constant of a transfer with one dominant pole, in ps.
+
+    ratio is the complex output over input, and its phase is taken from
+    the sign that it has at DC. tan(-phase) / omega is exact for a
+    single pole at any frequency, and near the sum of the time constants
+    for a chain of poles well above the frequency.
+    """
+    if not (frequency > 0 and ratio != 0 and cmath.isfinite(ratio)):
+        raise MeasureError(f"no transfer at {frequency:g} Hz: {ratio}")
+    if ratio.real < 0:
+        ratio = -ratio
+    phase = cmath.phase(ratio)
+    if not -math.pi / 2 < phase <= 0.0:
+        raise MeasureError(f"phase {phase:.4f} rad at {frequency:g} Hz is no lag of one pole")
+    return math.tan(-phase) / (2 * math.pi * frequency) * 1e12
+
+
+def edge(time, value, start, low, high):
+    """20%, 50% and 80% times of the first edge after start, from low to high.
+
+    low and high are the settled levels before and after the edge, so a
+    falling edge has low above high.
+    """
+    if low == high:
+        raise MeasureError("the edge has no swing")
+    times = []
+    for share in (0.2, 0.5, 0.8):
+        level = low + share * (high - low)
+        above = value >= level
+        rising = high > low
+        found = None
+        for index in numpy.nonzero((time[1:] >= start) & (above[1:] != above[:-1]))[0]:
+            if above[index + 1] == rising:
+                v0, v1 = value[index], value[index + 1]
+                found = time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+                break
+        if found is None:
+            raise MeasureError(f"no crossing of {level:.4g} after {start:.4g} s")
+        times.append(float(found))
+    return tuple(times)
+
+
+def edge_tau_ps(times):
+    """Time constant of a single pole with the edge's 20-80% time."""
+    early, _, late = times
+    if late <= early:
+        raise MeasureError("the edge's 80% point comes before its 20% point")
+    return (late - early) / math.log(4) * 1e12
+
+
+def simplify(time, value, tolerance):
+    """Corners of a piecewise-linear curve within tolerance of every sample."""
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value):
+        raise MeasureError("a waveform needs two samples or more")
+    kept = [0]
+    anchor = 0
+    index = 1
+    while index < len(time) - 1:
+        span = slice(anchor + 1, index + 2)
+        line = numpy.interp(time[span], [time[anchor], time[index + 1]],
+                            [value[anchor], value[index + 1]])
+        if numpy.max(numpy.abs(line - value[span])) > tolerance:
+            kept.append(index)
+            anchor = index
+        index += 1
+    kept.append(len(time) - 1)
+    return time[kept], value[kept]
+
+
+# ------------------------------------------------------------------
+# Threshold search
+# ------------------------------------------------------------------
+class Bracket:
+    """Bisection of a level between a low end read below and a high end read above."""
+
+    def __init__(self, low, high):
+        if not low < high:
+            raise MeasureError(f"bracket {low:g} to {high:g} is empty")
+        self.low, self.high = low, high
+        self.start = (low, high)
+
+    @property
+    def middle(self):
+        return (self.low + self.high) / 2
+
+    def update(self, above):
+        if above:
+            self.high = self.middle
+        else:
+            self.low = self.middle
+
+    def result(self):
+        """The middle of the closed bracket; an end that never moved fails."""
+        if self.low == self.start[0] or self.high == self.start[1]:
+            raise MeasureError(f"the threshold lies outside {self.start[0]:g} to {self.start[1]:g}")
+        return self.middle
+
+
+def bisect(decide, brackets, steps):
+    """Close several brackets at once. decide takes their middles and
+    returns one "above" decision for each."""
+    for _ in range(steps):
+        decisions = decide([bracket.middle for bracket in brackets])
+        if len(decisions) != len(brackets):
+            raise MeasureError(f"{len(decisions)} decisions for {len(brackets)} brackets")
+        for bracket, above in zip(brackets, decisions):
+            bracket.update(above)
+    return [bracket.result() for bracket in brackets]
+
+
+# ------------------------------------------------------------------
+# Model records
+# ------------------------------------------------------------------
+def parse_bursts(text):
+    """Codes before each burst and after the last, and each burst's one level."""
+    codes, ones = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("code", "one"):
+            continue
+        if len(words) != 3:
+            raise MeasureError(f"model output: cannot read '{line}'")
+        try:
+            index = int(words[1])
+            value = int(words[2]) if words[0] == "code" else float(words[2])
+        except ValueError:
+            raise MeasureError(f"model output: cannot read '{line}'") from None
+        (codes if words[0] == "code" else ones)[index] = value
+    count = len(ones)
+    if count == 0 or sorted(ones) != list(range(count)) or sorted(codes) != list(range(count + 1)):
+        raise MeasureError(f"model output holds {len(codes)} codes and {count} one levels")
+    return [codes[index] for index in range(count + 1)], [ones[index] for index in range(count)]
+
+
+def parse_threshold(text):
+    found = re.findall(r"^threshold_ua (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"model output holds {len(found)} thresholds")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"model threshold {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"model threshold is {value}")
+    return value
+
+
+def settle_bursts(codes):
+    """Bursts until the code first steps down."""
+    return first_step_down(codes)
+
+
+def settled_one_ua(codes, ones, least=4):
+    """Mean one level of the bursts after the first step down."""
+    settled = first_step_down(codes)
+    after = ones[settled:]
+    if len(after) < least:
+        raise MeasureError(f"{len(after)} bursts follow the first step down, fewer than {least}")
+    return float(numpy.mean(after))
+
+
+def density_pct(sparse_ua, dense_ua):
+    """Set-point at density 1/8 against 7/8, in percent of the latter."""
+    if dense_ua <= 0:
+        raise MeasureError(f"the dense set-point is {dense_ua:g} uA")
+    return abs(sparse_ua - dense_ua) / dense_ua * 100
+
+
+def threshold_error_ua(model, transistors):
+    """Worse absolute difference over the reads both give."""
+    if set(model) != set(transistors) or not model:
+        raise MeasureError(f"model reads {sorted(model)} and transistors {sorted(transistors)}")
+    return max(abs(model[read] - transistors[read]) for read in model)

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# records.py  long runs of the model at one corner
+# ------------------------------------------------------------------
+
+import argparse
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import model                                          # noqa: E402
+from measure.waveform import MeasureError, run                     # noqa: E402
+
+REFERENCE_UA = 120.0
+PRESET_BELOW = 4
+GPON_WORDS = 19000
+START_CODES = (0, 127)
+START_BURSTS = 80
+DENSITY_BURSTS = 20
+REFERENCE_BURSTS = 20
+REFERENCES_UA = range(60, 241, 20)
+LAST_BURSTS = 10
+
+
+class Model:
+    def __init__(self, program, params, folder):
+        self.program, self.params, self.folder = program, params, folder
+
+    def bursts(self, name, **arguments):
+        command = ["vvp", "-n", str(self.program), f"+params={self.params}", "+mode=bursts"]
+        command += [f"+{key}={value}" for key, value in arguments.items()]
+        result = subprocess.run(command, capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+            raise MeasureError(f"the model run {name} failed; see {self.folder / name}.log")
+        return result.stdout
+
+
+def write(path, header, rows):
+    path.write_text(header + "\n" + "\n".join(",".join(str(value) for value in row) for row in rows) + "\n")
+
+
+def gpon(runs, units, prebias, folder):
+    """One burst of a whole GPON frame from four codes low."""
+    preset = model.setpoint_code(units, prebias, REFERENCE_UA) - PRESET_BELOW
+    output = runs.bursts("gpon", code=preset, bursts=1, length=GPON_WORDS * 8)
+    codes, ones = model.parse_bursts(output)
+    votes = [line.split()[2] for line in output.splitlines() if line.startswith("votes ")]
+    if len(votes) != 1:
+        raise MeasureError("the GPON run printed no vote count")
+    write(folder / "model_gpon.csv", "code_before,code_after,votes_at_burst_end,one_ua",
+          [(codes[0], codes[1], votes[0], f"{ones[0]:.3f}")])
+
+
+def starts(runs, folder):
+    """Codes burst by burst from either end of the counter."""
+    rows = []
+    for start in START_CODES:
+        codes, _ = model.parse_bursts(runs.bursts(f"start_{start}", code=start, bursts=START_BURSTS))
+        rows += [(start, burst, code) for burst, code in enumerate(codes)]
+    write(folder / "model_starts.csv", "start_code,burst,code", rows)
+
+
+def settled(codes, ones):
+    """First step down, or "none" where the votes tie at one code for
+    good, and the mean one level of the last bursts."""
+    try:
+        step = model.settle_bursts(codes)
+    except MeasureError:
+        step = "none"
+    return step, float(sum(ones[-LAST_BURSTS:]) / LAST_BURSTS)
+
+
+def densities(runs, units, prebias, folder):
+    """Settled one level against the share of ones, 1/16 to 15/16."""
+    preset = model.setpoint_code(units, prebias, REFERENCE_UA) - PRESET_BELOW
+    rows = []
+    for ones in range(1, 16):
+        output = runs.bursts(f"density_{ones}", code=preset, bursts=DENSITY_BURSTS,
+                             pattern="ones", ones=ones)
+        step, level = settled(*model.parse_bursts(output))
+        rows.append((ones, step, f"{level:.3f}", f"{(level - REFERENCE_UA) / REFERENCE_UA * 100:.3f}"))
+    write(folder / "model_density.csv", "ones_in_16,first_step_down,setpoint_ua,error_pct", rows)
+
+
+def references(runs, units, prebias, folder):
+    """Settled one level against the reference, PRBS7 bursts."""
+    rows = []
+    for reference in REFERENCES_UA:
+        preset = model.setpoint_code(units, prebias, reference) - PRESET_BELOW
+        output = runs.bursts(f"reference_{reference}", code=preset, iref=reference,
+                             bursts=REFERENCE_BURSTS)
+        step, level = settled(*model.parse_bursts(output))
+        rows.append((reference, step, f"{level:.3f}", f"{(level - reference) / reference * 100:.3f}"))
+    write(folder / "model_reference.csv", "iref_ua,first_step_down,setpoint_ua,error_pct", rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="long runs of the model at one corner")
+    parser.add_argument("record", choices=["gpon", "starts", "density", "reference"])
+    parser.add_argument("params")
+    parser.add_argument("folder")
+    args = parser.parse_args()
+
+    folder = pathlib.Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = model.read_params(args.params)
+    units = [values[f"unit_ua_{bit}"] for bit in range(model.CODE_BITS)]
+    prebias = values["prebias_ma"]
+
+    program = folder / f"model_tb_{args.record}.vvp"
+    sources = [ROOT / "rtl" / "apc_ctrl.sv", ROOT / "model" / "rodapc_model.sv",
+               ROOT / "model" / "model_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(s) for s in sources], check=True)
+    runs = Model(program, pathlib.Path(args.params).resolve(), folder)
+
+    if args.record == "gpon":
+        gpon(runs, units, prebias, folder)
+    elif args.record == "starts":
+        starts(runs, folder)
+    elif args.record == "density":
+        densities(runs, units, prebias, folder)
+    else:
+        references(runs, units, prebias, folder)
+
+
+if __name__ == "__main__":
+    run("records", main)

@@ -1,0 +1,155 @@
+# ------------------------------------------------------------------
+# test_model_sv.py  real-number model in Icarus
+# ------------------------------------------------------------------
+
+import math
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from measure import model
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SOURCES = [ROOT / "rtl" / "apc_ctrl.sv", ROOT / "model" / "rodapc_model.sv",
+           ROOT / "model" / "model_tb.sv"]
+
+# Every pole but one is taken out, the zero level gives no monitor
+# current (1 mA pre-bias) and the hold falls at the laser's edge, so each
+# response has a closed form.
+QUIET = {f"unit_ua_{bit}": 80.0 * (1 << bit) for bit in range(7)}
+QUIET.update(prebias_ma=1.0, laser_tau_ps=0.0, mon_tau_ps=0.0, vx_tau_ps=0.0,
+             hold_tau_ps=0.0, hold_ps=0.0, offset_ua=0.0)
+BIT_NS = 0.804
+
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "model_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(path)] + [str(s) for s in SOURCES], check=True)
+    return path
+
+
+def run(program, params, **arguments):
+    command = ["vvp", "-n", str(program), f"+params={params}"]
+    command += [f"+{key}={value}" for key, value in arguments.items()]
+    return subprocess.run(command, capture_output=True, text=True, timeout=60)
+
+
+def params_file(tmp_path, **changes):
+    values = dict(QUIET, **changes)
+    path = tmp_path / "test.params"
+    model.write_params(path, values, "test")
+    return path
+
+
+def trace(program, params, bits):
+    result = run(program, params, mode="trace", code=62, bits=bits)
+    assert result.returncode == 0, result.stdout + result.stderr
+    launches = {}
+    rows = []
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if words[0] == "launch":
+            launches[int(words[1])] = float(words[2])
+        elif words[0] == "trace":
+            rows.append([float(word) for word in words[1:]])
+    return launches, rows
+
+
+def at(rows, time_ns, column):
+    return min(rows, key=lambda row: abs(row[0] - time_ns))[column]
+
+
+# ------------------------------------------------------------------
+# Poles
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("name, column", [("laser_tau_ps", 1), ("mon_tau_ps", 2),
+                                          ("vx_tau_ps", 3), ("hold_tau_ps", 4)])
+def test_each_pole_has_its_step_response(program, tmp_path, name, column):
+    params = params_file(tmp_path, **{name: 200.0})
+    launches, rows = trace(program, params, "0111")
+    edge = launches[1]
+    low = at(rows, edge - 0.05, column)
+    high = at(rows, launches[3] + 0.7, column)
+    assert high > low
+    for tau_count in (0.5, 1.0, 2.0):
+        share = (at(rows, edge + 0.2 * tau_count, column) - low) / (high - low)
+        assert share == pytest.approx(1 - math.exp(-tau_count), abs=0.02)
+
+
+def test_isolated_one_reads_its_known_share(program, tmp_path):
+    # With MON alone at 400 ps, the isolated one starts from what two
+    # zeros left of the run of seven, rises for one bit and is held at its
+    # falling edge, so its threshold is the reference over that share.
+    params = params_file(tmp_path, mon_tau_ps=400.0)
+    left = math.exp(-2 * BIT_NS / 0.4)
+    share = 1 - (1 - left) * math.exp(-BIT_NS / 0.4)
+    found = {}
+    for read in ("isolated", "run"):
+        result = run(program, params, mode="threshold", code=62, read=read)
+        assert result.returncode == 0, result.stdout + result.stderr
+        found[read] = model.parse_threshold(result.stdout)
+    assert found["run"] == pytest.approx(120.0, abs=0.05)
+    assert found["isolated"] == pytest.approx(120.0 / share, rel=0.002)
+
+
+# ------------------------------------------------------------------
+# Latch offset
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("offset", [5.0, -5.0])
+def test_offset_moves_the_threshold_its_own_way(program, tmp_path, offset):
+    params = params_file(tmp_path, offset_ua=offset, mon_tau_ps=80.0)
+    result = run(program, params, mode="threshold", code=62, read="run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert model.parse_threshold(result.stdout) == pytest.approx(120.0 + offset, abs=0.05)
+
+
+# ------------------------------------------------------------------
+# Density
+# ------------------------------------------------------------------
+def settled(program, params, pattern, code):
+    result = run(program, params, mode="bursts", code=code, bursts=8, pattern=pattern)
+    assert result.returncode == 0, result.stdout + result.stderr
+    codes, ones = model.parse_bursts(result.stdout)
+    return model.settled_one_ua(codes, ones)
+
+
+def test_density_of_a_slow_monitor_pole(program, tmp_path):
+    # The sparse loop settles where an isolated one reads the reference,
+    # 1 / 0.866 of it (15.5%), within a code of 1.92 uA either way.
+    params = params_file(tmp_path, mon_tau_ps=400.0)
+    share = 1 - math.exp(-BIT_NS / 0.4)
+    sparse = settled(program, params, "sparse", 70)
+    dense = settled(program, params, "dense", 61)
+    assert dense == pytest.approx(120.0, abs=1.92)
+    assert model.density_pct(sparse, dense) == pytest.approx((1 / share - 1) * 100, abs=2.0)
+
+
+def test_density_of_fast_poles_is_within_a_code(program, tmp_path):
+    params = params_file(tmp_path, mon_tau_ps=80.0, vx_tau_ps=60.0, hold_tau_ps=60.0,
+                         laser_tau_ps=45.0)
+    sparse = settled(program, params, "sparse", 60)
+    dense = settled(program, params, "dense", 60)
+    assert model.density_pct(sparse, dense) < 1.7
+
+
+# ------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------
+@pytest.mark.parametrize("case", ["model_missing.params", "model_unknown.params",
+                                  "model_garbled.params", "model_twice.params",
+                                  "model_negative.params", "model_absent.params"])
+def test_bad_parameter_file_stops_the_model(program, case):
+    result = run(program, CASES / case, mode="threshold", code=58, read="run")
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
+    assert "threshold_ua" not in result.stdout
+
+
+def test_no_parameter_file_stops_the_model(program):
+    result = subprocess.run(["vvp", "-n", str(program), "+mode=threshold", "+code=58", "+read=run"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr

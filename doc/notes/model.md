@@ -1,0 +1,164 @@
+# Real-number model of the APC loop
+
+## 1. Model
+
+model/rodapc_model.sv models the output stage, the laser and photodiode of the specification, and the monitor path as a chain of single poles in units of monitor current, and instantiates rtl/apc_ctrl.sv unchanged. The laser current follows its target
+
+    I_target = 0 with BEN low, else I_pre + TXD * sum over set bits of I_unit,k
+
+through the laser pole. The photocurrent is 0.08 A/W * 0.3 W/A * (I_laser - 1 mA) above the threshold and zero below it, scaled by monitor_gain (1 unless a threshold search moves it). MON follows the photocurrent, VX follows MON, and the hold node follows VX while the switches track. Each pole is advanced with the exact response to an input that moves linearly over the step, and a step ends at every 5 ps, at every edge of TXD or BEN and at the hold, so edges and the hold fall at their own times.
+
+The strobe is gated as in strobe_gen: the last bit of a word is strobed when it is a one and ARM is high. The hold closes ln 2 * laser_tau_ps + hold_ps after the launch of the next bit, that is hold_ps after the laser's own 50% crossing, and the latch decides above when the held value exceeds I_ref + offset_ua. The code reaches the DAC only while BEN is low, as in ld_core.
+
+The parameters are read from the file named by +params. A missing file, a missing, repeated or unknown name, an unreadable line, a unit current that is not positive, a negative time constant or a hold before the clock edge stops the model with $fatal. They are listed below.
+
+| Name | Meaning | Taken from |
+|---|---|---|
+| unit_ua_0 to unit_ua_6 | Laser current added by each code bit, data at one | Operating points of ld_bias, ld_predrv and ld_core with the laser, code 2^k against code 0, PRE 7 |
+| prebias_ma | Laser current at code 0, data at one, PRE 7 | Same operating points |
+| laser_tau_ps | Laser current pole | 20-80% time over ln 4 of the rising and falling edges of a run of seven at code 58, mean of the two |
+| mon_tau_ps | MON pole | AC run of mon_fe and mon_latch, tracking, I_mon = I_ref = 120 uA, tan(-phase) / omega of V(MON) / I_photo at 300 MHz |
+| vx_tau_ps | VX pole, with the cascode node | Same run, V(VX) / V(MON) |
+| hold_tau_ps | Tracking pole of the hold node | Same run, V(HX) / V(VX), HX inside mon_latch |
+| hold_ps | Hold against the laser's falling 50% crossing | Track gate of mon_latch at VDD/2 in the threshold run, against the laser current of the output stage run |
+| offset_ua | Latch offset in monitor current | Shift that puts the model's run-of-seven threshold on the transistors' |
+
+The poles are read at 300 MHz because the bias nodes VG and VGC of mon_fe, held by their MIM capacitors, make slow pole-zero pairs that take the phase at MON to zero near 20 MHz. Between 200 and 400 MHz the three time constants at tt stay within 1 ps of their values at 300 MHz.
+
+## 2. Model bench
+
+benches/model.py is the command bench model. At the run's corner it simulates through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+
+1. the DAC operating points, eight of them,
+2. the AC run of mon_fe and mon_latch for the three monitor poles,
+3. a transient of ld_bias, ld_predrv and ld_core with the laser at code 58 and PRE 7, with seven zeros, a run of seven and an isolated one (0010 after the run),
+4. seven transients of two monitor paths, each mon_fe, mon_latch and strobe_gen with the top level's loads on STB and DEC, one read at the end of the run of seven and one at the end of the isolated one. The photocurrent recorded in step 3 drives both through a gain, and a bisection of the gains gives the equivalent monitor current at the latch threshold of each, to within 0.14 uA.
+
+It then writes model.params into the run folder, compiles the model with model/model_tb.sv in Icarus, finds the model's thresholds by the same definition (a bisection of monitor_gain over the same bit pattern), and runs the loop.
+
+- model.settle_bursts: for I_ref of 60, 120, 180 and 240 uA the counter is loaded four codes below the lowest code whose one-level monitor current reaches I_ref by the model's DAC, and PRBS7 bursts of 128 bits with 32-bit gaps are run. The figure is the worst count of bursts until the code first steps down.
+- model.density_pct: the same start at 120 uA with 24 bursts of a word pattern 0000 0001 (density 1/8) and of 0111 1111 (density 7/8). The strobed bit is the word's last, so the loop reads isolated ones against the ends of runs of seven. The settled one level is the mean one-level monitor current of the bursts after the first step down, and the figure is the difference in percent of the 7/8 value.
+- model.threshold_err_ua: the worse absolute difference of the isolated-one and run-of-seven thresholds, model against transistors. Because offset_ua is fitted on the run of seven, the run's difference is within the search resolution, and the isolated one tests the poles and the hold.
+
+The photocurrent of the threshold runs is held at its zero level until the third bit, before the pre-bias has turned on in step 3 (section 5.4).
+
+## 3. Results
+
+The figures below are from `signoff sim signoff/rodapc.toml model --corner CORNER --out build/model/CORNER`, with ld_core extracted and the other blocks as schematics.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model.settle_bursts (worst of 60, 120, 180, 240 uA) | 5 | 6 | 5 |
+| Settling at 60, 120, 180, 240 uA | 5, 5, 5, 5 | 6, 6, 6, 6 | 5, 5, 5, 5 |
+| model.density_pct | 0 | 0 | 0 |
+| Settled one level, density 1/8 and 7/8 | 120.69 uA | 126.83 uA | 119.22 uA |
+| model.threshold_err_ua | 0.136 | 0.499 | 0.510 |
+| Threshold, isolated one, transistors and model | 119.86, 120.00 uA | 126.61, 127.11 uA | 119.30, 119.81 uA |
+| Threshold, run of seven, transistors and model | 119.86, 119.86 uA | 126.89, 126.90 uA | 119.58, 119.58 uA |
+| CPU time of the bench | 2.0 min | 2.1 min | 2.2 min |
+
+The parameters of the same runs are listed below.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| unit_ua_0 | 83.92 | 80.23 | 88.83 |
+| unit_ua_6 | 5200.3 | 5001.2 | 5464.1 |
+| prebias_ma | 1.373 | 1.321 | 1.420 |
+| laser_tau_ps | 42.7 | 42.9 | 43.9 |
+| mon_tau_ps | 86.9 | 100.0 | 94.8 |
+| vx_tau_ps | 58.0 | 61.1 | 52.4 |
+| hold_tau_ps | 59.7 | 66.2 | 54.4 |
+| hold_ps | -1.8 | +63.1 | -33.2 |
+| offset_ua | -0.30 | +0.23 | -0.42 |
+
+At ss_cold the hold closes 63 ps after the laser's falling edge, so a strobed one followed by a zero reads about 5.5% low in the transistors and in the model alike, and both thresholds sit near 127 uA. In PRBS7 bursts about half the strobed ones are followed by a one and read settled, and the loop then needs two codes more than at tt, which is why every reference settles in exactly six bursts there. The two density patterns both end their strobed bit with a zero, so they see the same late hold and settle at the same codes.
+
+## 4. Records
+
+The records are make targets of model/model.mk (`make model-records`). Each corner's parameters come from `signoff sim signoff/rodapc.toml model --corner CORNER --out build/signoff/model_CORNER`, and model/records.py writes small CSV files to build/model_records/CORNER/.
+
+The records were run once, with `make -j3 model-records`. The density and reference records of every corner and the GPON and start records of ss_cold were then run again by the recipe's own command (`python3 model/records.py RECORD build/signoff/model_CORNER/spec/model/CORNER/model.params build/model_records/CORNER`), because the first density record at tt stopped on a loop whose votes tied at one code for good (the 15/16 pattern below). Those two records now take the set-point as the mean one level of the last ten bursts and mark a loop that never steps down with "none". The parameter files are those of section 3.
+
+The GPON record runs one PRBS7 burst of 19,000 words (152,000 bits) from four codes below the set-point code at 120 uA. The results are listed below.
+
+| Corner | Code before and after | Votes at the end of the burst |
+|---|---|---|
+| tt | 53, 54 | -9574 |
+| ss_cold | 55, 56 | -9574 |
+| ff_hot | 49, 50 | -9574 |
+
+The 16-bit vote counter holds the whole frame, and the code steps once, up, in the gap after it. The count is read as BEN falls, before the last words leave the decision pipeline.
+
+The start record runs 80 PRBS7 bursts at 120 uA from code 0 and from code 127. The code moves one step a burst in both directions, and the burst at which it first turns and the codes of the last ten bursts are listed below.
+
+| Corner | From code 0 | From code 127 |
+|---|---|---|
+| tt | turns after burst 58 at 57, then 56 to 57 | turns after burst 73 at 56, then 56 to 57 |
+| ss_cold | turns after burst 62 at 61, then 59 to 63 | turns after burst 66 at 62, then 59 to 63 |
+| ff_hot | turns after burst 54 at 53, then 52 to 53 | turns after burst 76 at 52, then 52 to 56 (still falling in the first of them) |
+
+The density record runs 20 bursts at 120 uA for every density of ones from 1/16 to 15/16. Each word holds half of the ones as a run that ends at its strobed last bit. The settled one level is listed below in percent against the reference.
+
+| Corner | 1/16 to 14/16 | 15/16 |
+|---|---|---|
+| tt | +0.62% | -0.22% (no step down, votes tied at code 56) |
+| ss_cold | +5.74% | +1.73% (no step down) |
+| ff_hot | -0.60% | -0.60% |
+
+At 15/16 one word of the two is all ones, so the strobed bit of the other word is followed by a one and reads its settled level, while every other pattern of the record follows its strobed bit with a zero. At ss_cold, where the hold comes 63 ps after the laser's falling edge, that one change moves the set-point by 4.0%. model.density_pct compares two patterns that both follow the strobed bit with a zero (section 2), so it does not show this. A 7/8 pattern whose zero sits elsewhere in the word would read about 4% apart from the 1/8 pattern at ss_cold, against the limit of 4%.
+
+The reference record runs 20 PRBS7 bursts from four codes below the set-point code at each reference from 60 to 240 uA. The settled one level against the reference is listed below in percent. Every run stepped down first after five bursts at tt and ff_hot (four at 200 uA at ff_hot) and after six at ss_cold.
+
+| I_ref | 60 | 80 | 100 | 120 | 140 | 160 | 180 | 200 | 220 | 240 uA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.55 | -1.18 | -0.99 | +0.62 | +0.56 | +0.46 | +0.28 | -0.07 | -0.09 | -0.16 |
+| ss_cold | +4.81 | +4.28 | +2.48 | +3.01 | +1.95 | +2.32 | +1.62 | +1.73 | +1.14 | +1.52 |
+| ff_hot | -1.23 | -0.52 | +0.58 | -0.60 | +0.21 | -0.58 | -0.05 | -0.29 | -0.39 | +0.01 |
+
+The set-point moves by about a code of monitor current (1.9 uA) at tt and ff_hot, which is the dither of the loop. At ss_cold it sits 1 to 5% high because of the late hold, and the low references scatter most, since one code step is 3.2% of 60 uA.
+
+The records took 2147 s of CPU for the make run and 1527 s for the repeated records, on three cores.
+
+## 5. Design failures met
+
+### 5.1 Hold sampled on the step grid
+
+The first model advanced its chain every 5 ps and sampled the hold node at the last step before the hold. The bit period is not a multiple of 5 ps, so the hold moved by up to 5 ps from one trial of a threshold search to the next, at a point where the held value falls by about 0.03 uA a ps (an estimate from the poles). The model's threshold then moved in steps against offset_ua (0.36, 0.53 and 0.61 uA for steps of 0.5 uA at tt). The chain is now advanced to every input edge and to the hold itself, and the threshold moves by 1.001 uA for each uA of offset.
+
+### 5.2 Offset counted twice
+
+With offset_ua set to the transistors' run-of-seven threshold less the reference, the model's run of seven read 0.3 uA above the transistors' at tt, because the hold at the laser's edge lowers the held value in the model as it does in the transistors. The bench now runs the model's run-of-seven search once with no offset and takes the offset as the difference.
+
+### 5.3 Phase at MON near zero at 20 MHz
+
+The first pole run read the phases at 20 MHz, where V(MON) / I_photo led by 0.0002 rad and the bench refused it. An AC sweep at tt showed the MON time constant rising from below zero at 20 MHz to a flat 86 to 87 ps between 150 and 400 MHz, and the VX time constant falling from 164 ps to a flat 58 ps over the same span. The run now reads 300 MHz.
+
+### 5.4 mon_fe oscillates at ff_hot with no monitor current
+
+At ff_hot the first threshold run stopped with a time step too small at node BC of mon_fe, 3.3 ns into the run. The output stage turns its pre-bias on about 1.6 ns after BEN at ff_hot, so the photocurrent was zero until 2.1 ns, and VX and VR of the run-of-seven copy swung by 0.15 V and more before the run stopped. Three runs of one copy with the threshold deck at ff_hot, with no bit clock, separate the cause:
+
+- a constant photocurrent at the zero level (10.4 uA) with a 1 uA pulse of 50 ps: the pulse decays,
+- no photocurrent with the same pulse: VR rings at about 1.8 GHz and grows about 25 times a period, from 0.4 mV at 1.9 ns to 0.2 V at 2.7 ns, until the run stops,
+- the same with Gear integration: the same growth, so it is not an artefact of the trapezoidal rule.
+
+The same pulse with no photocurrent moved VR by less than 9 uV at tt and at ss_cold. mon_fe is therefore unstable at ff_hot while its monitor current is near zero, which is the state of every burst gap and of an open MON pin. The crossings of the specification were not run, and mon_fe is not changed here. The model bench holds the photocurrent of its threshold runs at the zero level until the third bit, before any strobe, so that its figures come from a stable operating point. The instability needs a stability row and a fix in mon_fe, and it stands as an open item of this note.
+
+## 6. Planted fault
+
+tests/faults/hold_cap_tenfold.patch draws the hold capacitors Xcx and Xcr of mon_latch 10.1 um square instead of 3.2 um. On a copy of the tree with the patch applied, `signoff sim signoff/rodapc.toml model --corner tt` gave the figures below.
+
+| Figure | Committed cells | Hold capacitors tenfold |
+|---|---|---|
+| hold_tau_ps | 59.7 | 347.6 |
+| Threshold, isolated one, transistors and model | 119.86, 120.00 uA | 137.30, 141.12 uA |
+| model.settle_bursts | 5 | 8 (7 at 60, 120 and 180 uA) |
+| model.density_pct | 0 | 18.5 |
+| model.threshold_err_ua | 0.136 | 3.82 |
+
+All three model rows fail with the fault. model_density fails by the widest margin, because the sparse pattern reads only isolated ones.
+
+## 7. Open items
+
+- mon_fe oscillates at ff_hot with no monitor current (section 5.4).
+- model.settle_bursts is 6 at ss_cold against a limit of 6, because the hold comes late there (section 3 and the strobe_gen notes).
+- The model has one laser pole for both edges and starts it at the data launch, 100 ps after the clock edge, while the transistors' laser current crosses 50% about 196 ps after the clock edge at tt. The hold is referred to the 50% crossing, so the edges agree there and differ in shape before and after it.
