@@ -38,6 +38,9 @@ SEARCH_CODES = 6              # codes either side of the full-scale estimate
 FAULTS = ("mon_open", "ibias_absent")
 FAULT_PRESET = 123
 
+# APC_CONTROLLER names a compiled controller in place of the RTL's, for
+# the routed netlist of make routed-cosim.
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -61,6 +64,20 @@ def input_fault():
     if fault and fault not in FAULTS:
         raise MeasureError(f"APC_INPUT_FAULT={fault} is none of {', '.join(FAULTS)}")
     return fault or None
+
+
+def controller():
+    """The compiled controller of this run, the RTL's unless APC_CONTROLLER is set."""
+    named = os.environ.get("APC_CONTROLLER", "")
+    if named:
+        program = pathlib.Path(named).resolve()
+        if not program.is_file():
+            raise MeasureError(f"APC_CONTROLLER={named} is missing")
+        return program
+    program = ROOT / "build" / "rtl" / "apc_ctrl.vvp"
+    if not program.is_file():
+        raise MeasureError(f"{program} is missing: run make rtl first")
+    return program
 
 
 def bit_sources(prefix, value, width, vdd):
@@ -226,9 +243,7 @@ def main():
     fault = input_fault()
     folder = pathlib.Path(env["dir"])
     (folder / ".spiceinit").write_text(SPICEINIT)
-    program = ROOT / "build" / "rtl" / "apc_ctrl.vvp"
-    if not program.is_file():
-        raise MeasureError(f"{program} is missing: run make rtl first")
+    program = controller()
     link = folder / "apc_ctrl.vvp"
     if link.is_symlink() or link.exists():
         link.unlink()
