@@ -78,8 +78,7 @@ def within(row, value):
 # Figures
 # ------------------------------------------------------------------
 
-def figures(config):
-    path = ROOT / "build" / "signoff" / config / "spec" / "values.csv"
+def figures(path):
     if not path.is_file():
         raise CharacteristicsError(f"{path} is missing; run make test first")
     found = {}
@@ -130,7 +129,8 @@ def table(run):
     ]
     for config, path in CONFIGS:
         rows = load(path)
-        body += lines(config, rows, figures(config))
+        found = figures(ROOT / "build" / "signoff" / config / "spec" / "values.csv")
+        body += lines(config, rows, found)
     return "\n".join(body)
 
 
