@@ -38,9 +38,10 @@ ZERO_BIT = 6.5
 STEADY_BIT = 3
 ONE_BIT = 12.5
 
-# The bracket runs 15% either side of the reference and closes to
-# 0.23% of it (0.28 uA) in seven steps.
-LOW_SHARE, HIGH_SHARE, STEPS = 0.85, 1.15, 7
+# The bracket runs from 25% below to 50% above the reference, so that a
+# hold ten times too slow still reads, and closes to 0.15% of it
+# (0.18 uA) in nine steps.
+LOW_SHARE, HIGH_SHARE, STEPS = 0.75, 1.5, 9
 
 # DEC is read after STB ends. The poles are read at 300 MHz, above the
 # slow pole-zero pairs of the bias nodes (VG and VGC with their MIM

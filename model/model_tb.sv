@@ -160,8 +160,8 @@ module model_tb;
         unit_one = dut.one_ua;
         if (unit_one <= 0.0)
             $fatal(1, "model_tb: the one level gives no monitor current");
-        low        = 0.8 * dut.iref_ua / unit_one;
-        high       = 1.2 * dut.iref_ua / unit_one;
+        low        = 0.6 * dut.iref_ua / unit_one;
+        high       = 1.6 * dut.iref_ua / unit_one;
         low_start  = low;
         high_start = high;
         for (int step = 0; step < STEPS; step++) begin

@@ -157,6 +157,13 @@ tests/faults/hold_cap_tenfold.patch draws the hold capacitors Xcx and Xcr of mon
 
 All three model rows fail with the fault. model_density fails by the widest margin, because the sparse pattern reads only isolated ones.
 
+In the first whole sign-off run the fault stopped the bench at ss_cold with no figure, because the isolated one's transistor threshold lay above the bracket of the search, which then ran 15% either side of the reference in seven steps. A fault that leaves a row without a figure is not caught, so the transistor bracket now runs from 25% below to 50% above the reference in nine steps (0.18 uA), and the model's own from 40% below to 60% above. With that bracket the fault gave the figures below, each from `signoff sim signoff/rodapc.toml model` on the patched copy, and the committed cells gave 5, 0% and 0.313 uA at tt and 6, 0% and 0.39 uA at ss_cold. The figures of section 3 were made with the earlier bracket.
+
+| Corner | model.settle_bursts | model.density_pct | model.threshold_err_ua |
+|---|---|---|---|
+| ss_cold | 8 | 18.79 | 4.57 |
+| ff_hot | 7 | 17.58 | 3.75 |
+
 ## 7. Open items
 
 - mon_fe oscillates at ff_hot with no monitor current (section 5.4).
