@@ -77,7 +77,7 @@ The laser and photodiode of every figure are the bench model of the specificatio
 
 ## 5. Electrical characteristics
 
-The figures of every row at each corner are printed by `make test` into build/signoff/rodapc/spec/table.md and build/signoff/ld_core/spec/table.md, and the README's results table gives their status. doc/characteristics.py writes the table of this section from those runs, and it has not yet been run into this page.
+Every row of the specification and of the project is listed below with its minimum, typical and maximum over the corners at which it is judged. The Netlist column says whether a figure comes from the schematic, from the schematic with the extracted output core, from the extracted core alone, from the real-number model with its parameters taken from the transistors at the same corner, or from the controller's logic.
 
 <!-- characteristics begin -->
 <!-- characteristics end -->
@@ -133,13 +133,25 @@ The input-referred noise of the monitor path at the latch threshold is an estima
 
 One code is 1.92 uA of monitor current. A noise of about 0.64 codes rms spreads the decisions of a burst near the set-point, so the majority vote averages it and the code dithers by one step.
 
+The real-number model (model/rodapc_model.sv) runs the controller's RTL with the DAC, the laser and photodiode, the three poles of the monitor path, the hold instant and the latch threshold, each taken from the transistors at the corner by the model bench (doc/notes/model.md). It carries the records that are too long for the transistors. They were run once with `make model-records`, from the parameters of `signoff sim signoff/rodapc.toml model` at each corner. The settled one level against the reference is listed below in percent of the reference, after 20 PRBS7 bursts from four codes low.
+
+| I_ref | 60 uA | 120 uA | 180 uA | 240 uA |
+|---|---|---|---|---|
+| tt | -0.55% | +0.62% | +0.28% | -0.16% |
+| ss_cold | +4.81% | +3.01% | +1.62% | +1.52% |
+| ff_hot | -1.23% | -0.60% | -0.05% | +0.01% |
+
+The set-point moves by about one code of monitor current at tt and ff_hot, which is the dither of the loop. At ss_cold it sits 1.5 to 5% high because the hold closes 63 ps after the laser's falling edge there. A burst of 19,000 words, the length of a GPON frame, leaves the 16-bit vote counter at -9574 at every corner, and the code steps once in the gap after it. From code 0 or 127 the code moves one step a burst and turns after 54 to 76 bursts.
+
 ## 7. Timing
 
 CLK is divided into eight-bit words by a self-correcting Johnson counter in strobe_gen, which gives the word clock WCLK (6.43 ns) to the controller. The strobe gate latches the last bit of a word ANDed with TXD_P and ARM while CLK is low, and STB rises at the next rising edge of CLK and lasts two bits. The track-and-hold of mon_latch closes as STB rises, and the StrongARM decides on the held pair for the rest of STB. The controller samples FIRED and DEC once a word, at a WCLK edge at least 2.4 ns after the strobe. So the loop takes at most one decision a word.
 
 The hold instant is taken from the strobe flop, whose delay follows the process, while the laser's edge comes at a nearly constant time after CLK. The track gate therefore closes about 25 ps before the laser's falling mid-swing at tt, about 16 ps after it at ss_cold (more with the wiring of the top level), and about 63 ps before it at ff_hot (doc/notes/strobe_gen.md sections 2 and 4).
 
-BEN is asynchronous. The controller synchronises it in two WCLK flops and raises ARM one word after it sees BEN high, so no strobe falls inside the burst-enable on-time. Decisions pass a pipeline of four words before they reach the vote counter, and the pipeline is discarded when the synchronised BEN falls, so no decision taken after the laser turned off is counted. Every change of the code, a step or a load, waits for a WCLK edge at which both synchroniser stages read BEN low. In gaps of two words or more the step comes three word clocks after BEN falls. A gap of one word defers the step to the next gap, and the votes of both bursts add up into one step. CODE_LD and APC_EN are synchronised in the same way and act only between bursts.
+BEN is asynchronous. The controller synchronises it in two WCLK flops and raises ARM one word after it sees BEN high, so no strobe falls inside the burst-enable on-time. Decisions pass a pipeline of four words before they reach the vote counter, and the pipeline is discarded when the synchronised BEN falls, so no decision taken after the laser turned off is counted. Every change of the code, a step or a load, waits for a WCLK edge at which both synchroniser stages read BEN low. In gaps of two words or more the step comes three word clocks after BEN falls. A gap of one word defers the step to the next gap, and the votes of both bursts add up into one step. CODE_LD and APC_EN are synchronised in the same way and act only between bursts. A reset clears APC_EN until the first gap, so the burst in which the reset is released takes no step.
+
+apc_ctrl is taken through the stock OpenROAD flow for sky130hd by flow/run.sh, with the word clock of 6.431 ns, a 5% derate, and the kit's ss_100C_1v60 and ff_n40C_1v95 libraries. FIRED and DEC must settle 2.4 ns before the sampling edge of WCLK, and ARM must settle 2.41 ns after the wclk pin, because the strobe gate reads it at the clock edge that ends the word. The routed block has 291 cells and 2808 um2 of cell area after synthesis (doc/notes/flow.md). Its slack and route violations are rows of section 5. With the routed netlist in place of the RTL, the closed-loop bench at tt (`make routed-cosim`) took the same code steps in the same bursts as with the RTL, with apc.settle_bursts of 5 and apc.setpoint_pct of -0.529% against -0.550%.
 
 The flops of strobe_gen are dynamic, so CLK must keep running while RST_N is high. A clock that stops inside a strobe leaves STB high for at least 20 us at ss_cold, and at ff_hot a clock that rests high in the middle of a word lets leakage raise STB within 1 us. No decision is counted in either case, because WCLK stops with CLK (`make stopped-clock`, doc/notes/strobe_gen.md section 5).
 
@@ -174,9 +186,11 @@ The items below are open, with their best figures, and are listed in signoff/pen
 |---|---|---|
 | Set-point spread (spread) | sigma/mean 0.0513 against 0.02667, 30 samples at tt | doc/notes/mon_fe.md section 3 |
 | One after a one (follow) | 7.97% against 4% at ss_cold | doc/notes/strobe_gen.md section 4 |
-| Isolated one at 240 uA (isolated_240) | 0.684 codes against 0.5 at ff_hot | doc/notes/mon_fe.md section 6 |
+| Isolated one at 240 uA (isolated_240) | 0.615 codes against 0.5 at ff_hot | doc/notes/mon_fe.md section 6 |
 | Device rating (rating) | 2.03 V against 1.98 V at ff_hot | doc/notes/ld_bias.md section 2 |
 | Tail node at the slow-transistor, fast-passive crossing | 0.136 V against a knee of about 0.22 V | doc/notes/ld_bias.md section 4 |
-| Real-number model, controller testbench, routed controller | not finished | signoff/pending |
+| mon_fe with no photocurrent at ff_hot | a growing ring of about 1.8 GHz in one deck, a decaying one in another | doc/notes/model.md section 5.4 |
 
-The hold instant follows the process while the laser's edge does not, which is the cause of the follow and isolated_240 items. Three hold paths have been tried and none kept the monitor bench working at every corner.
+The hold instant follows the process while the laser's edge does not, which is the cause of the follow and isolated_240 items. Three hold paths have been tried and none kept the monitor bench working at every corner. The same late hold at ss_cold shows in the model. Its density row compares patterns whose strobed one is followed by a zero, and a pattern whose strobed one is followed by a one settles about 4% apart from them at ss_cold.
+
+In the model bench's threshold deck at ff_hot, mon_fe with no photocurrent rings at about 1.8 GHz and the ring grows until ngspice stops. The same blocks tracking in the noise deck decay a 1 uA kick a thousandfold within 3 ns at ff_hot, and the closed-loop bench runs through its gaps at ff_hot, so the cause has not been found. The model bench starts its threshold runs from the zero level of the laser, and no stability row stands yet.
