@@ -43,14 +43,20 @@ The figure below shows the blocks and the signals between them.
 
 ## 2. Results
 
-The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.md), and every row that simulates it (eye, mon, burst, power and apc) uses its extracted netlist, with capacitance only and parallel fingers merged. Every other block is a schematic with estimated wire loads, and the real-number model is not built. The figures at the corners where a row is judged were printed by the whole `signoff run signoff/rodapc.toml` of `.ci/run`, which ended SIGNOFF OPEN. Limits are the specification's. The datasheet (doc/datasheet.md) gives pins, ratings, timing, application information and the recorded characteristics.
+The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.md), and every row that simulates it (eye, mon, burst, power and apc) uses its extracted netlist, with capacitance only and parallel fingers merged. Every other block is a schematic with estimated wire loads. The model rows come from the real-number model (model/rodapc_model.sv), whose parameters the model bench takes from the transistors at the same corner, and the ctrl and flow rows from the controller's logic. The figures at the corners where a row is judged were printed by the whole `signoff run signoff/rodapc.toml` of `.ci/run`, which ended SIGNOFF OPEN with only the four rows below that three recorded attempts left open. Limits are the specification's. The datasheet (doc/datasheet.md) gives pins, ratings, timing, application information and the recorded characteristics.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | rise, fall, jitter | eye.* | 200 ps, 200 ps, 60 ps | met | met | met | met |
-| density, latch, apc_settle, apc_setpoint, burst_on, burst_off, off_current, power, ctrl_reset | as named | the specification's | met | met | met | met |
+| density, latch, apc_settle, apc_setpoint, burst_on, burst_off, off_current, power | as named | the specification's | met | met | met | met |
 | spread | thr.threshold_ua | sigma/mean at most 0.02667 | 0.0513 | | | open |
-| model, ctrl_bench, flow rows | | | | | | not built |
+| model_settle | model.settle_bursts | at most 6 | 5 | 6 | 5 | met |
+| model_density | model.density_pct | at most 4% | 0 | 0 | 0 | met |
+| model_agreement | model.threshold_err_ua | at most 1.92 uA | 0.313 | 0.39 | 0.58 | met |
+| ctrl_bench, ctrl_reset | ctrl.failures, ctrl.unknowns | 0 | 0, 0 | | | met |
+| flow_setup, flow_hold, flow_route | flow.setup_slack_ns, flow.hold_slack_ns, flow.route_violations | at least 0 ns, at least 0 ns, 0 | +0.261 ns, +0.109 ns, 0 | | | met |
+
+The ctrl and flow rows are judged once, at tt, because the testbench is logic in Icarus and the flow script times the kit's slow and fast standard-cell corners itself (doc/notes/ctrl.md and doc/notes/flow.md). Four planted faults are caught in the same run. Two are circuit faults: prebias_ungated (the pre-bias gates of ld_core tied on, in schematic and layout alike) is caught by off_current, and hold_cap_tenfold (the hold capacitors of mon_latch ten times too large) moves the model's figures and is caught by model_density. The logic fault code_without_reset is caught by ctrl_reset, and the layout fault array_drain_band, in the drawn core's configuration, is caught by LVS.
 
 The drawn core has its own configuration, signoff/ld_core.toml, judged on the extracted netlist with the predriver and bias as schematics. In the same CI run it ended SIGNOFF PASS, with zero DRC errors in KLayout and Magic, an LVS match and the planted layout fault caught by LVS.
 
@@ -70,7 +76,7 @@ In the closed-loop runs the bench finds the lowest code whose one level reaches 
 
 ![Closed-loop APC at tt](doc/apc_tt.png)
 
-The mon bench loads STB with the top level's 10 fF of wire besides the latch. With that load the hold comes late at ss_cold, and a one followed by a one reads 8% below a run of seven there, so the follow row is open until a hold path that tracks the driver is built (doc/notes/strobe_gen.md section 4). The device rating row is open at ff_hot, where the bit-gate logic of ld_core kicks about 50 mV above its 1.98 V rail for 40 ps at the BEN edges (doc/notes/ld_bias.md section 2). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md. Open items, with their best figures, are listed in signoff/pending.
+The mon bench loads STB with the top level's 10 fF of wire besides the latch. With that load the hold comes late at ss_cold, and a one followed by a one reads 8% below a run of seven there, so the follow row is open until a hold path that tracks the driver is built (doc/notes/strobe_gen.md section 4). The device rating row is open at ff_hot, where the bit-gate logic of ld_core kicks about 50 mV above its 1.98 V rail for 40 ps at the BEN edges (doc/notes/ld_bias.md section 2). In one deck of the model bench, mon_fe with no photocurrent rings at about 1.8 GHz at ff_hot and the ring grows, while the same blocks in another deck are stable, so that item stays open (doc/notes/model.md section 5.4). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md. Open items, with their best figures, are listed in signoff/pending.
 
 ## 3. Use
 
@@ -81,7 +87,7 @@ make transmitter
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Magic, Netgen, KLayout with its Python module, and the sky130A PDK under `$PDK_ROOT`. Python 3 with NumPy and pytest runs the measurements and their tests. `make test` runs pytest, then `signoff run` on signoff/rodapc.toml and, beside it, on signoff/ld_core.toml, and prints signoff/pending. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Magic, Netgen, KLayout with its Python module, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. Python 3 with NumPy and pytest runs the measurements and their tests. `make test` runs pytest, then `signoff run` on signoff/rodapc.toml and, beside it, on signoff/ld_core.toml, and prints signoff/pending. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 The records below are made outside CI, and their results are kept in the notes named.
 
@@ -92,9 +98,13 @@ The records below are made outside CI, and their results are kept in the notes n
 | `make apc-mon-open`, `make apc-ibias-absent` | Closed loop at tt with MON open or IBIAS absent | doc/notes/apc_loop.md |
 | `make spread-record` | Spread at 60 and 240 uA, 30 samples at tt | doc/datasheet.md section 6 |
 | `make dac-record` | Laser current at every code, at tt, ss_cold and ff_hot | doc/datasheet.md section 6 |
+| `make noise-record` | Input-referred noise of the monitor path at 60, 120 and 240 uA, at tt | doc/datasheet.md section 6 |
+| `make model-records` | Model records at each corner: a GPON-length burst, settling from codes 0 and 127, set-point against mark density and against the reference | doc/notes/model.md section 4 |
+| `make ctrl-slips` | Each check of the controller testbench on a copy of the RTL with the slip it guards against | doc/notes/ctrl.md section 3 |
+| `make routed-cosim` | The flow afresh, then the controller testbench and the closed loop at tt with the routed netlist | doc/notes/flow.md section 5 |
 | `make layout-plot`, `make plots` | The figures of this page and of the datasheet | doc/datasheet.md |
 
-The whole CI run (`bash .ci/run` on a clean clone, with both configurations side by side) took 514 s of wall time on 8 cores, and 56.4 CPU-minutes (user plus system).
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, with both configurations side by side) took 814 s of wall time on 8 cores, and 65.8 CPU-minutes (user plus system).
 
 ## 4. Repository
 
@@ -102,6 +112,8 @@ The whole CI run (`bash .ci/run` on a clean clone, with both configurations side
 |---|---|
 | spice/ | One SPICE subcircuit per block, and the top level |
 | rtl/ | apc_ctrl in SystemVerilog |
+| model/ | Real-number model of the loop around apc_ctrl, its testbench and its records |
+| flow/ | Settings and script of apc_ctrl through the stock OpenROAD flow |
 | benches/ | ngspice decks and command benches of every row, the laser model and the stimulus |
 | measure/ | Waveform measurements of the benches, and the stimulus generator |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
