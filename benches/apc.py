@@ -38,9 +38,6 @@ SEARCH_CODES = 6              # codes either side of the full-scale estimate
 FAULTS = ("mon_open", "ibias_absent")
 FAULT_PRESET = 123
 
-# APC_CONTROLLER names a compiled controller in place of the RTL's, for
-# the routed netlist of make routed-cosim.
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -67,7 +64,8 @@ def input_fault():
 
 
 def controller():
-    """The compiled controller of this run, the RTL's unless APC_CONTROLLER is set."""
+    """The compiled controller of this run: the RTL's, or the one that
+    APC_CONTROLLER names (the routed netlist of make routed-cosim)."""
     named = os.environ.get("APC_CONTROLLER", "")
     if named:
         program = pathlib.Path(named).resolve()

@@ -6,7 +6,6 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
@@ -324,25 +323,8 @@ def transistor_thresholds(env, folder, photo, photo_one):
 # ------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------
-def compile_model(folder):
-    program = folder / "model_tb.vvp"
-    sources = [ROOT / "rtl" / "apc_ctrl.sv", ROOT / "model" / "rodapc_model.sv",
-               ROOT / "model" / "model_tb.sv"]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(s) for s in sources],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasureError(f"iverilog failed: {result.stderr.strip()}")
-    return program
-
-
 def run_model(folder, program, params, name, **arguments):
-    command = ["vvp", "-n", str(program), f"+params={params}"]
-    command += [f"+{key}={value}" for key, value in arguments.items()]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"FATAL|ERROR", result.stdout + result.stderr):
-        raise MeasureError(f"the model run {name} failed; see {folder / name}.log")
-    return result.stdout
+    return model.run_model(program, params, folder / f"{name}.log", **arguments)
 
 
 def model_threshold(folder, program, params, name):
@@ -374,7 +356,7 @@ def main():
                   hold_ps=hold_ps, offset_ua=0.0)
     params = folder / "model.params"
     comment = f"block simulations at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"
-    program = compile_model(folder)
+    program = model.compile_model(folder / "model_tb.vvp")
 
     # The offset is the shift that brings the model's run of seven onto
     # the transistors'. Taken as the transistors' threshold less the

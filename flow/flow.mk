@@ -52,6 +52,8 @@ ctrl-slips: $(CTRL_SLIPS:%=build/ctrl_slips/%/caught)
 ROUTED_FOLDER ?= build/routed
 ROUTED_NETLIST = $(ROUTED_FOLDER)/flow/results/sky130hd/apc_ctrl/base/6_final.v
 CELL_MODELS    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+ROUTED_SOURCES = $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(ROUTED_NETLIST)
+ROUTED_FLAGS   = -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.3
 
 # The stock flow does not see a change of its settings, so every run
 # starts from an empty folder.
@@ -63,16 +65,13 @@ $(ROUTED_NETLIST): rtl/apc_ctrl.sv flow/run.sh flow/config.mk $(wildcard flow/*.
 # flop so that the clock tree's zero-delay buffers cannot race the data.
 # The wrapper restores the RTL's port order, which d_cosim follows.
 $(ROUTED_FOLDER)/apc_ctrl_routed.vvp: $(ROUTED_NETLIST) flow/routed_wrapper.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.3 -s apc_ctrl_routed -o $@ \
-	    $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v \
-	    $(ROUTED_NETLIST) flow/routed_wrapper.v
+	iverilog $(ROUTED_FLAGS) -s apc_ctrl_routed -o $@ $(ROUTED_SOURCES) flow/routed_wrapper.v
 
 # The same testbench as the ctrl bench, on the routed netlist
 $(ROUTED_FOLDER)/ctrl/ctrl.log: $(ROUTED_NETLIST) benches/ctrl_tb.sv model/rodapc_model.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.3 -s ctrl_tb -o $(@D)/ctrl.vvp \
-	    $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v \
-	    $(ROUTED_NETLIST) model/rodapc_model.sv benches/ctrl_tb.sv
+	iverilog $(ROUTED_FLAGS) -s ctrl_tb -o $(@D)/ctrl.vvp $(ROUTED_SOURCES) \
+	    model/rodapc_model.sv benches/ctrl_tb.sv
 	vvp -n $(@D)/ctrl.vvp +params=model/typical.params > $@.part
 	grep -q '^checks done, 0 failed$$' $@.part
 	mv $@.part $@

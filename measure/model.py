@@ -6,11 +6,16 @@ import cmath
 import math
 import pathlib
 import re
+import subprocess
 
 import numpy
 
 from measure.apc import first_step_down
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, crossings
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "rtl" / "apc_ctrl.sv", ROOT / "model" / "rodapc_model.sv",
+           ROOT / "model" / "model_tb.sv"]
 
 # ------------------------------------------------------------------
 # Laser and photodiode of the specification
@@ -145,20 +150,14 @@ def edge(time, value, start, low, high):
     """
     if low == high:
         raise MeasureError("the edge has no swing")
+    direction = 1 if high > low else -1
     times = []
     for share in (0.2, 0.5, 0.8):
         level = low + share * (high - low)
-        above = value >= level
-        rising = high > low
-        found = None
-        for index in numpy.nonzero((time[1:] >= start) & (above[1:] != above[:-1]))[0]:
-            if above[index + 1] == rising:
-                v0, v1 = value[index], value[index + 1]
-                found = time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
-                break
-        if found is None:
+        later = [at for at, _ in crossings(time, value, level, direction) if at >= start]
+        if not later:
             raise MeasureError(f"no crossing of {level:.4g} after {start:.4g} s")
-        times.append(float(found))
+        times.append(float(later[0]))
     return tuple(times)
 
 
@@ -295,3 +294,27 @@ def threshold_error_ua(model, transistors):
     if set(model) != set(transistors) or not model:
         raise MeasureError(f"model reads {sorted(model)} and transistors {sorted(transistors)}")
     return max(abs(model[read] - transistors[read]) for read in model)
+
+
+# ------------------------------------------------------------------
+# Model runs in Icarus
+# ------------------------------------------------------------------
+def compile_model(program):
+    program = pathlib.Path(program)
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(s) for s in SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog failed: {result.stderr.strip()}")
+    return program
+
+
+def run_model(program, params, log, **arguments):
+    """Output of one model run, kept in log; a fatal or error message fails."""
+    log = pathlib.Path(log)
+    command = ["vvp", "-n", str(program), f"+params={params}"]
+    command += [f"+{key}={value}" for key, value in arguments.items()]
+    result = subprocess.run(command, cwd=log.parent, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"FATAL|ERROR", result.stdout + result.stderr):
+        raise MeasureError(f"the model run failed; see {log}")
+    return result.stdout

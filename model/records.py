@@ -5,7 +5,6 @@
 
 import argparse
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -30,13 +29,8 @@ class Model:
         self.program, self.params, self.folder = program, params, folder
 
     def bursts(self, name, **arguments):
-        command = ["vvp", "-n", str(self.program), f"+params={self.params}", "+mode=bursts"]
-        command += [f"+{key}={value}" for key, value in arguments.items()]
-        result = subprocess.run(command, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-            raise MeasureError(f"the model run {name} failed; see {self.folder / name}.log")
-        return result.stdout
+        return model.run_model(self.program, self.params, self.folder / f"{name}.log",
+                               mode="bursts", **arguments)
 
 
 def write(path, header, rows):
@@ -111,11 +105,8 @@ def main():
     units = [values[f"unit_ua_{bit}"] for bit in range(model.CODE_BITS)]
     prebias = values["prebias_ma"]
 
-    program = folder / f"model_tb_{args.record}.vvp"
-    sources = [ROOT / "rtl" / "apc_ctrl.sv", ROOT / "model" / "rodapc_model.sv",
-               ROOT / "model" / "model_tb.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(s) for s in sources], check=True)
-    runs = Model(program, pathlib.Path(args.params).resolve(), folder)
+    program = model.compile_model(folder / f"model_tb_{args.record}.vvp")
+    runs = Model(program.resolve(), pathlib.Path(args.params).resolve(), folder)
 
     if args.record == "gpon":
         gpon(runs, units, prebias, folder)

@@ -12,8 +12,6 @@ from measure import model
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SOURCES = [ROOT / "rtl" / "apc_ctrl.sv", ROOT / "model" / "rodapc_model.sv",
-           ROOT / "model" / "model_tb.sv"]
 
 # Every pole but one is taken out, the zero level gives no monitor
 # current (1 mA pre-bias) and the hold falls at the laser's edge, so each
@@ -26,9 +24,7 @@ BIT_NS = 0.804
 
 @pytest.fixture(scope="module")
 def program(tmp_path_factory):
-    path = tmp_path_factory.mktemp("model") / "model_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(path)] + [str(s) for s in SOURCES], check=True)
-    return path
+    return model.compile_model(tmp_path_factory.mktemp("model") / "model_tb.vvp")
 
 
 def run(program, params, **arguments):
