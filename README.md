@@ -104,7 +104,7 @@ The records below are made outside CI, and their results are kept in the notes n
 | `make routed-cosim` | The flow afresh, then the controller testbench and the closed loop at tt with the routed netlist | doc/notes/flow.md section 5 |
 | `make layout-plot`, `make plots` | The figures of this page and of the datasheet | doc/datasheet.md |
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, with both configurations side by side) took 814 s of wall time on 8 cores, and 65.8 CPU-minutes (user plus system).
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, with both configurations side by side) took 812 s of wall time on 8 cores, and 65.2 CPU-minutes (user plus system).
 
 ## 4. Repository
 
