@@ -22,11 +22,13 @@ Vdd     vdd     0       {vdd}
 Xclock  clk     prbs7_clock
 Vtxd    txds    0       {vdd}
 Rtxd    txds    txd     100
+Vtxn    txns    0       0
+Rtxn    txns    txn     100
 Varm    arms    0       {vdd}
 Rarm    arms    arm     100
 Vrst    rsts    0       pwl(0 0 1.45n 0 1.55n {vdd})
 Rrst    rsts    rst_n   100
-Xstrobe clk txd arm rst_n stb wclk fired vdd 0 strobe_gen
+Xstrobe clk txd txn arm rst_n track wclk fired vdd 0 strobe_gen
 
 * ------------------------------------------------------------------
 * Differential input
@@ -47,29 +49,29 @@ Rr      sr      vr      2k
 * ------------------------------------------------------------------
 * Latch and its load
 * ------------------------------------------------------------------
-Xlatch  vx vr stb dec vdd 0 mon_latch
+Xlatch  vx vr track dec vdd 0 mon_latch
 
 * wire estimates as in the top level
-Cstb    stb     0       10f
+Ctrack  track   0       10f
 Cdec    dec     0       15f
 
 .tran 5p 24n 0 20p
 
 .control
 set num_threads=1
-save v(stb) v(dec) v(vdd)
+save v(track) v(dec) v(vdd)
 
 * first pass finds the strobe instants
 run
-let stbn = v(stb) / v(vdd)
+let trackn = v(track) / v(vdd)
 let s1 = -1
 let s2 = -1
 let s3 = -1
 let s4 = -1
-meas tran s1 when stbn=0.5 rise=1
-meas tran s2 when stbn=0.5 rise=2
-meas tran s3 when stbn=0.5 rise=3
-meas tran s4 when stbn=0.5 rise=4
+meas tran s1 when trackn=0.5 fall=1
+meas tran s2 when trackn=0.5 fall=2
+meas tran s3 when trackn=0.5 fall=3
+meas tran s4 when trackn=0.5 fall=4
 if s1 lt 0 | s2 lt 0 | s3 lt 0 | s4 lt 0
   echo "latch: strobe_gen gave fewer than four strobes"
   quit 1

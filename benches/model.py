@@ -42,7 +42,7 @@ ONE_BIT = 12.5
 # (0.18 uA) in nine steps.
 LOW_SHARE, HIGH_SHARE, STEPS = 0.75, 1.5, 9
 
-# DEC is read after STB ends. The poles are read at 300 MHz, above the
+# DEC is read 1.75 ns after the hold. The poles are read at 300 MHz, above the
 # slow pole-zero pairs of the bias nodes (VG and VGC with their MIM
 # capacitors), which would take the phase at MON near zero below 30 MHz.
 READ_S = 1.75e-9
@@ -89,12 +89,12 @@ Iref     vdd   iref  {REFERENCE_UA}u
 Xsink    ibm ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 Xfront   mon iref ibm vx vr vdd 0 mon_fe
-Xlatch   vx vr stb dec vdd 0 mon_latch
+Xlatch   vx vr track dec vdd 0 mon_latch
 
-* latch tracking, STB low through its driver's resistance
-Vstb     stbs  0     0
-Rstb     stbs  stb   100
-Cstb     stb   0     10f
+* latch tracking, TRACK high through its driver's resistance
+Vtrack   tracks 0     {vdd}
+Rtrack   tracks track 100
+Ctrack   track 0     10f
 Cdec     dec   0     15f
 
 .control
@@ -214,9 +214,9 @@ C{name}    mon{name}  vddl  0.3p
 Iref{name} vdd   iref{name} {REFERENCE_UA}u
 Xsink{name}   ibm{name} ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfront{name}  mon{name} iref{name} ibm{name} vx{name} vr{name} vdd 0 mon_fe
-Xlatch{name}  vx{name} vr{name} stb{name} dec{name} vdd 0 mon_latch
-Xstrobe{name} clk txp arm rst{name} stb{name} wclk{name} fired{name} vdd 0 strobe_gen
-Cstb{name}    stb{name}   0     10f
+Xlatch{name}  vx{name} vr{name} track{name} dec{name} vdd 0 mon_latch
+Xstrobe{name} clk txp txn arm rst{name} track{name} wclk{name} fired{name} vdd 0 strobe_gen
+Ctrack{name}  track{name} 0     10f
 Cdec{name}    dec{name}   0     15f
 Vrst{name}    rsts{name}  0     pwl(0 0 {reset_release(name) - 50:.0f}p 0 {reset_release(name) + 50:.0f}p {{vdd}})
 Rrst{name}    rsts{name}  rst{name}  100
@@ -238,7 +238,7 @@ def photo_pwl(photo):
 def threshold_deck(env, photo, gains):
     stop_ns = (clock_edge(max(READS.values()) + 1) + READ_S) * 1e9 + 0.4
     copies = "\n".join(monitor_copy(name, gains[name]) for name in READS)
-    saved = " ".join(f"v(stb{name}) v(dec{name})" for name in READS)
+    saved = " ".join(f"v(track{name}) v(dec{name})" for name in READS)
     return f"""* model bench, monitor thresholds
 .include {env['header']}
 .include {env['netlist']}
@@ -252,6 +252,9 @@ Vddl    vddl    0       {{vddl}}
 Vtxp    txps    0       pwl(
 {mon_deck.data_pwl(BITS, "{vdd}", "0")})
 Rtxp    txps    txp     100
+Vtxn    txns    0       pwl(
+{mon_deck.data_pwl(BITS, "0", "{vdd}")})
+Rtxn    txns    txn     100
 Vpd     pd      0       pwl(
 {photo_pwl(photo)})
 Xclock  clk     prbs7_clock
@@ -263,35 +266,31 @@ Rarm    arms    arm     100
 .tran 10p {stop_ns:.3f}n 0 50p
 
 .control
-save {saved} v(xlatchisolated.tg)
+save {saved}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata threshold.txt {saved} v(xlatchisolated.tg)
+wrdata threshold.txt {saved}
 .endc
 .end
 """
 
 
 def decisions(table, vdd):
-    """Decision of each copy after its strobe, and the hold instant of
+    """Decision of each copy after its hold, and the hold instant of
     the isolated one's copy."""
     time = table["time"]
     found, hold = {}, None
     for name, bit in READS.items():
         edge = clock_edge(bit + 1)
-        rises = [t for t, _ in crossings(time, table[f"v(stb{name})"], vdd / 2, 1)
+        falls = [t for t, _ in crossings(time, table[f"v(track{name})"], vdd / 2, -1)
                  if t > edge - BIT / 2]
-        if not rises:
-            raise MeasureError(f"copy {name} gave no strobe")
-        level = sample(time, table[f"v(dec{name})"], rises[0] + READ_S)
+        if not falls:
+            raise MeasureError(f"copy {name} gave no hold")
+        level = sample(time, table[f"v(dec{name})"], falls[0] + READ_S)
         # A latch left undecided this close to its threshold counts as below.
         found[name] = level > 0.8 * vdd
         if name == "isolated":
-            falls = [t for t, _ in crossings(time, table["v(xlatchisolated.tg)"], vdd / 2, -1)
-                     if t > rises[0] - BIT / 4]
-            if not falls:
-                raise MeasureError("the isolated one's track gate never fell")
             hold = falls[0]
     return found, hold
 
@@ -308,8 +307,7 @@ def transistor_thresholds(env, folder, photo, photo_one):
         (folder / "threshold.txt").unlink(missing_ok=True)
         loop.simulate(folder, f"threshold_{step}", threshold_deck(env, photo, dict(zip(names, gains))))
         table = read(folder / "threshold.txt",
-                     [f"v({kind}{name})" for name in names for kind in ("stb", "dec")]
-                     + ["v(xlatchisolated.tg)"])
+                     [f"v({kind}{name})" for name in names for kind in ("track", "dec")])
         found, hold = decisions(table, vdd)
         holds.append(hold)
         return [found[name] for name in names]

@@ -44,7 +44,7 @@ LOW_SHARE = 0.94
 HIGH_SHARE = 1.08
 STEPS = 8
 
-# DEC is read just after STB ends, two bits after the strobe.
+# DEC is read 1.75 ns after the hold, just after the first strobe ends.
 BEN_PS = 500.0
 RESET_PS = 1500.0
 READ_PS = 1750.0
@@ -109,10 +109,10 @@ C{copy}       mon{copy}   vddl  0.3p
 Iref{copy}    vdd   iref{copy}  {reference}
 Xsink{copy}   ibm{copy} ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfront{copy}  mon{copy} iref{copy} ibm{copy} vx{copy} vr{copy} vdd 0 mon_fe
-Xlatch{copy}  vx{copy} vr{copy} stb{copy} dec{copy} vdd 0 mon_latch
-Xstrobe{copy} clk txp arm rst_{group} stb{copy} wclk{copy} fired{copy} vdd 0 strobe_gen
+Xlatch{copy}  vx{copy} vr{copy} track{copy} dec{copy} vdd 0 mon_latch
+Xstrobe{copy} clk txp txn arm rst_{group} track{copy} wclk{copy} fired{copy} vdd 0 strobe_gen
 * wire estimates as in the top level
-Cstb{copy}    stb{copy}   0     10f
+Ctrack{copy}  track{copy} 0     10f
 Cdec{copy}    dec{copy}   0     15f
 """
 
@@ -168,12 +168,12 @@ def deck():
     zeros_to = (START_PS + 7 * BIT_PS + LAUNCH_PS) / 1000
     stop_ns = (START_PS + (max(READS.values()) + 1) * BIT_PS + READ_PS + 400) / 1000
     strobes = "\n".join(
-        f"  let s_{g} = -1\n  meas tran s_{g} when stbn_{g}=0.5 rise=1" for g in READS)
+        f"  let s_{g} = -1\n  meas tran s_{g} when trackn_{g}=0.5 fall=1" for g in READS)
     strobe_levels = "\n".join(
-        f"  let stbn_{g} = v(stb{first_copy(g)}) / v(vdd)" for g in READS)
+        f"  let trackn_{g} = v(track{first_copy(g)}) / v(vdd)" for g in READS)
     missing = " | ".join(f"s_{g} lt 0" for g in READS)
     reads = "\n".join(f"  let e_{g} = s_{g} + {READ_PS * 1e-12:.3e}" for g in READS)
-    saved = " ".join(f"v(stb{first_copy(g)})" for g in READS)
+    saved = " ".join(f"v(track{first_copy(g)})" for g in READS)
     gap_ns = BEN_PS / 1000 - 0.05
     return f"""rodapc monitor path, isolated ones and runs of seven
 * ------------------------------------------------------------------
@@ -210,7 +210,7 @@ Rben    bens    ben     100
 * ------------------------------------------------------------------
 * Each copy has its own photodiode, a gain on its laser's photocurrent
 * with the photodiode's 0.3 pF, its own IBM sink and reference, and its
-* own strobe_gen, so that STB carries one latch as in the transmitter.
+* own strobe_gen, so that TRACK carries one latch as in the transmitter.
 .param {gains}
 Ibias   vdd     ibn     20u
 Xbiasd  ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

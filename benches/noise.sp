@@ -27,12 +27,12 @@ Ibias   vdd     ibias   20u
 * ------------------------------------------------------------------
 Xbias   ibias vbd vbp vcas vbn ibm vdd vddl 0 ld_bias
 Xfront  mon iref ibm vx vr vdd 0 mon_fe
-Xlatch  vx vr stb dec vdd 0 mon_latch
+Xlatch  vx vr track dec vdd 0 mon_latch
 
-* STB low keeps the track-and-hold tracking.
-Vstb    stbs    0       0
-Rstb    stbs    stb     100
-Cstb    stb     0       10f
+* TRACK high keeps the track-and-hold tracking.
+Vtrack  tracks  0       {vdd}
+Rtrack  tracks  track   100
+Ctrack  track   0       10f
 Cdec    dec     0       15f
 
 .control

@@ -32,6 +32,8 @@ Rclkhmid  clkhmids  clkhmid  100
 * ------------------------------------------------------------------
 Vtxd    txds    0       {vdd}
 Rtxd    txds    txd     100
+Vtxn    txns    0       0
+Rtxn    txns    txn     100
 Varm    arms    0       {vdd}
 Rarm    arms    arm     100
 Vrst    rsts    0       pwl(0 0 1.45n 0 1.55n {vdd})
@@ -40,10 +42,10 @@ Rrst    rsts    rst_n   100
 * ------------------------------------------------------------------
 * Strobe generators, each with the top level's loads
 * ------------------------------------------------------------------
-.subckt stopped_clock_strobe CLK TXD ARM RST_N STB VDD VSS
-Xstrobe  CLK TXD ARM RST_N STB WCLK FIRED VDD VSS strobe_gen
-Xlatch   VX VR STB DEC VDD VSS mon_latch
-Cstb     STB    VSS  10f
+.subckt stopped_clock_strobe CLK TXD TXN ARM RST_N TRACK VDD VSS
+Xstrobe  CLK TXD TXN ARM RST_N TRACK WCLK FIRED VDD VSS strobe_gen
+Xlatch   VX VR TRACK DEC VDD VSS mon_latch
+Ctrack   TRACK  VSS  10f
 Cwclk    WCLK   VSS  15f
 Cfired   FIRED  VSS  15f
 Cdec     DEC    VSS  5f
@@ -52,17 +54,17 @@ Rx       VIN    VX   2k
 Rr       VIN    VR   2k
 .ends stopped_clock_strobe
 
-Xlon   clklon  txd arm rst_n stblon  vdd 0 stopped_clock_strobe
-Xloff  clkloff txd arm rst_n stbloff vdd 0 stopped_clock_strobe
-Xhon   clkhon  txd arm rst_n stbhon  vdd 0 stopped_clock_strobe
-Xhoff  clkhoff txd arm rst_n stbhoff vdd 0 stopped_clock_strobe
-Xhmid  clkhmid txd arm rst_n stbhmid vdd 0 stopped_clock_strobe
+Xlon   clklon  txd txn arm rst_n tracklon vdd 0 stopped_clock_strobe
+Xloff  clkloff txd txn arm rst_n trackloff vdd 0 stopped_clock_strobe
+Xhon   clkhon  txd txn arm rst_n trackhon vdd 0 stopped_clock_strobe
+Xhoff  clkhoff txd txn arm rst_n trackhoff vdd 0 stopped_clock_strobe
+Xhmid  clkhmid txd txn arm rst_n trackhmid vdd 0 stopped_clock_strobe
 
 .tran 20p 21u 0 2n
 
 .control
 set num_threads=1
-save v(stblon) v(stbloff) v(stbhon) v(stbhoff) v(stbhmid)
+save v(tracklon) v(trackloff) v(trackhon) v(trackhoff) v(trackhmid)
 run
 
 * Levels 10 ns, 1 us and 20 us after the last edge of the longest
@@ -78,16 +80,16 @@ foreach case lon loff hon hoff hmid
   let level_10ns = -9
   let level_1us  = -9
   let level_20us = -9
-  meas tran level_10ns find v(stb$case) at=$at1
-  meas tran level_1us  find v(stb$case) at=$at2
-  meas tran level_20us find v(stb$case) at=$at3
+  meas tran level_10ns find v(track$case) at=$at1
+  meas tran level_1us  find v(track$case) at=$at2
+  meas tran level_20us find v(track$case) at=$at3
   if level_10ns lt -1 | level_1us lt -1 | level_20us lt -1
     echo "stopped_clock: a level of $case was not found"
     quit 1
   end
-  echo "stb_{$case}_10ns_v = $&level_10ns"
-  echo "stb_{$case}_1us_v = $&level_1us"
-  echo "stb_{$case}_20us_v = $&level_20us"
+  echo "track_{$case}_10ns_v = $&level_10ns"
+  echo "track_{$case}_1us_v = $&level_1us"
+  echo "track_{$case}_20us_v = $&level_20us"
 end
 .endc
 .end

@@ -28,10 +28,10 @@ Ibias   vdd     ibias   20u
 * ------------------------------------------------------------------
 Xbias   ibias vbd vbp vcas vbn ibm vdd vddl 0 ld_bias
 Xfront  mon iref ibm vx vr vdd 0 mon_fe
-Xlatch  vx vr stb dec vdd 0 mon_latch
+Xlatch  vx vr track dec vdd 0 mon_latch
 
 * wire estimates as in the top level
-Cstb    stb     0       10f
+Ctrack  track   0       10f
 Cdec    dec     0       15f
 
 * ------------------------------------------------------------------
@@ -40,17 +40,19 @@ Cdec    dec     0       15f
 Xclock  clk     prbs7_clock
 Vtxd    txds    0       {vdd}
 Rtxd    txds    txd     100
+Vtxn    txns    0       0
+Rtxn    txns    txn     100
 Varm    arms    0       {vdd}
 Rarm    arms    arm     100
 Vrst    rsts    0       pwl(0 0 1.45n 0 1.55n {vdd})
 Rrst    rsts    rst_n   100
-Xstrobe clk txd arm rst_n stb wclk fired vdd 0 strobe_gen
+Xstrobe clk txd txn arm rst_n track wclk fired vdd 0 strobe_gen
 
 .tran 10p 10.6n 0 50p
 
 .control
 set num_threads=1
-save v(stb) v(dec) v(vdd)
+save v(track) v(dec) v(vdd)
 
 * ------------------------------------------------------------------
 * Bisection over the photocurrent
@@ -72,12 +74,12 @@ while $step lt 9
   alterparam iph=$middle
   reset
   run
-  let stbn = v(stb) / v(vdd)
+  let trackn = v(track) / v(vdd)
   let decn = v(dec) / v(vdd)
   let s1 = -1
   let s2 = -1
-  meas tran s1 when stbn=0.5 rise=1
-  meas tran s2 when stbn=0.5 rise=2
+  meas tran s1 when trackn=0.5 fall=1
+  meas tran s2 when trackn=0.5 fall=2
   if s1 lt 0 | s2 lt 0
     echo "thr: strobe_gen gave fewer than two strobes"
     quit 1

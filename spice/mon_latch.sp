@@ -2,7 +2,7 @@
 * mon_latch.sp  track-and-hold and StrongARM comparator
 * ------------------------------------------------------------------
 
-.subckt mon_latch VX VR STB DEC VDD VSS
+.subckt mon_latch VX VR TRACK DEC VDD VSS
 
 * ------------------------------------------------------------------
 * Input followers
@@ -26,8 +26,8 @@ Xlr    FR     VSS    VSS    sky130_fd_pr__res_high_po   w=0.69  l=12
 * An nfet_01v8 switch has 0.62 V of drive against a 0.74 V threshold at
 * ss_cold, and the PMOS 1.0 V against 1.1 V. Native switches conduct
 * with that drive and turn off with their gate at VSS.
-XSX    FX     TG     HX     VSS  sky130_fd_pr__nfet_03v3_nvt w=4     l=0.5  nf=1  ad=2      as=2      pd=9      ps=9
-XSR    FR     TG     HR     VSS  sky130_fd_pr__nfet_03v3_nvt w=4     l=0.5  nf=1  ad=2      as=2      pd=9      ps=9
+XSX    FX     TRACK  HX     VSS  sky130_fd_pr__nfet_03v3_nvt w=4     l=0.5  nf=1  ad=2      as=2      pd=9      ps=9
+XSR    FR     TRACK  HR     VSS  sky130_fd_pr__nfet_03v3_nvt w=4     l=0.5  nf=1  ad=2      as=2      pd=9      ps=9
 
 * 20 fF hold capacitors
 Xcx    HX     VSS    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -37,17 +37,11 @@ Xcr    HR     VSS    sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * Clocks
 * ------------------------------------------------------------------
 
-* track gate, low one inverter after STB rises
-XI1P   TG     STB    VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XI1N   TG     STB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-
-* latch clock, three inverters after STB so that it evaluates held inputs
-XI2P   S2     STB    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XI2N   S2     STB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XI3P   S3     S2     VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XI3N   S3     S2     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XI4P   CKB    S3     VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XI4N   CKB    S3     VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* latch clock, two inverters after TRACK so that it evaluates held inputs
+XI2P   S2     TRACK  VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XI2N   S2     TRACK  VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XI4P   CKB    S2     VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XI4N   CKB    S2     VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------
 * StrongARM

@@ -21,8 +21,8 @@ Xcore     OUT SWP SWN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 * Monitor path
 * ------------------------------------------------------------------
 Xfront    MON IREF IBM VX VR VDD VSS                                    mon_fe
-Xlatch    VX VR STB DEC VDD VSS                                         mon_latch
-Xstrobe   CLK TXD_P ARM RST_N STB WCLK FIRED VDD VSS                    strobe_gen
+Xlatch    VX VR TRACK DEC VDD VSS                                       mon_latch
+Xstrobe   CLK TXD_P TXD_N ARM RST_N TRACK WCLK FIRED VDD VSS            strobe_gen
 
 * ------------------------------------------------------------------
 * Controller
@@ -40,7 +40,7 @@ Cw_vbp    VBP    VSS  30f
 Cw_vcas   VCAS   VSS  30f
 Cw_vbn    VBN    VSS  20f
 Cw_ibm    IBM    VSS  20f
-Cw_stb    STB    VSS  10f
+Cw_track  TRACK  VSS  10f
 Cw_dec    DEC    VSS  15f
 Cw_wclk   WCLK   VSS  15f
 Cw_fired  FIRED  VSS  15f

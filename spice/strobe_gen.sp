@@ -86,7 +86,7 @@ Xn7  Q  QB  VSS VSS sky130_fd_pr__nfet_01v8 w={wq} l=0.15 nf=1 ad={wq*0.29} as={
 * strobe_gen
 * ------------------------------------------------------------------
 
-.subckt strobe_gen CLK TXD_P ARM RST_N STB WCLK FIRED VDD VSS
+.subckt strobe_gen CLK TXD_P TXD_N ARM RST_N TRACK WCLK FIRED VDD VSS
 
 * reset inverter, drives 12 gates
 Xrst   RST_N rst VDD VSS strobe_gen_inv wn=0.84 wp=1.68    ; 12 gates of about 0.5 um each
@@ -111,11 +111,14 @@ Xg0  q0n q3n TXD_P ARM en_n VDD VSS strobe_gen_nand4
 Xg1  STB q0 q1n     stay_n   VDD VSS strobe_gen_nand3
 Xg2  en_n stay_n d_stb       VDD VSS strobe_gen_nand2
 
-* The strobe flop drives STB with no buffer, which sets the hold delay.
+* The strobe flop and the track inverter set the hold delay.
 * The laser's delay from CLK stays near 181 ps at every corner while
 * gate delays grow by about 1.36 at ss_cold, so every added gate makes
 * the hold later there than at tt.
-Xfs  d_stb CLK rst STB       VDD VSS strobe_gen_flop wq=2.52    ; drives mon_latch and wiring, about 15 fF
+Xfs  d_stb CLK rst STB       VDD VSS strobe_gen_flop wq=2.52    ; drives the track inverter
+
+* track and hold, low while STB is high
+Xtr  STB TRACK               VDD VSS strobe_gen_inv wn=2 wp=4    ; track switches, latch clock and wiring, about 20 fF
 
 * fired flag, reloaded at every word boundary
 Xg3  q0n q3n ph7_n           VDD VSS strobe_gen_nand2

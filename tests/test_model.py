@@ -301,14 +301,12 @@ def strobe_table(decide_run, decide_isolated, strobe_isolated=True):
     time = numpy.arange(0, 18e-9, 5e-12)
     table = {"time": time}
     for name, bit, decided in (("run", 13, decide_run), ("isolated", 16, decide_isolated)):
-        start = bench.clock_edge(bit + 1) + 150e-12
-        strobe = (time > start) & (time < start + 1.6e-9)
+        start = bench.clock_edge(bit + 1) + (190e-12 if name == "isolated" else 150e-12)
+        held = (time > start) & (time < start + 1.6e-9)
         if name == "isolated" and not strobe_isolated:
-            strobe[:] = False
-        table[f"v(stb{name})"] = numpy.where(strobe, 1.8, 0.0)
+            held[:] = False
+        table[f"v(track{name})"] = numpy.where(held, 0.0, 1.8)
         table[f"v(dec{name})"] = numpy.where(time > start + 0.5e-9, 1.8 if decided else 0.0, 0.9)
-    track = bench.clock_edge(17) + 190e-12
-    table["v(xlatchisolated.tg)"] = numpy.where((time > track) & (time < track + 1.6e-9), 0.0, 1.8)
     return table
 
 

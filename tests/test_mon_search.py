@@ -61,24 +61,23 @@ Bvx    VX   VSS V = 1 + {transimpedance} * (i(Vsense) - V(IREF) / 1k
 Bvr    VR   VSS V = 1
 .ends
 
-* Tracks while STB is low and holds while it is high. DEC compares the
+* Tracks while TRACK is high and holds while it is low. DEC compares the
 * held pair against an offset, and the copies whose decisions are read
 * after 16 ns add an offset of their own.
-.subckt mon_latch VX VR STB DEC VDD VSS
-Btrack TRK VSS V = V(VDD) - V(STB)
-Ssx    VX  HX  TRK VSS track
-Ssr    VR  HR  TRK VSS track
+.subckt mon_latch VX VR TRACK DEC VDD VSS
+Ssx    VX  HX  TRACK VSS track
+Ssr    VR  HR  TRACK VSS track
 Chx    HX  VSS 1p
 Chr    HR  VSS 1p
 Bdec   DEC VSS V = {sign} * (V(HX) - V(HR) - {offset} - (time > 16n ? {late} : 0)) > 0 ? V(VDD) : 0
 .model track sw vt=0.9 vh=0.05 ron=10 roff=1e12
 .ends
 
-* STB rises about 0.4 ns after reset is released and stays high.
-.subckt strobe_gen CLK TXD_P ARM RST_N STB WCLK FIRED VDD VSS
+* TRACK falls about 0.4 ns after reset is released and stays low.
+.subckt strobe_gen CLK TXD_P TXD_N ARM RST_N TRACK WCLK FIRED VDD VSS
 Rd    RST_N RD  1k
 Cd    RD    VSS 0.6p
-Bstb  STB   VSS V = {strobe} * 0.5 * (1 + tanh((V(RD) - 0.9) / 0.03))
+Btrack TRACK VSS V = V(VDD) - {strobe} * 0.5 * (1 + tanh((V(RD) - 0.9) / 0.03))
 Rwclk WCLK  VSS 10k
 Rfire FIRED VSS 10k
 .ends

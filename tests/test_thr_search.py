@@ -26,12 +26,12 @@ Bvx    VX    VSS  V = 1 + 2k * (i(Vsense) - {threshold})
 Bvr    VR    VSS  V = 1
 .ends
 
-.subckt mon_latch VX VR STB DEC VDD VSS
+.subckt mon_latch VX VR TRACK DEC VDD VSS
 Bdec DEC VSS V = {sign} * (V(VX) - V(VR)) > 0 ? V(VDD) : 0
 .ends
 
-.subckt strobe_gen CLK TXD_P ARM RST_N STB WCLK FIRED VDD VSS
-Vstb  STB   VSS  pulse(0 {strobe} 2n 50p 50p 1.6n 5n)
+.subckt strobe_gen CLK TXD_P TXD_N ARM RST_N TRACK WCLK FIRED VDD VSS
+Vtrack TRACK VSS pulse({vdd} {vdd-strobe} 2n 50p 50p 1.6n 5n)
 Rwclk WCLK  VSS  10k
 Rfire FIRED VSS  10k
 .ends
