@@ -103,12 +103,12 @@ test: setup all
 CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
 .PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent spread-record dac-record \
-        noise-record
+        noise-record pattern-record
 
 # Each block's shortest bench at the four crossings of the ranges. The
 # thr bench runs only with samples, so two are drawn where a row has samples.
 crossings: rtl layout
-	signoff sim benches/crossings.toml eye burst mon latch thr --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml eye burst mon latch thr stability --corner $(CROSSINGS) \
 		--samples 2 --out build/signoff/crossings
 	signoff sim benches/core_crossings.toml core --corner $(CROSSINGS) \
 		--out build/signoff/core_crossings
@@ -125,6 +125,13 @@ dac-record: layout
 spread-record:
 	signoff sim signoff/rodapc.toml thr --corner tt --samples 30 --at iref=60u,240u -j 2 \
 		--out build/signoff/spread_record
+
+# Light and VX at the ends of an isolated one and a run of seven at
+# 240 uA, which separates the output stage's own pattern from the
+# monitor's settling.
+pattern-record: layout
+	signoff sim benches/records.toml pattern --corner tt,ss_cold,ff_hot \
+		--out build/signoff/pattern_record
 
 # Input-referred noise of the monitor path at the ends and middle of
 # the reference span, for the datasheet.

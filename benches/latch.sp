@@ -9,8 +9,8 @@ rodapc latch resolution behind the real strobe chain
 * ------------------------------------------------------------------
 Vdd     vdd     0       {vdd}
 
-* Inputs sit where mon_fe puts VR, one PMOS diode below VDD.
-.param vcm={vdd-0.6}
+* Inputs sit where mon_fe puts VX and VR at the threshold.
+.param vcm={vdd-0.25}
 .param tr=100p
 
 * Strobe instants, replaced by the measured ones after the first pass
@@ -43,8 +43,8 @@ Vr      sr      0       pwl(0 {vcm+0.05} {ts1+2n} {vcm+0.05} {ts1+2n+tr} {vcm-0.
 + {ts3+2n} {vcm-0.05} {ts3+2n+tr} {vcm+0.001} {ts4+200p} {vcm+0.001} {ts4+200p+tr} {vcm-0.049})
 
 * output resistance of mon_fe at VX and VR
-Rx      sx      vx      2k
-Rr      sr      vr      2k
+Rx      sx      vx      2.5k
+Rr      sr      vr      2.5k
 
 * ------------------------------------------------------------------
 * Latch and its load
@@ -55,11 +55,32 @@ Xlatch  vx vr track dec vdd 0 mon_latch
 Ctrack  track   0       10f
 Cdec    dec     0       15f
 
-.tran 5p 24n 0 20p
+.tran 5p 25n 0 20p
 
 .control
 set num_threads=1
-save v(track) v(dec) v(vdd)
+save v(track) v(dec) v(vdd) v(xlatch.ck) v(vx) v(vr) v(xlatch.hx) v(xlatch.hr) v(xlatch.kb)
+
+* operating point, strobe_gen in reset and the switches tracking
+op
+let rail = v(vdd)
+print v(vx) v(vr) v(xlatch.hx) v(xlatch.hr) v(xlatch.kb) v(track)
+foreach node vx vr xlatch.hx xlatch.hr xlatch.kb track
+  let level = -1
+  let level = v($node)
+  if level lt -0.001 | level gt rail + 0.001
+    echo "latch: $node lies outside the rails at the operating point"
+    quit 1
+  end
+end
+
+* The first decision starts from 100 mV, which the held pair must follow.
+let gain = -1
+let gain = (v(xlatch.hx) - v(xlatch.hr)) / (v(vx) - v(vr))
+if v(track) lt 0.9 * rail | gain lt 0.5 | gain gt 1
+  echo "latch: the followers and switches do not track"
+  quit 1
+end
 
 * first pass finds the strobe instants
 run
@@ -116,5 +137,19 @@ end
 
 let resolve = 1e9 * max(t2 - $at2, t4 - $at4)
 echo "resolve_ns = $&resolve"
+
+* The StrongARM must start only once the switches are open. Its tail
+* conducts from about a fifth of VDD on the latch clock.
+let clockn = v(xlatch.ck) / v(vdd)
+let c2 = -1
+let c4 = -1
+meas tran c2 when clockn=0.2 rise=1 td=$at2
+meas tran c4 when clockn=0.2 rise=1 td=$at4
+if c2 lt 0 | c4 lt 0
+  echo "latch: the latch clock did not rise"
+  quit 1
+end
+let clock = 1e12 * min(c2 - $at2, c4 - $at4)
+echo "clock_ps = $&clock"
 .endc
 .end

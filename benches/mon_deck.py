@@ -44,10 +44,14 @@ LOW_SHARE = 0.94
 HIGH_SHARE = 1.08
 STEPS = 8
 
-# DEC is read 1.75 ns after the hold, just after the first strobe ends.
+# DEC is read 1.75 ns after the hold. strobe_gen strobes the first bit
+# after reset, so each group leaves reset 500 ps before that bit starts.
 BEN_PS = 500.0
-RESET_PS = 1500.0
+RESET_PS = 500.0
 READ_PS = 1750.0
+
+# Operating point limits beyond the rails
+RAIL_V = 0.05
 
 
 def data_pwl(bits, true_level, false_level):
@@ -107,26 +111,71 @@ def monitor_copy(copy, stage, group, reference, label):
 G{copy}       vddl  mon{copy}   pd_{stage} 0 {{g{copy}}}
 C{copy}       mon{copy}   vddl  0.3p
 Iref{copy}    vdd   iref{copy}  {reference}
-Xsink{copy}   ibm{copy} ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ibias{copy}   vdd   ibias{copy} 20u
+Xbias{copy}   ibias{copy} vbd{copy} vbp{copy} vcas{copy} vbn{copy} ibm{copy} vdd vddl 0 ld_bias
 Xfront{copy}  mon{copy} iref{copy} ibm{copy} vx{copy} vr{copy} vdd 0 mon_fe
 Xlatch{copy}  vx{copy} vr{copy} track{copy} dec{copy} vdd 0 mon_latch
 Xstrobe{copy} clk txp txn arm rst_{group} track{copy} wclk{copy} fired{copy} vdd 0 strobe_gen
 * wire estimates as in the top level
+Cibm{copy}    ibm{copy}   0     20f
 Ctrack{copy}  track{copy} 0     10f
 Cdec{copy}    dec{copy}   0     15f
+Cwclk{copy}   wclk{copy}  0     15f
+Cfired{copy}  fired{copy} 0     15f
 """
 
 
+def reset_release(bit):
+    """Release of a reset whose first strobed bit is bit."""
+    return START_PS - RESET_PS + bit * BIT_PS
+
+
 def reset_sources():
-    """One reset per strobe group, released half a bit before the clock
-    edge that ends its read bit."""
+    """One reset per strobe group, released in the bit before the one
+    it reads."""
     lines = []
     for group, bit in READS.items():
-        release = RESET_PS + (bit + 1) * BIT_PS
+        release = reset_release(bit)
         lines.append(f"Vrst_{group}  rsts_{group}  0  pwl(0 0 {release - RAMP_PS / 2:.0f}p 0 "
                      f"{release + RAMP_PS / 2:.0f}p {{vdd}})")
         lines.append(f"Rrst_{group}  rsts_{group}  rst_{group}  100")
     return "\n".join(lines)
+
+
+def bias_nodes(stages=tuple(STAGES)):
+    """Nodes of the output stages' bias, with their rail."""
+    nodes = []
+    for stage in stages:
+        nodes += [(f"ibias_{stage}", "vdd"), (f"vbd_{stage}", "vdd"), (f"vbp_{stage}", "vdd"),
+                  (f"vbn_{stage}", "vdd"), (f"ibm_{stage}", "vdd"), (f"vcas_{stage}", "vddl")]
+    return nodes
+
+
+def monitor_nodes():
+    """Nodes of the monitor copies, each with VDD as its rail."""
+    return [(f"{node}{copy}", "vdd") for copy, *_ in COPIES
+            for node in ("ibias", "ibm", "iref", "mon", "vx", "vr")]
+
+
+def operating_check(nodes, analysis, indent="", bench="mon"):
+    """Stop when a node lies outside its rails at the operating point,
+    after .op or at the start of a transient. A node that was not found
+    keeps -999 and fails too."""
+    lines = []
+    for rail in ("vdd", "vddl"):
+        names = " ".join(node for node, their in nodes if their == rail)
+        if not names:
+            continue
+        lines += ["let op_rail = -999"]
+        lines += [f"let op_rail = v({rail})" if analysis == "op"
+                  else f"meas tran op_rail find v({rail}) at=0"]
+        lines += [f"foreach node {names}", "  let op_level = -999"]
+        lines += ["  let op_level = v($node)", '  echo "op $node $&op_level"'] if analysis == "op" \
+            else ["  meas tran op_level find v($node) at=0"]
+        lines += [f"  if op_level lt -{RAIL_V} | op_level gt op_rail + {RAIL_V} | op_rail lt 0",
+                  f'    echo "{bench}: $node lies outside its rails at the operating point"',
+                  "    quit 1", "  end", "end"]
+    return "\n".join(indent + line for line in lines)
 
 
 def bisection_step(copy, group):
@@ -166,7 +215,10 @@ def deck():
     one_ns = (START_PS + 12.5 * BIT_PS + LAUNCH_PS) / 1000
     zeros_from = (START_PS + 0 * BIT_PS + LAUNCH_PS) / 1000
     zeros_to = (START_PS + 7 * BIT_PS + LAUNCH_PS) / 1000
-    stop_ns = (START_PS + (max(READS.values()) + 1) * BIT_PS + READ_PS + 400) / 1000
+    # A one that follows the last read holds it half a bit late.
+    stop_ns = (START_PS + (max(READS.values()) + 1.5) * BIT_PS + READ_PS + 600) / 1000
+    run_end = (START_PS + (READS["run"] + 1) * BIT_PS) / 1000
+    zero_ns = (START_PS + 6.5 * BIT_PS + LAUNCH_PS) / 1000
     strobes = "\n".join(
         f"  let s_{g} = -1\n  meas tran s_{g} when trackn_{g}=0.5 fall=1" for g in READS)
     strobe_levels = "\n".join(
@@ -174,6 +226,7 @@ def deck():
     missing = " | ".join(f"s_{g} lt 0" for g in READS)
     reads = "\n".join(f"  let e_{g} = s_{g} + {READ_PS * 1e-12:.3e}" for g in READS)
     saved = " ".join(f"v(track{first_copy(g)})" for g in READS)
+    checked = " ".join(f"v({node})" for node, _ in monitor_nodes())
     gap_ns = BEN_PS / 1000 - 0.05
     return f"""rodapc monitor path, isolated ones and runs of seven
 * ------------------------------------------------------------------
@@ -209,11 +262,10 @@ Rben    bens    ben     100
 * Monitor paths
 * ------------------------------------------------------------------
 * Each copy has its own photodiode, a gain on its laser's photocurrent
-* with the photodiode's 0.3 pF, its own IBM sink and reference, and its
-* own strobe_gen, so that TRACK carries one latch as in the transmitter.
+* with the photodiode's 0.3 pF, its own reference, its own ld_bias for
+* the 20 uA sink on IBM as in the transmitter, and its own strobe_gen,
+* so that TRACK carries one latch.
 .param {gains}
-Ibias   vdd     ibn     20u
-Xbiasd  ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 {copies}
 * ------------------------------------------------------------------
@@ -223,15 +275,25 @@ Xclock  clk     prbs7_clock
 Varm    arms    0       {{vdd}}
 Rarm    arms    arm     100
 
-* Each strobe group leaves reset in the bit it reads, so its first
-* strobe falls at the end of that bit.
+* Each strobe group leaves reset in the bit before the one it reads, so
+* its first strobed bit is the read bit.
 {reset_sources()}
 
 .tran 10p {stop_ns:.2f}n 0 50p
 
 .control
 set num_threads=1
-save {saved} v(vdd) v(pd_1) v(pd_2) v(vxd) v(vrd) {" ".join(f"v(dec{c})" for c, *_ in COPIES)}
+
+* ------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------
+* The operating point is a burst gap with no photocurrent. A false one
+* has put mon_fe's IREF node thousands of volts above the rails before.
+op
+{operating_check(bias_nodes() + monitor_nodes(), "op")}
+destroy all
+save {saved} v(vdd) v(pd_1) v(pd_2) v(li_1) v(txn) v(vxd) v(vrd) {" ".join(f"v(dec{c})" for c, *_ in COPIES)}
+save {checked}
 
 * ------------------------------------------------------------------
 * Bisection over the photodiode gains
@@ -242,6 +304,7 @@ save {saved} v(vdd) v(pd_1) v(pd_2) v(vxd) v(vrd) {" ".join(f"v(dec{c})" for c, 
 * bracket. The bracket closes to {(HIGH_SHARE - LOW_SHARE) / 2 ** STEPS * 100:.3f}% of the reference in {STEPS}
 * steps, below a tenth of a code at 240 uA.
 run
+{operating_check(monitor_nodes(), "tran")}
 let p1 = -1
 let p2 = -1
 meas tran p1 find v(pd_1) at={one_ns:.3f}n
@@ -257,6 +320,7 @@ while $step lt {STEPS}
 {middles}
   reset
   run
+{operating_check(monitor_nodes(), "tran", "  ")}
 {strobe_levels}
 {strobes}
   if {missing}
@@ -305,6 +369,25 @@ let run7 = 1e6 * ib
 let next = 1e6 * ic
 let zerodrop = zr - z
 let gapdrop = gr - g
+
+* hold of the run of seven against the laser's falling 50% crossing
+let lz = -1
+let lo = -1
+meas tran lz find v(li_1) at={zero_ns:.3f}n
+meas tran lo find v(li_1) at={one_ns:.3f}n
+let lmid = (lz + lo) / 2
+let xn = v(txn) / v(vdd)
+let lf = -1
+let xr = -1
+meas tran lf when v(li_1)=lmid fall=1 td={run_end:.3f}n
+meas tran xr when xn=0.5 rise=1 td={run_end:.3f}n
+if lz le 0 | lo le lz | lf lt 0 | xr lt 0
+  echo "mon: the laser edge after the run was not found"
+  quit 1
+end
+let laserfall = (lf - xr) * 1e12
+let trackfall = (s_run - xr) * 1e12
+let hold = (s_run - lf) * 1e12
 echo "iso_ua = $&iso"
 echo "run7_ua = $&run7"
 echo "one_one_ua = $&next"
@@ -315,6 +398,9 @@ echo "vx_zeros_v = $&z"
 echo "vx_gap_v = $&g"
 echo "vr_minus_vx_zeros_v = $&zerodrop"
 echo "vr_minus_vx_gap_v = $&gapdrop"
+echo "laser_fall_ps = $&laserfall"
+echo "track_fall_ps = $&trackfall"
+echo "hold_ps = $&hold"
 .endc
 .end
 """

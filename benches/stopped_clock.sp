@@ -13,14 +13,15 @@ Vdd     vdd     0       {vdd}
 * Clocks
 * ------------------------------------------------------------------
 * Each clock stops after a count of pulses and rests low (l) or high
-* (h). The counts put the last rising edge inside a strobe (on), or
-* between strobes at two phases of the word (off, mid), which the
-* levels at 10 ns show.
+* (h). The data is held at one, so every strobe is held LATE. The counts
+* put the last falling edge on the one that sets LATE (on), after the
+* one that clears it (off), or on the one that sets EN in the next
+* strobed bit (mid), which the levels at 10 ns show.
 Vclklon   clklons   0  pulse(0 {vdd} {tbit/2} 60p 60p {tbit/2-60p} {tbit} 44)
-Vclkloff  clkloffs  0  pulse(0 {vdd} {tbit/2} 60p 60p {tbit/2-60p} {tbit} 47)
-Vclkhon   clkhons   0  pulse({vdd} 0 {tbit} 60p 60p {tbit/2-60p} {tbit} 43)
-Vclkhoff  clkhoffs  0  pulse({vdd} 0 {tbit} 60p 60p {tbit/2-60p} {tbit} 46)
-Vclkhmid  clkhmids  0  pulse({vdd} 0 {tbit} 60p 60p {tbit/2-60p} {tbit} 44)
+Vclkloff  clkloffs  0  pulse(0 {vdd} {tbit/2} 60p 60p {tbit/2-60p} {tbit} 49)
+Vclkhon   clkhons   0  pulse({vdd} 0 {tbit} 60p 60p {tbit/2-60p} {tbit} 44)
+Vclkhoff  clkhoffs  0  pulse({vdd} 0 {tbit} 60p 60p {tbit/2-60p} {tbit} 49)
+Vclkhmid  clkhmids  0  pulse({vdd} 0 {tbit} 60p 60p {tbit/2-60p} {tbit} 51)
 Rclklon   clklons   clklon   100
 Rclkloff  clkloffs  clkloff  100
 Rclkhon   clkhons   clkhon   100
@@ -69,7 +70,7 @@ run
 
 * Levels 10 ns, 1 us and 20 us after the last edge of the longest
 * clock, which is late enough for every instance.
-let tstop = 47 * 803.86p
+let tstop = 52 * 803.86p
 let t1 = tstop + 10n
 let t2 = tstop + 1u
 let t3 = tstop + 20u

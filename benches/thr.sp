@@ -48,10 +48,47 @@ Vrst    rsts    0       pwl(0 0 1.45n 0 1.55n {vdd})
 Rrst    rsts    rst_n   100
 Xstrobe clk txd txn arm rst_n track wclk fired vdd 0 strobe_gen
 
-.tran 10p 10.6n 0 50p
+.tran 10p 11.8n 0 50p
 
 .control
 set num_threads=1
+
+* ------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------
+* A converged operating point can still be false, so the monitor nodes
+* and mon_fe's bias nodes are printed and held between the rails.
+op
+let rail = v(vdd)
+let nodes = vector(15)
+let nodes[0]  = v(iref)
+let nodes[1]  = v(vx)
+let nodes[2]  = v(vr)
+let nodes[3]  = v(mon)
+let nodes[4]  = v(ibm)
+let nodes[5]  = v(xfront.vg)
+let nodes[6]  = v(xfront.y)
+let nodes[7]  = v(xfront.vb)
+let nodes[8]  = v(xfront.vgc)
+let nodes[9]  = v(xfront.vcn)
+let nodes[10] = v(xfront.nb)
+let nodes[11] = v(xfront.vcl)
+let nodes[12] = v(xfront.gs)
+let nodes[13] = v(xfront.vrt)
+let nodes[14] = v(xfront.bc0)
+set names = ( iref vx vr mon ibm vg y vb vgc vcn nb vcl gs vrt bc0 )
+let index = 0
+foreach name $names
+  let value = nodes[index]
+  echo "op $name $&value V"
+  if value lt 0 | value gt rail
+    echo "thr: node $name lies outside the rails"
+    quit 1
+  end
+  let index = index + 1
+end
+destroy all
+
 save v(track) v(dec) v(vdd)
 
 * ------------------------------------------------------------------

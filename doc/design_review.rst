@@ -328,3 +328,170 @@ it.
        (doc/notes/ld_bias.md section 4). Both stay open.
      - Crossing runs in doc/crossings.md, and the rows of
        benches/crossings.toml run by make crossings.
+
+5. Review of the landed IP
+==========================
+
+With every block, the drawn core, the model and the flow landed, a reviewer
+who had no part in them read the specification, the plan, the netlists, the
+benches and the notes, and worked the cases by hand with the kit's
+coefficients. The resistor mismatch of E1 was checked with the kit's
+combined models under the sign-off's mismatch settings. No requirement was
+eased. E6 to E8 concern the output stage and the controller, and are taken
+up with the end-of-life alarm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The kit draws resistor mismatch (body and head of res_high_po) in
+       every sample, and the spread split assumed threshold mismatch only.
+       The VX and VR loads put 260 uA times 0.73% on the threshold, and
+       the follower loads about 1.75 uA more.
+     - Blocks the spread row
+     - The front end was rebuilt with 100 uA of standing current in its
+       loads and no bleed, the follower loads became matched long-L NMOS
+       sinks, and resistors are counted in the budget.
+     - Budget with resistor lines in doc/notes/mon_fe.md section 2.1; the
+       front end's own split by group with the resistors; thr bench, 30
+       samples at tt (locked row spread).
+   * - E2
+     - The hold was timed from CLK through about 155 ps of gates that
+       follow the process, while the laser edge that ends the one is flat,
+       so the hold moved about 80 ps across corners: follow 7.97% at
+       ss_cold, isolated_240 0.615 codes at ff_hot.
+     - Blocks follow and isolated_240
+     - The hold is timed from the rising TXD_N of a following zero, or
+       half a bit later (LATE) when a one follows.
+     - mon bench at every corner (rows density, follow, isolated_240) and
+       at the four crossings.
+   * - E3
+     - mon_fe "rang" at ff_hot with no photocurrent in the model bench's
+       threshold deck. That deck fed IBM from a bare NMOS mirror of an
+       ideal 20 uA, and its operating point put the IREF node at 7,837 V;
+       the transient collapsed from that false state. No stability was
+       shown for any loop.
+     - Every run that starts at zero photocurrent could begin from a false
+       state
+     - Benches feed IBM from ld_bias as the product does and check their
+       operating points before the transient; the booster adds its own
+       stability rows.
+     - stability bench at every corner with the photocurrent at zero, at
+       the zero level and at 300 uA; the model bench's threshold runs from
+       zero photocurrent with the operating point checked.
+   * - E4
+     - model_agreement was half circular, because the model's offset was
+       fitted to the transistors' run-of-seven threshold that the row
+       compares.
+     - A wrong model offset could not fail the locked row
+     - offset_ua comes from a separate block run with a DC photocurrent,
+       strobed on steady inputs.
+     - model bench printing the static offset beside both thresholds (row
+       model_agreement).
+   * - E5
+     - With resistors counted, the devices at MON and Y carried about
+       2.8 uA of the 3.15 uA allowed, because 600 uA of I0, 340 uA of bleed
+       and 260 uA of load current sat against a 120 uA signal.
+     - Blocks the spread row
+     - A common gate boosted by a one-transistor amplifier at 100 uA with
+       no bleed, and a budget written before simulation.
+     - Budget in doc/notes/mon_fe.md section 2; thr bench, 30 samples.
+   * - E6
+     - The rating row is open at 2.03 V on the bit gates of ld_core,
+       kicked above their rail by the BEN edges.
+     - Device rating
+     - Taken up with the bit gates of the output stage.
+     - burst bench (project row rating).
+   * - E7
+     - With code 113 and PRE 10 the extinction ratio is about 9.9 dB at
+       ff_hot, below the 10 dB of a GPON ONU transmitter.
+     - Lesser
+     - Taken up with the eye bench and the datasheet's application
+       section.
+     - eye bench.
+   * - E8
+     - burst_on at ss_cold is 4.195 ns with the extracted core.
+     - Lesser
+     - Taken up with the burst start.
+     - burst bench (project row burst_on_cold).
+   * - E9
+     - At the crossing of slow transistors and fast passives the mon bench
+       failed, because the hold came late there.
+     - Lesser
+     - Covered by the hold from the data edge (E2).
+     - mon bench at the four crossings (make crossings, doc/crossings.md).
+
+6. Review of the rebuilt monitor path
+=====================================
+
+The budget of the rebuilt front end and the new hold were read, before any
+block was simulated, by a reviewer who had no part in them. The reviewer
+worked the commonest cases and the worst corner by hand with operating
+points of single devices of the kit, and reported the four faults below.
+The budget (doc/notes/mon_fe.md section 2) was corrected for each of them
+before the blocks were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The budget left out the output conductance of the native common
+       gate (0.14 to 0.21 mS against the load). It raises the boosted input
+       resistance from 160 to 272 ohm and puts VX inside the booster loop,
+       and the slowest mode becomes a real pole of 95 ps at tt and 118 ps
+       at ss_cold. An isolated one at 240 uA then reads 0.67 to 1.57 codes
+       low. The follower's Cgd and the latch pair's capacitance on the hold
+       node were also undercounted.
+     - Blocks isolated_240
+     - A native cascode between the common gate and VX; the follower's
+       Cgd and the latch input counted in the VX and hold poles; an
+       nfet_01v8 latch pair of 4 um2 instead of an lvt pair of 10 um2.
+     - mon bench at every corner (row isolated_240); AC poles recorded in
+       doc/notes/mon_fe.md section 3.
+   * - F2
+     - At ss_cold in zeros at 240 uA the common gate carries 366 uA and the
+       clamp must supply 171 uA with VX within 0.15 V of VR. A clamp from
+       VDD with its gate at VDD supplies it only at VX = 0.73 V, below MON,
+       and any single clamp needs about 0.22 V to go from its allowed
+       leakage to full current. The common gate then leaves saturation and
+       the loop starts each isolated one from a saturated state.
+     - Blocks density and isolated_240 at ss_cold and at the 1.62 V
+       crossings
+     - I0 cut to 100 uA and the load to 2.5 kohm, an lvt booster that
+       lowers MON, and a native clamp whose gate comes from a replica of
+       VR; the headroom budget gives the clamp 0.22 V at ss_cold.
+     - Operating points in zeros and gaps at ss_cold and at the crossing
+       of slow transistors and fast passives (doc/notes/mon_fe.md section
+       3); mon bench at the crossings.
+   * - F3
+     - EN is set at a falling CLK edge from a rising-edge counter through
+       an inverter and a NAND4, which leaves 402 ps; a path of that depth
+       missed the half bit at ss_cold before (doc/notes/strobe_gen.md
+       section 4.3).
+     - Would strobe the wrong bit at ss_cold
+     - The phase is decoded one bit early and registered on the rising
+       edge, so EN's input is a single NAND3 of that phase, TXD_P and ARM;
+       the clear is made the same way.
+     - strobe_gen timing at every corner and crossing (doc/notes/strobe_gen.md);
+       mon bench at every corner.
+   * - F4
+     - The PMOS that holds MON above full scale, a pfet_01v8 of about
+       2 um, passes under 0.3 uA at MON = 0.9 V at ss_cold, so MON would
+       rise 0.35 to 0.55 V before it conducts, and the planned 300 uA
+       stability case would test a loop that never closes.
+     - Lesser, no decision flips
+     - A pfet_01v8_lvt of about 10/0.35; the recovery from a 300 uA one
+       is added to the stability bench.
+     - stability bench at 300 uA at every corner.

@@ -27,8 +27,9 @@ CODE_BITS = 7
 
 NAMES = ([f"unit_ua_{bit}" for bit in range(CODE_BITS)]
          + ["prebias_ma", "laser_tau_ps", "mon_tau_ps", "vx_tau_ps", "hold_tau_ps",
-            "hold_ps", "offset_ua"])
-POLES = ("laser_tau_ps", "mon_tau_ps", "vx_tau_ps", "hold_tau_ps")
+            "laser_delay_ps", "monitor_delay_ps", "late_ps", "hold_ps", "offset_ua"])
+TIMES = ("laser_tau_ps", "mon_tau_ps", "vx_tau_ps", "hold_tau_ps", "laser_delay_ps",
+         "monitor_delay_ps", "late_ps")
 
 
 def monitor_ua(laser_ma):
@@ -51,7 +52,7 @@ def check_params(values):
     for bit in range(CODE_BITS):
         if values[f"unit_ua_{bit}"] <= 0:
             raise MeasureError(f"unit_ua_{bit} is not positive")
-    for name in POLES:
+    for name in TIMES:
         if values[name] < 0:
             raise MeasureError(f"{name} is negative")
 
@@ -59,7 +60,7 @@ def check_params(values):
 def write_params(path, values, comment):
     check_params(values)
     lines = [f"# {comment}"]
-    lines += [f"{name:<14}{values[name]:.6g}" for name in NAMES]
+    lines += [f"{name:<18}{values[name]:.6g}" for name in NAMES]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -167,6 +168,15 @@ def edge_tau_ps(times):
     if late <= early:
         raise MeasureError("the edge's 80% point comes before its 20% point")
     return (late - early) / math.log(4) * 1e12
+
+
+def laser_delay_ps(data_time, fall_time, tau_ps):
+    """Start of a single laser pole after the data edge, such that its 50%
+    crossing falls where the laser's own does."""
+    delay = (fall_time - data_time) * 1e12 - math.log(2) * tau_ps
+    if not delay >= 0:
+        raise MeasureError(f"the laser crosses 50% {delay:.1f} ps before a pole started at the data edge")
+    return delay
 
 
 def simplify(time, value, tolerance):

@@ -126,11 +126,12 @@ module model_tb;
     // ------------------------------------------------------------------
 
     // The pattern of the transistor threshold bench: seven zeros, a run of
-    // seven ones read at bit 13 and an isolated one read at bit 16.
-    localparam int PATTERN_BITS = 20;
+    // seven ones read at bit 13, an isolated one read at bit 16 and a one
+    // followed by a one read at bit 19.
+    localparam int PATTERN_BITS = 22;
 
     function automatic logic pattern_one(input int index);
-        return (index >= 7 && index <= 13) || index == 16;
+        return (index >= 7 && index <= 13) || index == 16 || index == 19 || index == 20;
     endfunction
 
     task automatic trial(input int read, output logic above);
@@ -227,11 +228,11 @@ module model_tb;
         end else if (mode == "threshold") begin
             if (!$value$plusargs("read=%s", read))
                 $fatal(1, "model_tb: no +read given");
-            if (read != "isolated" && read != "run")
+            if (read != "isolated" && read != "run" && read != "follow")
                 $fatal(1, "model_tb: unknown read %s", read);
             start(preset, 1'b0);
             ben = 1'b1;
-            threshold(read == "isolated" ? 16 : 13);
+            threshold(read == "isolated" ? 16 : read == "run" ? 13 : 19);
         end else if (mode == "trace") begin
             if (!$value$plusargs("bits=%s", bits))
                 $fatal(1, "model_tb: no +bits given");

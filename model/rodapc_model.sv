@@ -32,27 +32,29 @@ module rodapc_model (
     localparam real SLOPE_W_A    = 0.3;
     localparam real RESPONSIVITY = 0.08;
     localparam real STEP_PS      = 5.0;
-    localparam real LAUNCH_PS    = 100.0;
     localparam real DECIDE_NS    = 1.6;
 
     // ------------------------------------------------------------------
     // Parameters
     // ------------------------------------------------------------------
 
-    localparam int COUNT = 14;
+    localparam int COUNT = 17;
     localparam int UNIT = 0, PREBIAS = 7, LASER_TAU = 8, MON_TAU = 9, VX_TAU = 10,
-                   HOLD_TAU = 11, HOLD = 12, OFFSET = 13;
+                   HOLD_TAU = 11, LASER_DELAY = 12, MONITOR_DELAY = 13, LATE = 14,
+                   HOLD = 15, OFFSET = 16;
 
     string names [COUNT] = '{"unit_ua_0", "unit_ua_1", "unit_ua_2", "unit_ua_3",
                              "unit_ua_4", "unit_ua_5", "unit_ua_6", "prebias_ma",
                              "laser_tau_ps", "mon_tau_ps", "vx_tau_ps",
-                             "hold_tau_ps", "hold_ps", "offset_ua"};
+                             "hold_tau_ps", "laser_delay_ps", "monitor_delay_ps", "late_ps",
+                             "hold_ps", "offset_ua"};
     real   values [COUNT];
     bit    found  [COUNT];
 
     real unit_ua [7];
-    real prebias_ma, laser_tau_ps, mon_tau_ps, vx_tau_ps, hold_tau_ps, hold_ps, offset_ua;
-    real hold_delay_ns;
+    real prebias_ma, laser_tau_ps, mon_tau_ps, vx_tau_ps, hold_tau_ps;
+    real laser_delay_ps, monitor_delay_ps, late_ps, hold_ps, offset_ua;
+    real light_delay_ns, zero_delay_ns, late_delay_ns;
 
     initial begin
         string path, line, name;
@@ -98,19 +100,25 @@ module rodapc_model (
         laser_tau_ps = values[LASER_TAU];
         mon_tau_ps   = values[MON_TAU];
         vx_tau_ps    = values[VX_TAU];
-        hold_tau_ps  = values[HOLD_TAU];
-        hold_ps      = values[HOLD];
-        offset_ua    = values[OFFSET];
-        for (index = LASER_TAU; index <= HOLD_TAU; index++)
+        hold_tau_ps    = values[HOLD_TAU];
+        laser_delay_ps = values[LASER_DELAY];
+        monitor_delay_ps = values[MONITOR_DELAY];
+        late_ps        = values[LATE];
+        hold_ps        = values[HOLD];
+        offset_ua      = values[OFFSET];
+        for (index = LASER_TAU; index <= LATE; index++)
             if (values[index] < 0.0)
                 $fatal(1, "rodapc_model: %s: %s is negative", path, names[index]);
 
-        // hold_ps is taken from the laser's 50% crossing, which a single
-        // pole puts ln 2 tau after the launch. Icarus would turn a negative
-        // delay into a huge one, so a hold before the clock edge is refused.
-        hold_delay_ns = (LAUNCH_PS + $ln(2.0) * laser_tau_ps + hold_ps) / 1000.0;
-        if (hold_delay_ns < 0.0)
-            $fatal(1, "rodapc_model: %s: hold_ps puts the hold before the clock edge", path);
+        // hold_ps is taken from the laser's 50% crossing, which the laser
+        // pole puts ln 2 tau after its delayed start. Icarus would turn a
+        // negative delay into a huge one, so a hold before the data edge of
+        // the following zero is refused.
+        light_delay_ns = (laser_delay_ps + monitor_delay_ps) / 1000.0;
+        late_delay_ns  = late_ps / 1000.0;
+        zero_delay_ns  = (laser_delay_ps + $ln(2.0) * laser_tau_ps + hold_ps) / 1000.0;
+        if (zero_delay_ns < 0.0)
+            $fatal(1, "rodapc_model: %s: hold_ps puts the hold before its data edge", path);
     end
 
     // ------------------------------------------------------------------
@@ -170,16 +178,24 @@ module rodapc_model (
         last_ns  = $realtime;
     endfunction
 
+    // The laser follows the data laser_delay_ps late, the delay of the
+    // predriver and the output stage. The monitor's own delay is added
+    // here, because its chain of poles has none, while the hold keeps its
+    // time against the laser.
+    logic txd_laser = 1'b0;
+
+    always @(txd) txd_laser <= #(light_delay_ns) txd;
+
     function automatic void retarget();
         advance();
-        target_ma = !ben ? 0.0 : prebias_ma + (txd ? dac_ma(dac_code) : 0.0);
+        target_ma = !ben ? 0.0 : prebias_ma + (txd_laser ? dac_ma(dac_code) : 0.0);
         one_ua    = photo_ua(prebias_ma + dac_ma(dac_code));
     endfunction
 
     // The DAC sees the counter only outside bursts, as the frozen code does.
     always @(code or ben) if (!ben) dac_code = code;
 
-    always @(txd or ben or dac_code) retarget();
+    always @(txd_laser or ben or dac_code) retarget();
 
     initial begin
         #0.001;
@@ -211,13 +227,36 @@ module rodapc_model (
         end
     end
 
-    // hold and decide at the end of a strobed one
-    always @(posedge clk) if (rst_n && phase == 3'd7 && txd && arm) begin
-        #(hold_delay_ns);
+    // The enable is set on the falling clock edge in the middle of a
+    // strobed one. A following zero holds at its own data edge, and a
+    // following one holds on the next falling edge (LATE).
+    logic enable = 1'b0;
+
+    task automatic hold_after(input real delay_ns);
+        #(delay_ns);
         advance();
         holding = 1'b1;
         dec     = hold_ua > iref_ua + offset_ua;
         holds   = holds + 1;
+    endtask
+
+    always @(negedge clk) begin
+        if (!rst_n) begin
+            enable = 1'b0;
+        end else if (enable) begin
+            enable = 1'b0;
+            hold_after(late_delay_ns);
+        end else if (phase == 3'd7 && txd && arm) begin
+            enable = 1'b1;
+        end
+    end
+
+    always @(negedge txd) if (enable) begin
+        enable = 1'b0;
+        hold_after(zero_delay_ns);
+    end
+
+    always @(posedge holding) begin
         #(DECIDE_NS);
         advance();
         holding = 1'b0;

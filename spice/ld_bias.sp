@@ -119,14 +119,16 @@ XRT      TREP  VSS   VSS sky130_fd_pr__res_high_po w=0.69 l=9 m=1
 XCG      VCG   VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
 
 * The burst start drags VCAS down through about 3 pF of cascode
-* gate, so a native follower at 0.5 mA drives it and not the
-* 100 uA replica.
+* gate, and every data edge kicks it, so a native follower at 1 mA
+* drives it and not the 100 uA replica. A kick left for nanoseconds
+* moves the pre-bias units under the laser cascode, which reads as a
+* pattern in the light.
 XFC      VDDL  VCG   VCAS VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VCAS sits near 2.0 V, above the rating of the 1.8 V sink, so a 5 V
 * cascode from VDD holds the sink's drain near 0.9 V.
 XKF      VCAS  VDD   FSNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=45.2 ps=68.8
-XNF      FSNK  IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=25
-XCC      VCAS  VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
+XNF      FSNK  IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=50
+XCC      VCAS  VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60 m=1    ; 7.2 pF against the data-edge kick
 
 .ends ld_bias

@@ -4,6 +4,7 @@
 
 import cmath
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -266,35 +267,55 @@ def test_bad_parameter_file_fails(case):
 # Bench readings
 # ------------------------------------------------------------------
 POLES_LOG = """op vx_minus_vr 0.0014
-ac mon {mon.real} {mon.imag}
-ac vx {vx.real} {vx.imag}
 ac hold {hold.real} {hold.imag}
 """
 
 
-def poles_log(mon_tau, vx_tau, hold_tau, difference="0.0014"):
-    frequency = bench.AC_HZ
-    mon = 150 * single_pole(mon_tau, frequency)
-    vx = -12 * mon * single_pole(vx_tau, frequency)
-    hold = 0.7 * vx * single_pole(hold_tau, frequency)
-    return POLES_LOG.format(mon=mon, vx=vx, hold=hold).replace("0.0014", difference)
+def poles_log(hold_tau, difference="0.0014"):
+    hold = 0.7 * single_pole(hold_tau, bench.AC_HZ)
+    return POLES_LOG.format(hold=hold).replace("0.0014", difference)
 
 
-def test_poles_from_the_ac_run():
-    poles = bench.poles_from_log(poles_log(87.0, 58.0, 600.0))
-    assert poles["mon_tau_ps"] == pytest.approx(87.0)
-    assert poles["vx_tau_ps"] == pytest.approx(58.0)
-    assert poles["hold_tau_ps"] == pytest.approx(600.0)
+def test_hold_pole_from_the_ac_run():
+    assert bench.poles_from_log(poles_log(55.0))["hold_tau_ps"] == pytest.approx(55.0)
 
 
 def test_poles_of_a_run_off_its_threshold_fail():
     with pytest.raises(MeasureError):
-        bench.poles_from_log(poles_log(87.0, 58.0, 60.0, difference="0.3"))
+        bench.poles_from_log(poles_log(60.0, difference="0.3"))
 
 
 def test_poles_of_a_short_log_fail():
     with pytest.raises(MeasureError):
-        bench.poles_from_log(poles_log(87.0, 58.0, 60.0).replace("ac hold", "ac held"))
+        bench.poles_from_log(poles_log(60.0).replace("ac hold", "ac held"))
+
+
+def two_pole_step(tau_ps, delay_ps, rise=True):
+    """VX - VR of two equal poles after a delay, from 0.2 V below to 0.01 V."""
+    time = numpy.arange(0.0, bench.STEP_S + 1e-9, 1e-12)
+    x = numpy.clip((time - bench.STEP_S - delay_ps * 1e-12) / (tau_ps * 1e-12), 0, None)
+    left = (1 + x) * numpy.exp(-x)
+    low, high = (-0.2, 0.01) if rise else (0.01, -0.2)
+    return time, high - (high - low) * left
+
+
+@pytest.mark.parametrize("tau, delay", [(50.0, 147.0), (80.0, 30.0)])
+def test_step_poles_recover_a_known_chain(tau, delay):
+    found = bench.step_poles(*two_pole_step(tau, delay))
+    assert found["mon_tau_ps"] == pytest.approx(tau, abs=0.5)
+    assert found["vx_tau_ps"] == pytest.approx(tau, abs=0.5)
+    assert found["monitor_delay_ps"] == pytest.approx(delay, abs=1.0)
+
+
+def test_a_falling_step_fails():
+    with pytest.raises(MeasureError):
+        bench.step_poles(*two_pole_step(50.0, 100.0, rise=False))
+
+
+def test_a_step_that_never_settles_fails():
+    time, difference = two_pole_step(500.0, 100.0)
+    with pytest.raises(MeasureError):
+        bench.step_poles(time, difference)
 
 
 def strobe_table(decide_run, decide_isolated, strobe_isolated=True):
@@ -320,3 +341,108 @@ def test_decisions_and_hold_instant(run, isolated):
 def test_missing_strobe_fails():
     with pytest.raises(MeasureError):
         bench.decisions(strobe_table(True, True, strobe_isolated=False), 1.8)
+
+
+# ------------------------------------------------------------------
+# Static threshold and laser delay
+# ------------------------------------------------------------------
+def static_table(above, late_ps, clock_stops=False):
+    time = numpy.arange(0, 6e-9, 2e-12)
+    half = bench.BIT / 2
+    phase = numpy.mod(time - bench.clock_edge(0), bench.BIT)
+    clock = numpy.where((time > bench.clock_edge(0)) & (phase < half), 1.8, 0.0)
+    if clock_stops:
+        clock = numpy.where(time > bench.clock_edge(1), 0.0, clock)
+    hold = bench.clock_edge(1) + half + late_ps * 1e-12
+    track = numpy.where((time > hold) & (time < hold + 3.2e-9), 0.0, 1.8)
+    dec = numpy.where(time > hold + 0.5e-9, 1.8 if above else 0.0, 0.9)
+    return {"time": time, "v(clk)": clock, "v(track)": track, "v(dec)": dec}
+
+
+@pytest.mark.parametrize("above, late_ps", [(True, 210.0), (False, 95.0)])
+def test_static_decision_and_late_hold(above, late_ps):
+    decided, late = bench.static_decision(static_table(above, late_ps), 1.8)
+    assert decided == above
+    assert late == pytest.approx(late_ps, abs=3)
+
+
+def test_static_hold_before_the_falling_edge_fails():
+    with pytest.raises(MeasureError):
+        bench.static_decision(static_table(True, -150.0), 1.8)
+
+
+def test_static_run_without_a_hold_fails():
+    table = static_table(True, 210.0)
+    table["v(track)"] = numpy.full_like(table["time"], 1.8)
+    with pytest.raises(MeasureError):
+        bench.static_decision(table, 1.8)
+
+
+def test_static_run_without_a_falling_clock_edge_fails():
+    table = static_table(True, 210.0, clock_stops=True)
+    with pytest.raises(MeasureError):
+        bench.static_decision(table, 1.8)
+
+
+def test_laser_delay_puts_the_pole_on_the_crossing():
+    # 81 ps from data to the 50% crossing less ln 2 of a 43 ps pole
+    assert model.laser_delay_ps(1.0e-9, 1.081e-9, 43.0) == pytest.approx(81 - 43 * math.log(2))
+    assert model.laser_delay_ps(1.0e-9, 1.081e-9, 60.0) == pytest.approx(81 - 60 * math.log(2))
+
+
+def test_laser_crossing_before_the_data_edge_fails():
+    with pytest.raises(MeasureError):
+        model.laser_delay_ps(1.081e-9, 1.0e-9, 43.0)
+
+
+# ------------------------------------------------------------------
+# ngspice session and start of a transient
+# ------------------------------------------------------------------
+RC_DECK = """* session test
+Vin  in  0 1
+R1   in  out 1k
+C1   out 0 1p
+.tran 10p 5n
+.control
+set wr_singlescale
+set wr_vecnames
+.endc
+.end
+"""
+
+
+def test_session_runs_again_after_an_alter(tmp_path):
+    with bench.Session(tmp_path, "rc", RC_DECK) as spice:
+        levels = []
+        for volts in (1.0, 0.4):
+            spice.command(f"alter vin dc = {volts}")
+            spice.command("run")
+            spice.command("wrdata rc.txt v(out)")
+            spice.command("destroy all")
+            table = bench.read(tmp_path / "rc.txt", ["v(out)"])
+            levels.append(table["v(out)"][-1])
+    assert levels == pytest.approx([1.0, 0.4], abs=1e-3)
+
+
+def test_session_error_fails(tmp_path):
+    with bench.Session(tmp_path, "rc", RC_DECK) as spice:
+        with pytest.raises(MeasureError):
+            spice.command("alter nothere dc = 1")
+
+
+def test_session_that_stops_fails(tmp_path):
+    deck = RC_DECK.replace("set wr_vecnames", "set wr_vecnames\nquit 1")
+    with pytest.raises(MeasureError):
+        with bench.Session(tmp_path, "rc", deck) as spice:
+            spice.command("run")
+
+
+def test_start_between_the_rails_passes_and_outside_fails():
+    table = {"v(iref)": numpy.array([0.69, 0.7]), "v(vx)": numpy.array([1.55, 1.5])}
+    bench.check_start(table, 1.8, [("iref", "vdd"), ("vx", "vdd")])
+    table["v(iref)"][0] = 7837.0
+    with pytest.raises(MeasureError):
+        bench.check_start(table, 1.8, [("iref", "vdd"), ("vx", "vdd")])
+    table["v(iref)"][0] = -0.3
+    with pytest.raises(MeasureError):
+        bench.check_start(table, 1.8, [("iref", "vdd"), ("vx", "vdd")])

@@ -18,8 +18,10 @@ CASES = ROOT / "tests" / "cases"
 # response has a closed form.
 QUIET = {f"unit_ua_{bit}": 80.0 * (1 << bit) for bit in range(7)}
 QUIET.update(prebias_ma=1.0, laser_tau_ps=0.0, mon_tau_ps=0.0, vx_tau_ps=0.0,
-             hold_tau_ps=0.0, hold_ps=0.0, offset_ua=0.0)
-BIT_NS = 0.804
+             hold_tau_ps=0.0, laser_delay_ps=0.0, monitor_delay_ps=0.0, late_ps=0.0,
+             hold_ps=0.0, offset_ua=0.0)
+BIT_NS = 0.803858
+LAUNCH_NS = 0.1
 
 
 @pytest.fixture(scope="module")
@@ -89,6 +91,71 @@ def test_isolated_one_reads_its_known_share(program, tmp_path):
         found[read] = model.parse_threshold(result.stdout)
     assert found["run"] == pytest.approx(120.0, abs=0.05)
     assert found["isolated"] == pytest.approx(120.0 / share, rel=0.002)
+
+
+def held_share(tau_ns, ones, hold_ns):
+    """Held value of a single pole driven by the threshold pattern,
+    relative to its settled one level. ones lists the bits that are one,
+    each launched at index * BIT_NS, and the hold comes hold_ns after
+    bit 0's launch."""
+    level, time = 0.0, 0.0
+    edges = sorted({index * BIT_NS for index in range(40)} | {hold_ns})
+    for edge in edges:
+        if edge > hold_ns:
+            break
+        target = 1.0 if round(time / BIT_NS) in ones else 0.0
+        level = target + (level - target) * math.exp(-(edge - time) / tau_ns)
+        time = edge
+    return level
+
+
+PATTERN = set(range(7, 14)) | {16, 19, 20}
+
+
+@pytest.mark.parametrize("late_ps", [0.0, 250.0])
+def test_following_one_holds_late(program, tmp_path, late_ps):
+    # A one followed by a one is held on the falling clock edge in the
+    # middle of the next bit, late_ps later.
+    params = params_file(tmp_path, mon_tau_ps=400.0, late_ps=late_ps)
+    result = run(program, params, mode="threshold", code=62, read="follow")
+    assert result.returncode == 0, result.stdout + result.stderr
+    hold = 19 * BIT_NS + BIT_NS - LAUNCH_NS + BIT_NS / 2 + late_ps / 1000
+    share = held_share(0.4, PATTERN, hold)
+    assert model.parse_threshold(result.stdout) == pytest.approx(120.0 / share, rel=0.002)
+
+
+def test_hold_follows_the_laser_delay(program, tmp_path):
+    # With the laser started 150 ps after the data, the isolated one is
+    # held 150 ps after its data edge and reads as at a zero delay.
+    found = {}
+    for delay in (0.0, 150.0):
+        params = params_file(tmp_path, mon_tau_ps=400.0, laser_delay_ps=delay)
+        result = run(program, params, mode="threshold", code=62, read="isolated")
+        assert result.returncode == 0, result.stdout + result.stderr
+        found[delay] = model.parse_threshold(result.stdout)
+    assert found[150.0] == pytest.approx(found[0.0], rel=0.002)
+
+
+def test_monitor_delay_moves_the_light_and_not_the_hold(program, tmp_path):
+    # A monitor delay starts the light later while the hold stays put, so
+    # the isolated one reads lower, and as much lower as the same shift of
+    # the hold earlier would make it.
+    found = {}
+    for delay, hold in ((0.0, 0.0), (150.0, 0.0), (0.0, -150.0)):
+        params = params_file(tmp_path, mon_tau_ps=400.0, laser_delay_ps=200.0,
+                             monitor_delay_ps=delay, hold_ps=hold)
+        result = run(program, params, mode="threshold", code=62, read="isolated")
+        assert result.returncode == 0, result.stdout + result.stderr
+        found[delay, hold] = model.parse_threshold(result.stdout)
+    assert found[150.0, 0.0] > found[0.0, 0.0] * 1.02
+    assert found[150.0, 0.0] == pytest.approx(found[0.0, -150.0], rel=0.002)
+
+
+def test_hold_before_its_data_edge_stops_the_model(program, tmp_path):
+    params = params_file(tmp_path, laser_delay_ps=20.0, hold_ps=-30.0)
+    result = run(program, params, mode="threshold", code=62, read="run")
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
 
 
 # ------------------------------------------------------------------

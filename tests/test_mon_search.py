@@ -18,10 +18,6 @@ ONE_240 = 247.2e-6
 STAND_INS = """
 .param vdd=1.8 vddl=3.3
 
-.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0
-R1 d s 10k
-.ends
-
 .subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0
 R1 d s 10k
 .ends
@@ -55,8 +51,8 @@ Bsink OUT VSS I = 0.5 * (1 + tanh((V(BEN) - 0.9) / 0.05))
 * followed by a one near 18 ns.
 .subckt mon_fe MON IREF IBM VX VR VDD VSS
 Vsense MON  VSS 0.5
-Rref   IREF VSS 1k
-Bvx    VX   VSS V = 1 + {transimpedance} * (i(Vsense) - V(IREF) / 1k
+Rref   IREF VSS {reference_ohm}
+Bvx    VX   VSS V = 1 + {transimpedance} * (i(Vsense) - V(IREF) / {reference_ohm}
 + * (time < 14.4n ? {run} : (time < 16.8n ? {isolated} : {follow})))
 Bvr    VR   VSS V = 1
 .ends
@@ -73,10 +69,11 @@ Bdec   DEC VSS V = {sign} * (V(HX) - V(HR) - {offset} - (time > 16n ? {late} : 0
 .model track sw vt=0.9 vh=0.05 ron=10 roff=1e12
 .ends
 
-* TRACK falls about 0.4 ns after reset is released and stays low.
+* TRACK falls about 1.2 ns after reset is released, just before the
+* stand-in laser leaves the first strobed bit, and stays low.
 .subckt strobe_gen CLK TXD_P TXD_N ARM RST_N TRACK WCLK FIRED VDD VSS
 Rd    RST_N RD  1k
-Cd    RD    VSS 0.6p
+Cd    RD    VSS 1.5p
 Btrack TRACK VSS V = V(VDD) - {strobe} * 0.5 * (1 + tanh((V(RD) - 0.9) / 0.03))
 Rwclk WCLK  VSS 10k
 Rfire FIRED VSS 10k
@@ -85,14 +82,14 @@ Rfire FIRED VSS 10k
 
 
 def search(tmp_path, run=1.0, isolated=1.0, follow=1.0, sign=1, offset=0.0, strobe="{vdd}",
-           transimpedance="2k", late=0.0):
+           transimpedance="2k", late=0.0, reference_ohm="1k"):
     (tmp_path / ".spiceinit").write_text(
         f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     bench = (ROOT / "benches" / "mon.sp").read_text()
     title, body = bench.split("\n", 1)
     parameters = (f".param run={run} isolated={isolated} follow={follow} sign={sign} "
                   f"offset={offset} strobe={strobe} one120={ONE_120} one240={ONE_240} "
-                  f"transimpedance={transimpedance} late={late}\n")
+                  f"transimpedance={transimpedance} late={late} reference_ohm={reference_ohm}\n")
     (tmp_path / "mon.sp").write_text(title + "\n" + parameters + STAND_INS + body)
     result = subprocess.run(["ngspice", "-b", "mon.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=600)
@@ -187,4 +184,13 @@ def test_output_that_ignores_the_photocurrent_fails(tmp_path):
 def test_missing_strobes_fail(tmp_path):
     code, output = search(tmp_path, strobe="0")
     assert code != 0
+    assert "density_pct" not in figures(output)
+
+
+def test_operating_point_outside_the_rails_fails(tmp_path):
+    # 120 uA into 65 Mohm puts IREF near 7.8 kV, as a false operating
+    # point once did.
+    code, output = search(tmp_path, reference_ohm="65meg")
+    assert code != 0
+    assert "outside its rails" in output
     assert "density_pct" not in figures(output)

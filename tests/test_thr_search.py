@@ -18,12 +18,24 @@ Rbias IBIAS VSS 10k
 Rmon  IBM   VSS 10k
 .ends
 
-* VX - VR = 2 kohm (I_mon - threshold)
+* VX - VR = 2 kohm (I_mon - threshold), and the bias nodes that the
+* bench checks after its operating point
 .subckt mon_fe MON IREF IBM VX VR VDD VSS
 Vsense MON   VSS  0.5
 Rref   IREF  VSS  1k
 Bvx    VX    VSS  V = 1 + 2k * (i(Vsense) - {threshold})
 Bvr    VR    VSS  V = 1
+Vbias  BIAS  VSS  {bias}
+Rvg    VG    BIAS 1k
+Ry     Y     BIAS 1k
+Rvb    VB    BIAS 1k
+Rvgc   VGC   BIAS 1k
+Rvcn   VCN   BIAS 1k
+Rnb    NB    BIAS 1k
+Rvcl   VCL   BIAS 1k
+Rgs    GS    BIAS 1k
+Rvrt   VRT   BIAS 1k
+Rbc0   BC0   BIAS 1k
 .ends
 
 .subckt mon_latch VX VR TRACK DEC VDD VSS
@@ -38,12 +50,12 @@ Rfire FIRED VSS  10k
 """
 
 
-def search(tmp_path, threshold="123u", sign=1, strobe="{vdd}", reference=None):
+def search(tmp_path, threshold="123u", sign=1, strobe="{vdd}", reference=None, bias="0.7"):
     (tmp_path / ".spiceinit").write_text(
         f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     bench = (ROOT / "benches" / "thr.sp").read_text()
     title, body = bench.split("\n", 1)
-    parameters = f".param threshold={threshold} sign={sign} strobe={strobe}\n"
+    parameters = f".param threshold={threshold} sign={sign} strobe={strobe} bias={bias}\n"
     if reference:
         # as signoff's --at iref=..., which repeats the parameter after the deck's own
         body = body.replace("\n.end\n", f"\n.param iref={reference}\n.end\n")
@@ -90,4 +102,12 @@ def test_threshold_outside_the_bracket_fails(tmp_path):
 def test_missing_strobes_fail(tmp_path):
     code, output = search(tmp_path, strobe="0")
     assert code != 0
+    assert threshold_of(output) is None
+
+
+@pytest.mark.parametrize("bias", ["-0.05", "1.85"])
+def test_bias_node_outside_the_rails_fails(tmp_path, bias):
+    code, output = search(tmp_path, bias=bias)
+    assert code != 0
+    assert "lies outside the rails" in output
     assert threshold_of(output) is None

@@ -5,9 +5,11 @@ rodapc is a burst-mode VCSEL driver with digital automatic power control
 NMOS current switch steers a 7-bit DAC current (80 uA a step, 10.16 mA full
 scale) between the laser and a dummy load, and a gated sink adds 0 to 3 mA
 of pre-bias. The APC samples the monitor photodiode only at the end of
-one-bits: a StrongARM latch behind a track-and-hold compares the monitor
-signal with the reference, at most once every eight bits, and a controller
-steps the modulation code once per burst by the majority of its decisions.
+one-bits: a boosted common gate turns the monitor current into a voltage,
+a track-and-hold opened by the data edge that ends the one holds it, and a
+StrongARM latch compares it with the reference, at most once every eight
+bits. A controller steps the modulation code once per burst by the
+majority of its decisions.
 The code is held in a counter between bursts, so the set-point follows the
 one level and not the mark density, and nothing droops in the gaps.
 
@@ -22,12 +24,12 @@ The figure below shows the blocks and the signals between them.
                                                      │ IBM                               v
  IREF ───────────────────────────────────────────────┴─────────────────────────────> mon_fe
                                                                                   VX │ VR
- CLK, TXD_P ──> strobe_gen ──STB───────────────────────────────────────────────> mon_latch
-                  │     ^ ARM                                                        │ DEC
-                  │     │                                                            v
-                  └─WCLK, FIRED──> apc_ctrl (CLK/8) <────────────────────────────────┘
-                                      │ CODE[6:0], SAT_HI, SAT_LO
-                                      └──> ld_core
+ CLK, TXD_P/N ──> strobe_gen ──TRACK───────────────────────────────────────────> mon_latch
+                    │     ^ ARM                                                      │ DEC
+                    │     │                                                          v
+                    └─WCLK, FIRED──> apc_ctrl (CLK/8) <──────────────────────────────┘
+                                        │ CODE[6:0], SAT_HI, SAT_LO
+                                        └──> ld_core
 ```
 
 | Block | File | Function |
@@ -35,9 +37,9 @@ The figure below shows the blocks and the signals between them.
 | ld_predrv | spice/ld_predrv.sp | Two-stage CML predriver, high level from a native follower |
 | ld_core | spice/ld_core.sp, layout/ld_core.py | Cascoded switch pair, 127-unit DAC, pre-bias sink, dummy load, gate switches; drawn and extracted |
 | ld_bias | spice/ld_bias.sp | Mirrors IBIAS into VBD, VBP, VCAS, VBN and the monitor bias |
-| mon_fe | spice/mon_fe.sp | Common-gate monitor input, reference subtraction, 2 kohm load and clamp |
-| mon_latch | spice/mon_latch.sp | Track-and-hold, StrongARM latch and SR output |
-| strobe_gen | spice/strobe_gen.sp | Word counter, strobe gate, hold-instant delay, word clock |
+| mon_fe | spice/mon_fe.sp | Native common gate held by a one-transistor booster, reference subtraction, 2.5 kohm load and clamp |
+| mon_latch | spice/mon_latch.sp | Native followers on matched sinks, track-and-hold, StrongARM latch and SR output |
+| strobe_gen | spice/strobe_gen.sp | Word counter, strobe enable, hold from the data edge, word clock |
 | apc_ctrl | rtl/apc_ctrl.sv | Synchronisers, 16-bit vote counter, saturating code counter |
 | rodapc | spice/rodapc.sp | Top level |
 

@@ -4,7 +4,7 @@
 
 rodapc is a burst-mode VCSEL driver with digital automatic power control (APC) for the 1.244 Gb/s upstream port of a GPON ONU, in SKY130. A cascoded NMOS current switch steers the current of a 7-bit DAC (80 uA a step, 10.16 mA at full scale) between the laser and a dummy load, and a gated sink adds 0 to 3 mA of pre-bias. The laser current reaches its one and zero levels with 20-80% edges well under 200 ps at every corner, with the output core drawn and extracted.
 
-The power control samples the monitor photodiode only at the end of one-bits. A common-gate stage subtracts the reference current IREF from the monitor current, a track-and-hold freezes the difference at the end of the last bit of a word when that bit is a one, and a StrongARM latch decides whether the one level is above or below the reference. The controller counts the decisions of a burst and steps the modulation code once per burst by their majority. The code is held in a counter between bursts, so the set-point follows the one level and not the mark density, and nothing droops in the gaps.
+The power control samples the monitor photodiode only at the end of one-bits. A common-gate stage, held still by a one-transistor booster, subtracts the reference current IREF from the monitor current, a track-and-hold freezes the difference at the data edge that ends the last bit of a word when that bit is a one, and a StrongARM latch decides whether the one level is above or below the reference. The controller counts the decisions of a burst and steps the modulation code once per burst by their majority. The code is held in a counter between bursts, so the set-point follows the one level and not the mark density, and nothing droops in the gaps.
 
 The block diagram below shows the signals between the blocks.
 
@@ -15,12 +15,12 @@ The block diagram below shows the signals between the blocks.
                                                      │ IBM                               v
  IREF ───────────────────────────────────────────────┴─────────────────────────────> mon_fe
                                                                                   VX │ VR
- CLK, TXD_P ──> strobe_gen ──STB───────────────────────────────────────────────> mon_latch
-                  │     ^ ARM                                                        │ DEC
-                  │     │                                                            v
-                  └─WCLK, FIRED──> apc_ctrl (CLK/8) <────────────────────────────────┘
-                                      │ CODE[6:0], SAT_HI, SAT_LO
-                                      └──> ld_core
+ CLK, TXD_P/N ──> strobe_gen ──TRACK───────────────────────────────────────────> mon_latch
+                    │     ^ ARM                                                      │ DEC
+                    │     │                                                          v
+                    └─WCLK, FIRED──> apc_ctrl (CLK/8) <──────────────────────────────┘
+                                        │ CODE[6:0], SAT_HI, SAT_LO
+                                        └──> ld_core
 ```
 
 ## 2. Pins
@@ -161,7 +161,7 @@ The DAC transfer below is the laser current at every code with PRE 7, from opera
 
 The loop does not need a linear DAC, because it only steps the code by one and a DNL well under one LSB keeps every step positive.
 
-The input-referred noise of the monitor path at the latch threshold is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The front end, the followers and the track switches are taken from .noise in their tracking state (STB low, photocurrent equal to IREF), with the output noise of the held pair integrated from 1 kHz to 100 GHz and referred to the input through the low-frequency transimpedance. The StrongARM's own noise is added by hand as 2kTγVov/(CΔV), with about 0.3 V of overdrive on the lvt input pair, 8 fF on its integrating nodes and 0.45 V of swing before regeneration, which gives 0.83 mV. The figures below are from `make noise-record` at tt. The two current sinks of mon_fe (XNB and XNB2) carry most of the tracking noise, and the poly resistors contribute their thermal noise.
+The input-referred noise of the monitor path at the latch threshold is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The front end, the followers and the track switches are taken from .noise in their tracking state (TRACK high, photocurrent equal to IREF), with the output noise of the held pair integrated from 1 kHz to 100 GHz and referred to the input through the low-frequency transimpedance. The StrongARM's own noise is added by hand as 2kTγVov/(CΔV), with about 0.5 V of overdrive on the nfet_01v8 input pair, 10 fF on its integrating nodes and 0.5 V of swing before regeneration, which gives 0.91 mV. The figures below are from `make noise-record` at tt. The two current sinks of mon_fe (XNB and XNB2) carry most of the tracking noise, and the poly resistors contribute their thermal noise.
 
 | I_ref | Transimpedance | Tracking noise | Latch noise | Total | Total in codes |
 |---|---|---|---|---|---|
@@ -183,15 +183,15 @@ The set-point moves by about one code of monitor current at tt and ff_hot, which
 
 ## 7. Timing
 
-CLK is divided into eight-bit words by a self-correcting Johnson counter in strobe_gen, which gives the word clock WCLK (6.43 ns) to the controller. The strobe gate latches the last bit of a word ANDed with TXD_P and ARM while CLK is low, and STB rises at the next rising edge of CLK and lasts two bits. The track-and-hold of mon_latch closes as STB rises, and the StrongARM decides on the held pair for the rest of STB. The controller samples FIRED and DEC once a word, at a WCLK edge at least 2.4 ns after the strobe. So the loop takes at most one decision a word.
+CLK is divided into eight-bit words by a self-correcting Johnson counter in strobe_gen, which gives the word clock WCLK (6.43 ns) to the controller. When the last bit of a word is a one and ARM is high, an enable is set on the falling edge of CLK in the middle of that bit. If the next bit is a zero, the track-and-hold of mon_latch holds as TXD_N rises, through one gate (TRACK falls). If the next bit is a one, it holds on the falling edge of CLK in the middle of that one, when the light has settled. The StrongARM decides on the held pair, and TRACK rises again four bits later. The controller samples FIRED and DEC once a word, at the rising edge of WCLK, at least 1.2 ns after DEC is valid. So the loop takes at most one decision a word.
 
-The hold instant is taken from the strobe flop, whose delay follows the process, while the laser's edge comes at a nearly constant time after CLK. The track gate therefore closes about 25 ps before the laser's falling mid-swing at tt, about 16 ps after it at ss_cold (more with the wiring of the top level), and about 63 ps before it at ff_hot (doc/notes/strobe_gen.md sections 2 and 4).
+The hold is timed from the data edge and not from CLK, so only one gate between TXD_N and the track switches follows the process. TRACK falls 32 to 48 ps after TXD_N crosses 50%, and the laser's current crosses 50% on its way down 87 to 105 ps after TXD_N, at every corner and at the four crossings of the supply, temperature and passive ranges. The hold therefore comes 49 to 61 ps before the laser's falling 50% crossing (doc/notes/strobe_gen.md section 7.4). TXD_P and TXD_N must be complementary at the pins of strobe_gen and ld_predrv alike. The strobed bit's TXD_P must be valid at the falling edge of CLK in its middle, with 186 ps of setup at ss_cold for data launched 100 ps after the rising edge of CLK, and the next bit's TXD_N must rise after the enable is set, half a bit and one flop's delay (about 150 ps at ss_cold) after that falling edge. The launch of TXD after the rising edge of CLK may therefore lie anywhere from 0 to 280 ps; the window's ends are derived from the setup measured at the 100 ps launch and were not simulated.
 
 BEN is asynchronous. The controller synchronises it in two WCLK flops and raises ARM one word after it sees BEN high, so no strobe falls inside the burst-enable on-time. Decisions pass a pipeline of four words before they reach the vote counter, and the pipeline is discarded when the synchronised BEN falls, so no decision taken after the laser turned off is counted. Every change of the code, a step or a load, waits for a WCLK edge at which both synchroniser stages read BEN low. In gaps of two words or more the step comes three word clocks after BEN falls. A gap of one word defers the step to the next gap, and the votes of both bursts add up into one step. CODE_LD and APC_EN are synchronised in the same way and act only between bursts. A reset clears APC_EN until the first gap, so the burst in which the reset is released takes no step.
 
 apc_ctrl is taken through the stock OpenROAD flow for sky130hd by flow/run.sh, with the word clock of 6.431 ns, a 5% derate, and the kit's ss_100C_1v60 and ff_n40C_1v95 libraries. FIRED and DEC must settle 2.4 ns before the sampling edge of WCLK, and ARM must settle 2.41 ns after the wclk pin, because the strobe gate reads it at the clock edge that ends the word. The routed block has 291 cells and 2808 um2 of cell area after synthesis (doc/notes/flow.md). Its slack and route violations are rows of section 5. With the routed netlist in place of the RTL, the closed-loop bench at tt (`make routed-cosim`) took the same code steps in the same bursts as with the RTL, with apc.settle_bursts of 5 and apc.setpoint_pct of -0.529% against -0.550%.
 
-The flops of strobe_gen are dynamic, so CLK must keep running while RST_N is high. A clock that stops inside a strobe leaves STB high for at least 20 us at ss_cold, and at ff_hot a clock that rests high in the middle of a word lets leakage raise STB within 1 us. No decision is counted in either case, because WCLK stops with CLK (`make stopped-clock`, doc/notes/strobe_gen.md section 5).
+The flops of strobe_gen are dynamic, so CLK must keep running while RST_N is high. A clock that stops inside a hold leaves TRACK low, and one that stops between holds leaves it high, in short runs at tt, ss_cold and ff_hot (doc/notes/strobe_gen.md section 7.6). The levels after 1 us and 20 us were recorded for the earlier strobe_gen only (section 5 of the same notes). No decision is counted either way, because WCLK stops with CLK.
 
 ## 8. Application information
 

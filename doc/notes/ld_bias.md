@@ -57,3 +57,9 @@ Operating points at code 113 and PRE 10 with data at one locate the cause. The s
 | slow_fast_passives | 0.255 V | 0.213 V |
 
 The foot of the replica is a res_high_po carrying 100 uA mirrored from IBIAS, so T follows the resistor corner (24% lower with low resistors at the same transistors and temperature), while the knee follows the transistors. At each switching instant T dips a further 0.08 to 0.14 V for about 40 ps. A foot that tracks the knee (a device gated like the units, in triode, under a shorter resistor) would take most of the resistor spread out. ld_predrv has no VBD port, so it must be gated from VBN, and keeping the dip above the knee at both ss_cold and this crossing needs a static T near 0.30 V at both, which costs the cascode at full scale and ss_cold about 50 mV of its margin. One such foot was tried on a copy of ld_predrv: an nfet_01v8 of 4.3 um by 0.5 um gated from VBN, under a res_high_po of 4 um in place of the 7 um one. Operating points put the static T at 0.282 V at the crossing and 0.333 V at ss_cold (0.251 V and 0.287 V with a 2 um resistor, and 0.391 V at tt and 0.503 V at ff_hot, where the foot rises with temperature). The eye bench at the crossing, iref 240, then gave tail_v of 0.199 V, still below the knee, with dj_ps up from 4.8 to 12.2 (rise_ps 34.0, fall_ps 59.7). The change was not kept, and the case stays open with 0.131 V.
+
+## 5. Holding VCAS against the data edges
+
+With the faster monitor front end, an isolated one at 240 uA read high against a run of seven, by 0.89 codes at tt and 1.16 codes at ff_hot, against the 0.5 codes of the isolated_240 row. The pattern record (`make pattern-record`, benches/pattern.sp) traced it to the output stage. The data edges kick the cascode gate VCAS through the 600 um cascodes, and VCAS, held by 0.8 pF and the native follower XFC at 0.5 mA, stood 34 mV higher at the end of the isolated one than at the end of the run of seven. The laser cascode's source, and with it the pre-bias units that hang on it, followed, so the laser current itself was 1.2 uA of photocurrent higher at tt (1.7 uA at ff_hot). VBD, which the units' gate-drain capacitance kicks in the same way, added about a tenth of that.
+
+Three changes were run (doc/notes/mon_fe.md section 3.9 has the mon bench's figures). XCC at 60 um square (7.2 pF) alone left 0.6 codes at ff_hot. XCC, XCD and XCB all at 60 um square met the row, but burst.on_ns at ss_cold rose from 4.20 ns to 5.14 ns, because the 127 unit gates that connect to VBD at a burst start then recharge a node about four times larger. XCC at 60 um square with XFC at 1 mA (XNF now 50 copies of the IBIAS device) is kept: the pattern record gives 0.04 uA at tt, -0.55 uA at ss_cold and 0.28 uA at ff_hot, and the burst bench 4.42 ns at ss_cold and 2.43 ns at ff_hot. The follower's extra 0.5 mA comes from VDDL.

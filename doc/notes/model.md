@@ -169,3 +169,103 @@ In the first whole sign-off run the fault stopped the bench at ss_cold with no f
 - mon_fe oscillates at ff_hot with no monitor current (section 5.4).
 - model.settle_bursts is 6 at ss_cold against a limit of 6, because the hold comes late there (section 3 and the strobe_gen notes).
 - The model has one laser pole for both edges and starts it at the data launch, 100 ps after the clock edge, while the transistors' laser current crosses 50% about 196 ps after the clock edge at tt. The hold is referred to the 50% crossing, so the edges agree there and differ in shape before and after it.
+
+## 8. Hold from the data edge
+
+strobe_gen now times the hold from the data edge of the bit after the strobed one (strobe_gen notes, section 7), and the model follows it. The enable is set on the falling clock edge in the middle of a strobed one (phase 7, TXD and ARM high). A following zero holds at its own data edge plus a fixed delay, and a following one holds on the next falling clock edge plus late_ps. The hold releases 1.6 ns later, as before, and rtl/apc_ctrl.sv is unchanged.
+
+The model's laser starts laser_delay_ps after the data edge, the delay of the predriver and the output stage, so that its 50% crossing lands where the transistors' does. A following zero is then held laser_delay_ps + ln 2 * laser_tau_ps + hold_ps after its data edge, which is hold_ps after the model's own laser crossing, as in the transistors. A sum below zero stops the model with $fatal, because Icarus cannot delay an event into the past. The two new parameters are listed below, and the parameter file stays strict: a missing, repeated, unknown or unreadable name stops the model, and so does a negative time constant or delay.
+
+| Name | Meaning | Taken from |
+|---|---|---|
+| laser_delay_ps | Start of the laser pole after the data edge | Laser deck: falling 50% crossing of the laser current after TXD_N's 50% crossing, less ln 2 * laser_tau_ps |
+| late_ps | Hold after the falling clock edge when a one follows | Static deck: TRACK's 50% fall after the falling edge of CLK in the bit after the strobed one |
+| offset_ua | Latch offset in monitor current | Static deck: threshold with steady inputs less the 120 uA reference |
+
+model_tb.sv gained a third threshold read, a one followed by a one at bit 19, for the tests. tests/test_model_sv.py checks that read against the closed form of a single 400 ps pole held on the falling edge, with late_ps of 0 and 250 ps, checks that the isolated one reads alike with the laser started 0 or 150 ps after the data, and checks that a hold before its data edge stops the model.
+
+## 9. Model bench with ld_bias and a static offset
+
+benches/model.py changed in four ways.
+
+- Every deck with mon_fe feeds IBM from its own ld_bias, as the transmitter does, with 20 fF of wire on IBM. The bare NMOS mirror of an ideal 20 uA is gone.
+- The pole deck, the laser deck, the threshold deck and the static deck each run .op first, print the bias nodes (IBIAS, IBM, IREF, MON, VX and VR of every copy, and the bias outputs of the output stage in the laser deck) and stop when one lies outside its rails by more than 50 mV. The start of every transient of the threshold and static searches is checked the same way.
+- The threshold runs start from zero photocurrent, with the laser off before BEN, as the photocurrent of the laser run gives it. The zero_start of section 2, which held the photocurrent at its zero level, is gone.
+- offset_ua comes from a static run of mon_fe, mon_latch and strobe_gen with a constant photocurrent and the data held at one, strobed once, by a bisection of that photocurrent from 10% below to 10% above the reference in nine steps (0.047 uA). It no longer comes from the run-of-seven threshold that model.threshold_err_ua compares, so both halves of that figure test the model. The bench prints the static threshold and offset_ua beside both thresholds.
+
+Each search keeps one ngspice process with its deck loaded and changes the photodiode gain or the photocurrent with alter, so the deck is parsed once per search and not once per step. A command that prints an error or a process that stops fails the bench.
+
+## 10. Results with the data-edge hold
+
+The figures below are from `signoff sim build/strobe/rodapc.toml model --corner CORNER`, a scratch configuration with the cells of this pass (strobe_gen of the strobe_gen notes, section 7, and the committed mon_fe and mon_latch), in the runs build/strobe/model4_tt, build/strobe/model3_ss_cold and build/strobe/model3_ff_hot.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model.settle_bursts (worst of 60, 120, 180, 240 uA) | 5 | 6 | 5 |
+| Settling at 60, 120, 180, 240 uA | 5, 4, 4, 5 | 4, 5, 4, 6 | 5, 5, 5, 4 |
+| model.density_pct | 0 | 0 | 0 |
+| Settled one level, density 1/8 and 7/8 | 118.78 uA | 119.10 uA | 119.18 uA |
+| Static threshold, transistors | 119.18 uA | 119.04 uA | 119.09 uA |
+| offset_ua | -0.82 | -0.96 | -0.91 |
+| Threshold, run of seven, transistors and model | 119.09, 119.18 uA | 118.56, 119.04 uA | 119.44, 119.09 uA |
+| Threshold, isolated one, transistors and model | 118.92, 119.43 uA | 118.74, 119.62 uA | 119.09, 119.37 uA |
+| model.threshold_err_ua | 0.510 | 0.883 | 0.358 |
+| CPU time of the bench | 2.9 min | 2.8 min | 2.7 min |
+
+The parameters of the same runs that concern the hold are listed below.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| laser_tau_ps | 42.7 | 42.9 | 43.9 |
+| mon_tau_ps | 87.0 | 100.2 | 94.6 |
+| laser_delay_ps | 65.5 | 75.0 | 59.4 |
+| Laser's falling 50% crossing after TXD_N | 95.1 ps | 104.8 ps | 89.9 ps |
+| hold_ps | -55.5 | -55.8 | -56.8 |
+| late_ps | 210.3 | 297.3 | 168.3 |
+
+The hold now sits 56 ps ahead of the laser's crossing at all three corners, against -1.8, +63.1 and -33.2 ps with the hold timed from the clock (section 3). The model's run of seven reads the static threshold, because the model holds a settled one with no other error. The transistors' run of seven reads 0.09 uA (tt) and 0.48 uA (ss_cold) below it and 0.36 uA (ff_hot) above it, and that difference, which the fitted offset used to hide, is now part of the run-of-seven half of model.threshold_err_ua. The isolated half is the larger at tt and ss_cold. The threshold deck started from zero photocurrent at ff_hot with its operating point inside the rails, and no ring or time-step failure showed (section 5.4).
+
+## 11. Design failures of this pass
+
+### 11.1 Pole deck could not be written
+
+The committed pole deck put {vdd} inside a Python f-string for the TRACK source, so the bench stopped with a NameError before any simulation. It is now written as {{vdd}}.
+
+### 11.2 Parameter names wider than the column
+
+laser_delay_ps has 14 characters, the width of the name column of model.params, so the name and its value ran together. The column is now 18 characters wide in the writer and in every parameter file, wide enough for monitor_delay_ps.
+
+### 11.3 Bench time
+
+With ld_bias in every copy and the new strobe_gen, the bench took 4.2 CPU minutes at tt with 176 MOSFETs in strobe_gen and 4.0 minutes with 163 (build/strobe/model1_tt and model2_tt, against 104 MOSFETs before). In the second run the nine threshold transients took 150 s and the nine static runs 33 s, and about 3 s of each run went to parsing the deck and to its operating point. One ngspice process for each search brought it to 3.2 minutes (model3_tt), and 16 density bursts instead of 24 to 2.9 minutes (model4_tt), with the same figures.
+
+## 12. Monitor poles from a step
+
+With the boosted front end of the mon_fe notes, the AC run no longer gives the model's MON and VX poles. V(VX)/V(MON) is no pole of its own, because the booster holds MON still, and the phase of V(VX)/I_photo at 300 MHz puts the sum of the front end's time constants at 217 ps at tt, flat from 10 MHz to 300 MHz. A step of photocurrent shows that the sum does not describe the settling: the front end behaves as a delay followed by a few fast poles, and it settles to 1.3% 440 ps after the step and to 0.17% 540 ps after it. Two poles that share the sum (119 ps and 99.5 ps) left the model's isolated one 1.7 uA low against the transistors, and model_agreement at 2.05 uA at tt against 1.92 uA.
+
+The pole deck therefore runs a step of 10 uA up to the threshold (60 ps edge) after its AC run and fits two equal poles tau after a delay to VX - VR. Such a chain leaves (1 + x) exp(-x) of the step at x = (t - delay) / tau, which is 10% at x = 3.890 and 1% at x = 6.638, and the fit is made at those two crossings, where the isolated one is read. mon_tau_ps and vx_tau_ps both take tau, and the new parameter monitor_delay_ps takes the delay. The model adds monitor_delay_ps to the laser's delay, because its chain of poles has none, while its hold keeps its time against the laser's own crossing. The hold pole still comes from the AC run (V(HX)/V(VX) at 300 MHz). tests/test_model.py fits chains of known tau and delay in both orders of size and refuses a falling step and a step that has not settled, and tests/test_model_sv.py checks that a monitor delay of 150 ps reads the isolated one as a hold 150 ps earlier does.
+
+The figures below are from `signoff sim signoff/rodapc.toml model --corner CORNER` with the committed cells, ld_bias included (doc/notes/ld_bias.md section 5).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mon_tau_ps and vx_tau_ps | 51.0 | 60.2 | 51.1 |
+| monitor_delay_ps | 151.9 | 136.1 | 150.1 |
+| hold_tau_ps | 49.8 | 53.2 | 47.5 |
+| laser_delay_ps | 68.7 | 74.2 | 62.5 |
+| hold_ps | -57.7 | -53.8 | -59.6 |
+| offset_ua | -0.12 | -0.07 | +0.30 |
+| Static threshold, transistors | 119.88 uA | 119.93 uA | 120.31 uA |
+| Threshold, run of seven, transistors and model | 119.97, 119.88 uA | 119.62, 119.93 uA | 120.32, 120.31 uA |
+| Threshold, isolated one, transistors and model | 119.62, 120.02 uA | 119.80, 120.23 uA | 119.97, 120.43 uA |
+| model.threshold_err_ua | 0.399 | 0.439 | 0.463 |
+| model.settle_bursts (60, 120, 180, 240 uA) | 5 (5, 4, 5, 5) | 5 (5, 5, 5, 5) | 6 (5, 6, 5, 5) |
+| model.density_pct | 1.643 | 0 | 0 |
+
+At tt the two density patterns settle one code apart (120.89 and 118.93 uA), a code being 1.6% of the reference, so model.density_pct shows the loop's dither rather than a difference of the held levels.
+
+## 13. Open items of this pass
+
+- model.settle_bursts is 6 at ff_hot, at its limit, from the 120 uA reference.
+
+With the planted fault hold_cap_tenfold and 16 density bursts, the sparse pattern climbed from code 53 to 69 without stepping down, and the bench stopped with no figure, which would leave the fault uncaught. The density runs take 32 bursts again, and on the patched cells `signoff sim CONFIG model --corner tt` gave model.settle_bursts 7, model.density_pct 18.2% and model.threshold_err_ua 14.7 uA, so all three model rows fail with the fault. The bench took 3.9 CPU minutes with it.

@@ -2,54 +2,66 @@
 
 ## 1. Boosted common gate
 
-The monitor photocurrent enters MON, the source of a native common gate (nfet_03v3_nvt). A one-transistor booster (an nfet_01v8 common source whose gate is MON and whose drain drives the common gate's gate VG) holds MON still, so the input resistance is 1/((gm + gmb)(1 + A)) with A the booster's gain. A cascoded sink pulls I0 + I_ref out of MON, where I0 is 150 uA mirrored from IBM and I_ref is a 1:1 copy of the IREF diode. The common gate therefore carries I0 + I_ref - I_mon, which is I0 at the threshold for every reference, into a 3.0 kohm res_high_po load from VDD at VX. VR is a load of the same kind carrying a cascoded copy of I0, so VX - VR = R (I_mon - I_ref). No bleed is used, and no current other than I0 and I_ref reaches the matched loads.
+The monitor photocurrent enters MON, the source of a native common gate (XCG, nfet_03v3_nvt 40/0.5). A booster of four lvt devices (XB1 to XB4, 5/0.15 each) takes MON at its gate and drives the common gate's gate VG, so the input resistance at MON is 1/((gm + gmb)(1 + T)) with T the booster loop gain. Its load is four native devices (XL1 to XL4, 1.2/0.5) from VDD with their gate at VB. VB comes from a replica stack, one load device on one booster device fed 50 uA, so the booster current follows the replica and not VDD. A native cascode (XCC, 12/0.5) sits between the common gate and VX, and its gate VGC is one nfet_01v8 diode above VSS, which puts the common gate about 0.2 V above saturation at ss_cold and 0.45 V at ff_hot.
 
-The booster's load is a native device whose gate sits at a replica level VB, so that the booster's current (about 200 uA) is set by the replica and its gain by the ratio of the two transconductances, about 3. A clamp on VX (with its copy on VR) keeps VX near VR through zeros and gaps, and a PMOS from MON to VSS with its gate on VG holds MON when the photocurrent exceeds I0 + I_ref and the common gate turns off.
+A cascoded sink pulls I0 + I_ref out of MON. I0 (XNB, 80/4) is five fingers of the I0 diode, which carries 20 uA from IBM, and I_ref is a 1:1 copy (XNR, 48/6) of the IREF diode (XNRD). The common gate therefore carries I0 + I_ref - I_mon, which is I0 at the threshold for every reference, into a 2.5 kohm res_high_po load (2.85 by 20.7 um) from VDD at VX. VR is the same load with a cascoded copy of I0 (XNB2), so VX - VR = R (I_mon - I_ref). No bleed is used, and only I0 and I_ref reach the matched loads. Each sink and each diode has a cascode of its own, at the same density as its copy, so the IREF diode and its copy, and the two I0 devices, see equal drain voltages at every reference.
 
-The sizes in the tables of section 2 are the budget's. The netlist (spice/mon_fe.sp) gives the sizes built, and section 3 gives the measured figures against the budget.
+A native clamp (XCL, 20/0.5) holds VX about 0.22 V below VR in zeros and gaps at ss_cold, and its copy XCR on VR matches its leakage at the threshold. Its gate VCL comes from a replica of VR. A native's threshold lies below 0 V at tt and ff_hot, so a diode-connected copy cannot hold the clamp's leakage level in saturation. The replica therefore uses ten copies of the clamp (XM0 to XM9) with 0.3 uA each, their drain at VCL, their gate 0.63 V lower across Xrb, and their source at VRT, 0.6 V below a resistor replica of VR. VCL then sits at VR plus the clamp's gate-source voltage at 0.3 uA at every corner. A pfet_01v8_lvt (XH, 10/0.35) from MON to VSS with its gate on VG holds MON when the photocurrent exceeds I0 + I_ref and the common gate turns off.
+
+The cell holds three 0 V sources, one at each loop break used by the stability testbench (section 3.4): Vbst between MON and the booster gates, Vhold between VG and the gate of XH, and Vshift in the clamp replica. Each is a wire in layout. The ports are those of the agreed interface, listed below.
+
+| Port | Function |
+|---|---|
+| MON | photodiode anode, common-gate source |
+| IREF | reference current in, diode node |
+| IBM | PMOS bias diode, 20 uA sunk by ld_bias |
+| VX, VR | signal and reference outputs, about 2.5 kohm each |
+| VDD, VSS | supplies |
+
+The nodes that the testbenches print after their operating point are MON, VX, VR, IREF, IBM and the internal nodes VG, Y (between the common gate and its cascode), VB, VGC, VCN (sink cascode gate), NB (I0 diode), VCL, GS, VRT and BC0 (I0 sink drain). The sizes of section 2 were the budget's, and the netlist gives the sizes built.
 
 ## 2. Budgets
 
-The budgets below were written before the new front end was simulated. Device figures (transconductance, gate capacitance, gate-source voltage) come from operating points of single devices of the kit at each corner, and matching figures from the coefficients of the kit's combined models: threshold mismatch A_VT over sqrt(W L) for each device (nfet_01v8 3.4 mV um, nfet_01v8_lvt 5.5, nfet_03v3_nvt 6.0 scaled by 1.37 to 8.2, pfet_01v8 5.9, pfet_01v8_lvt 10.9), 2.06% um for the body of res_high_po over sqrt(W L) with 6.3% over sqrt(W) on its head, and 0.47% um for cap_mim_m3_1. Each sigma below is that of the difference of a matched pair.
+The budgets below were written before the new front end was simulated, and then corrected for the four faults of the review of this topology (design review, section 5). Device figures (transconductance, gate capacitance, gate-source voltage) come from operating points of single devices of the kit at each corner, and matching figures from the coefficients of the kit's combined models: threshold mismatch A_VT over sqrt(W L) for each device (nfet_01v8 3.4 mV um, nfet_01v8_lvt 5.5, nfet_03v3_nvt 6.0 scaled by 1.37 to 8.2, pfet_01v8 5.9, pfet_01v8_lvt 10.9), 2.06% um for the body of res_high_po over sqrt(W L) with 6.3% over sqrt(W) on its head, and 0.47% um for cap_mim_m3_1. Each sigma below is that of the difference of a matched pair.
 
 ### 2.1 Threshold sigma at 120 uA
 
-The target is a threshold sigma of at most 2.4 uA at a 120 uA reference (sigma/mean 0.020, a quarter inside the specification's 0.02667). A current error adds to the threshold directly. A voltage error at VX or VR counts as that voltage over the load, so 1 uA is 3.0 mV at VX. Behind VX the budget is given in mV and converted.
+The target is a threshold sigma of at most 2.4 uA at a 120 uA reference (sigma/mean 0.020, a quarter inside the specification's 0.02667). A current error adds to the threshold directly. A voltage error at VX or VR counts as that voltage over the load, so 1 uA is 2.5 mV at VX. Behind the followers, whose gain is about 0.84, a voltage error counts 1/0.84 times at VX. The shares are listed below.
 
 | Group | Devices | Coefficient | Size (um) | Pair sigma | Weight | Share |
 |---|---|---|---|---|---|---|
-| VX and VR loads | res_high_po | 2.06% um body, 6.3% um^0.5 head | 2.85 by 25 | 0.39% | I0 = 150 uA | 0.58 uA |
-| I0 sinks, MON side and VR side | nfet_01v8 | 3.4 mV um | 80/4 | 0.27 mV | gm/Id about 7, so 0.19% of 150 uA | 0.28 uA |
+| VX and VR loads | res_high_po | 2.06% um body, 6.3% um^0.5 head | 2.85 by 20.7 | 0.44% | I0 = 100 uA | 0.44 uA |
+| I0 sinks, MON side and VR side | nfet_01v8 | 3.4 mV um | 80/4 | 0.27 mV | gm/Id about 8, so 0.21% of 100 uA | 0.21 uA |
 | IREF diode and its copy | nfet_01v8 | 3.4 mV um | 48/6 | 0.28 mV | gm/Id about 5.2, so 0.15% of 120 uA | 0.18 uA |
-| Sink cascodes, common gate, booster, VB replica | nfet_01v8, nfet_03v3_nvt | | | | carry no current to VX or VR; they move MON by a few mV | below 0.05 uA |
-| Clamps on VX and VR | nfet_01v8 | | | | off at the threshold, leakage matched by the copy on VR | below 0.05 uA |
-| Followers | nfet_03v3_nvt | 8.2 mV um | 16 um2 | 2.9 mV | 1/3.0 kohm | 0.97 uA |
-| Follower sinks | nfet_01v8, long L | 3.4 mV um | 20/4 | 0.54 mV, 0.27% of the follower current | over the follower's gm, about 0.25 mV | 0.08 uA |
-| Track switches | nfet_03v3_nvt | 8.2 mV um | 4/0.5 | 8.2 mV on about 5 fF of channel | half the charge onto 20 fF, about 1.0 mV | 0.33 uA |
+| Sink cascodes, common gate, its cascode, booster, VB replica | nfet_01v8, nfet_03v3_nvt, nfet_01v8_lvt | | | | carry no current to VX or VR; they move MON by a few mV | below 0.05 uA |
+| Clamps on VX and VR | nfet_03v3_nvt | | | | below 0.5 uA of leakage at the threshold, matched by the copy on VR | below 0.1 uA |
+| Followers | nfet_03v3_nvt | 8.2 mV um | 10/0.9 | 3.9 mV | 1/2.5 kohm | 1.55 uA |
+| Follower sinks | nfet_01v8, long L | 3.4 mV um | 20/4 | 0.54 mV, 0.27% of the follower current | over the follower's gm, about 0.25 mV | 0.10 uA |
+| Track switches | nfet_03v3_nvt | 8.2 mV um | 4/0.5 | 8.2 mV on about 5 fF of channel | half the charge onto 20 fF, about 1.0 mV | 0.48 uA |
 | Hold capacitors | cap_mim_m3_1 | 0.47% um | 3.2 by 3.2 | 0.21% | times a common step of about 10 mV | below 0.01 uA |
-| StrongARM input pair | nfet_01v8_lvt or nfet_01v8 | 5.5 or 3.4 mV um | 10 um2 or 4 um2 | at most 2.5 mV | 1/3.0 kohm | 0.83 uA |
-| Cross-coupled pairs, referred to the input | | | | at most 1.5 mV | 1/3.0 kohm | 0.50 uA |
-| Front end, root sum | | | | | | 0.67 uA |
-| Behind VX, root sum | | | | 4.3 mV | | 1.43 uA |
-| Whole path | | | | | | 1.58 uA |
+| StrongARM input pair | nfet_01v8 | 3.4 mV um | 4 um2 | 2.4 mV | 1/(0.84 x 2.5 kohm) | 1.14 uA |
+| Cross-coupled pairs, referred to the input | | | | at most 1.5 mV | 1/(0.84 x 2.5 kohm) | 0.71 uA |
+| Front end, root sum | | | | | | 0.52 uA |
+| Behind VX, root sum | | | | 5.3 mV | | 2.11 uA |
+| Whole path | | | | | | 2.17 uA |
 
-The whole path comes to 1.58 uA, or sigma/mean 0.0131, against the target of 2.4 uA. The loads carry the largest current share. A wider resistor would match better but adds its own capacitance at VX (16 fF at 5.73 um against 4.1 fF at 2.85 um, half of the distributed capacitance counted at each end), and the VX pole of section 2.2 has no room for it. Behind VX the followers and the StrongARM pair are the largest items, and their sizes are fixed by the capacitance that VX and the hold node can carry. The row is untrimmed, so no trim, calibration or stored code serves it.
+The whole path comes to 2.17 uA, or sigma/mean 0.0181, against the target of 2.4 uA. The followers and the StrongARM pair are the largest items, and their sizes are set by the capacitance that VX and the hold node can carry: a native follower of 18/0.9 would take its share to 1.1 uA but put about 11 fF on VX, and an lvt pair of 10 um2 would put about 31 fF on the hold node. The loads carry the largest current share, and a wider resistor would match better but adds its own capacitance at VX (about 13 fF at 5.73 um against 3.4 fF at 2.85 um, half of the distributed capacitance counted at each end). The row is untrimmed, so no trim, calibration or stored code serves it.
 
 ### 2.2 Settling
 
-The isolated one at 240 uA must read within half a code (0.96 uA of a 216 uA step, 0.44%) of a run of seven. The chain has four poles: the laser current, MON, VX and the hold node. The capacitances and resistances counted are listed below.
+The isolated one at 240 uA must read within half a code (0.96 uA of a 216 uA step, 0.44%) of a run of seven. The chain has four poles, the laser current, MON, VX and the hold node, and the fast node between the common gate and its cascode. The capacitances and resistances counted are listed below.
 
 | Pole | What is counted | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Laser current | from the model bench's earlier runs | 43 ps | 43 ps | 44 ps |
-| MON, without the booster | 0.34 pF (photodiode 0.30 pF, common-gate source 4 fF, booster gate with its Miller share 12 fF, sink cascode drain 10 fF, MON clamp 2 fF, wiring 10 fF) against gm + gmb of the common gate, 1.55, 1.68 and 1.48 mS | 220 ps | 205 ps | 230 ps |
+| MON, without the booster | 0.34 pF (photodiode 0.30 pF, common-gate source 4 fF, booster gate with its Miller share 12 fF, sink cascode drain 10 fF, MON clamp 4 fF, wiring 10 fF) against gm + gmb of the common gate at 100 uA, about 1.2 mS | 283 ps | 265 ps | 300 ps |
 | VG, the booster output | 21 fF (common-gate gate 7 fF, booster drain 8 fF, load source 4 fF, wiring 2 fF) against about 0.8 mS | 26 ps | 28 ps | 24 ps |
-| Booster gain A | booster gm 2.5 mS against 0.8 mS at VG | 3.1 | 3.3 | 2.8 |
-| MON, boosted | envelope of the closed loop's complex pair; input resistance 160 ohm at low frequency | 47 ps | 49 ps | 43 ps |
-| VX | 20 fF (load end 4.1 fF, common-gate drain 5 fF, clamp 3 fF, follower gate with its bootstrap 5 fF, wiring 3 fF) against the load, 3.0, 3.33 and 2.63 kohm | 60 ps | 70 ps | 50 ps |
-| Hold node | 31 fF (hold capacitor 20 fF, latch input 8 fF, switch 3 fF) against the follower's 1/gm and the switch, about 1.4 kohm | 44 ps | 50 ps | 40 ps |
+| Booster gain A | booster gm 4 mS against 0.8 mS at VG | 5 | 5.3 | 4.7 |
+| MON, boosted | envelope of the closed loop's complex pair; input resistance 140 ohm at low frequency | 48 ps | 50 ps | 47 ps |
+| VX | 20 fF (load end 3.4 fF, cascode drain 5 fF, clamp 3 fF, follower Cgd and bootstrapped Cgs 5.5 fF, wiring 3 fF) against the load, 2.5, 2.78 and 2.2 kohm | 50 ps | 58 ps | 42 ps |
+| Hold node | 37 fF (hold capacitor 20 fF, nfet_01v8 latch pair 14 fF while tracking, switch 3 fF) against the follower's 1/gm at 200 uA and the switch, about 1.25 kohm | 46 ps | 55 ps | 42 ps |
 
-A linear chain of these poles, driven by the isolated one and by the run of seven of the mon bench and held at the same instant, gives a difference of 0.011% at tt and 0.038% at ss_cold of the step for a hold 50 ps before the laser's falling 50% crossing, and 0.075% at ss_cold for a hold 100 ps before it (a single pole stands for the boosted MON). The budget allows 0.22%, half of the row, so that the other half covers what the linear chain leaves out: VX leaving its clamp after the zeros before the isolated one, and the booster's overshoot.
+A linear chain of these poles, driven by the isolated one and by the run of seven of the mon bench and held at the same instant, gives a difference of 0.005% at tt and 0.020% at ss_cold of the step for a hold 50 ps before the laser's falling 50% crossing, and 0.043% at ss_cold for a hold 100 ps before it (a single pole stands for the boosted MON). The budget allows 0.22%, half of the row, so that the other half covers what the linear chain leaves out: VX leaving its clamp after the zeros before the isolated one, and the booster's overshoot. The common gate's output conductance (0.14 to 0.21 mS) counted against the load without a cascode would have made the slowest mode a real pole near 120 ps at ss_cold, and 1.6 codes at 240 uA (design review, section 5).
 
 ### 2.3 Hold instant
 
@@ -57,38 +69,210 @@ The hold is timed from the data edge of a following zero. Both readings of the d
 
 ### 2.4 Headroom
 
-The levels below are at the threshold, from the device figures of the budget. R is the load at the corner, 3.0 kohm at tt, 3.33 kohm at ss_cold (high corner, cold) and 2.63 kohm at ff_hot (low corner, hot).
+The levels below are at the threshold, from the device figures of the budget. R is the load at the corner, 2.5 kohm at tt, 2.78 kohm at ss_cold (high corner, cold) and 2.2 kohm at ff_hot (low corner, hot).
 
 | Node | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VX and VR, VDD - R I0 | 1.35 V | 1.12 V | 1.59 V |
-| MON, the booster's gate-source voltage at 200 uA | 0.76 V | 0.82 V | 0.69 V |
-| VG, MON plus the native's gate-source voltage | 0.81 V | 0.94 V | 0.69 V |
-| Common gate, VX - MON | 0.59 V | 0.30 V | 0.90 V |
-| Sink stack under MON, saturation voltages of the sink and its cascode | 0.41 V | 0.38 V | 0.46 V |
+| VX and VR, VDD - R I0 | 1.55 V | 1.34 V | 1.76 V |
+| MON, the lvt booster's gate-source voltage | 0.72 V | 0.77 V | 0.66 V |
+| Lowest VX that keeps the common gate and its cascode saturated, MON + 0.35 V | 1.07 V | 1.12 V | 1.01 V |
+| Room for the clamp, VX - lowest VX | 0.48 V | 0.22 V | 0.75 V |
+| Sink stack under MON, saturation voltages of the sink and its cascode | 0.38 V | 0.36 V | 0.42 V |
 
-In zeros at 240 uA the common gate carries up to 366 uA, and VX would fall 0.73 V at ss_cold. The clamp must therefore hold VX within about 0.15 V of VR at ss_cold, so that the common gate keeps some drain-source voltage and MON keeps the sink stack in saturation.
+In zeros at 240 uA the common gate carries up to 316 uA and VX would fall 0.60 V at ss_cold. A clamp device takes about 0.22 V of its source voltage to go from the 0.5 uA of leakage allowed at the threshold to the 150 uA it must supply there, which is the room left at ss_cold. A clamp from VDD with its gate at VDD cannot do it, because its gate would need about 1.95 V, so the clamp is a native whose gate comes from a replica of VR.
 
 ### 2.5 Power
 
-The monitor path draws about 1.3 mA from VDD at tt with a 120 uA reference, 2.3 mW, against about 1 mA before.
+The monitor path draws about 1.6 mA from VDD at tt with a 120 uA reference, 2.9 mW, against about 1 mA before.
 
 | Stage | Current |
 |---|---|
-| Common gate and the I0 copy at VR, 2 x 150 uA | 300 uA |
+| Common gate and the I0 copy at VR, 2 x 100 uA | 200 uA |
 | Reference, IREF diode and copy, 2 x I_ref | 240 uA |
-| Booster and its replica | 250 uA |
-| Bias diodes and clamp biases | 100 uA |
-| Followers, 2 x 150 uA | 300 uA |
+| Booster and its replica | 400 uA |
+| Bias diodes, cascode and clamp biases | 150 uA |
+| Followers, 2 x 200 uA | 400 uA |
 | StrongARM and clock buffers, average | 100 uA |
 
 ### 2.6 Stability
 
-The booster closes a loop through MON and VG. With the poles of section 2.2 its loop gain A / ((1 + s tau_MON) (1 + s tau_VG)) crosses unity near 2 GHz with a phase margin near 90 degrees at every corner. The budget requires 60 degrees, so that parasitic poles left out here may take up to 30 degrees. The PMOS that holds MON when the common gate turns off closes a second loop through the booster above about 250 uA of photocurrent, and the stability rows include 300 uA so that it is shown.
+The booster closes a loop through MON and VG. With the poles of section 2.2 its loop gain A / ((1 + s tau_MON) (1 + s tau_VG)) crosses unity near 3 GHz with a phase margin near 85 degrees at every corner. The budget requires 60 degrees, so that parasitic poles left out here may take up to 25 degrees. The PMOS that holds MON when the common gate turns off closes a second loop through the booster once the photocurrent exceeds I0 + I_ref (160 uA with a 60 uA reference), so the stability rows include 300 uA and the recovery from a 300 uA one.
 
 ## 3. Measurements
 
-Section 3 is written from the runs of the new front end.
+The figures below come from the schematic with ld_bias driving IBM (20 uA at IBIAS), mon_latch tracking (TRACK held high through 100 ohm with 10 fF, DEC with 15 fF) and the photodiode as a current source with its 0.3 pF. The scratch decks named here (op, poles, step, sigma) sit in the designer's scratch configuration build/frontend/rodapc.toml, whose cells are the copies under build/frontend/spice/, equal to spice/mon_fe.sp and the committed mon_latch and strobe_gen.
+
+### 3.1 Operating points
+
+The levels at the threshold (I_mon = I_ref = 120 uA) are listed below against section 2.4, from `signoff sim build/frontend/rodapc.toml opd --corner CORNER --schematic`, and at the slow-transistor, fast-passive crossing from `signoff sim build/frontend/crossings.toml opd --corner slow_fast_passives --schematic` (a copy of benches/crossings.toml that includes the scratch configuration).
+
+| Node | tt | ss_cold | ff_hot | slow_fast_passives | Budget (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|---|
+| VX and VR | 1.555 V | 1.357 V | 1.758 V | 1.423 V | 1.55, 1.34, 1.76 V |
+| MON | 0.699 V | 0.728 V | 0.674 V | 0.729 V | 0.72, 0.77, 0.66 V |
+| VG | 0.651 V | 0.787 V | 0.495 V | | |
+| Y | 1.024 V | 0.947 V | 1.118 V | | MON + 0.35 V less the cascode's saturation voltage |
+| Clamp leakage (XCL) | 0.21 uA | 0.18 uA | 0.30 uA | | below 0.5 uA |
+| Leakage of XH | below 0.01 uA | below 0.01 uA | 0.46 uA | | |
+
+The levels in zeros at a 240 uA reference (24 uA of photocurrent) and in gaps (no photocurrent) are listed below.
+
+| Case | tt | ss_cold | ff_hot | slow_fast_passives |
+|---|---|---|---|---|
+| Zeros, VX - VR | -0.243 V | -0.220 V | -0.258 V | -0.216 V |
+| Zeros, VX and MON | 1.312 V, 0.676 V | 1.137 V, 0.703 V | 1.500 V, 0.650 V | 1.206 V, 0.704 V |
+| Zeros, VX - MON | 0.636 V | 0.434 V | 0.850 V | 0.502 V |
+| Gaps, VX - VR | -0.253 V | -0.229 V | -0.271 V | -0.226 V |
+| Gaps, VX and MON | 1.302 V, 0.674 V | 1.128 V, 0.699 V | 1.488 V, 0.648 V | 1.197 V, 0.700 V |
+
+The clamp meets the 0.22 V of the budget in zeros at ss_cold and is 9 mV wider in gaps. In gaps at ss_cold Y sits only 0.09 V above MON, so the common gate leaves saturation at 340 uA, and it returns to it as soon as a one brings its current back to I0. XH leaks 0.46 uA out of MON at ff_hot at the threshold, because VG sits 0.17 V below MON there and the lvt PMOS threshold is 0.34 V. This moves the threshold at ff_hot by 0.46 uA and is the same for isolated ones and runs of seven.
+
+### 3.2 Threshold sigma of the front end
+
+`signoff sim build/frontend/rodapc.toml sigma --corner tt --schematic --samples 30 -j 2 --out build/frontend/sigma30` reads (VX - VR) / 2.5 kohm at I_mon = I_ref = 120 uA in 30 mismatch samples at tt (operating points only), and with it the drawn difference of each matched pair (delvto of the transistors, body and head resistance of the loads). The offset has a sigma of 0.479 uA (mean 0.034 uA) against the 0.52 uA of section 2.1. A least-squares fit of the offset on the six pair differences leaves 0.020 uA, and its sensitivities agree with the devices' figures (0.94 uA per mV for the I0 sinks against gm of 0.965 mS, 0.037 uA per ohm for the loads against 100 uA / 2.5 kohm). The split is listed below.
+
+| Group | Sigma of the pair difference | Sensitivity | Share | Budget |
+|---|---|---|---|---|
+| VX and VR loads | 10.4 ohm | 0.037 uA per ohm | 0.388 uA | 0.44 uA |
+| I0 sinks | 0.283 mV | 0.938 uA per mV | 0.266 uA | 0.21 uA |
+| IREF diode and copy | 0.253 mV | 0.634 uA per mV | 0.160 uA | 0.18 uA |
+| I0 sink cascodes | 1.94 mV | 0.006 uA per mV | 0.011 uA | below 0.05 uA |
+| IREF cascodes | 1.81 mV | 0.027 uA per mV | 0.049 uA | below 0.05 uA |
+| Clamps | 3.11 mV | 0.006 uA per mV | 0.018 uA | below 0.1 uA |
+| Left unexplained by the fit | | | 0.020 uA | |
+
+### 3.3 Poles and settling
+
+The small-signal figures at the threshold are listed below, from `signoff sim build/frontend/rodapc.toml poles --corner CORNER`. The time constants at 300 MHz are taken from the phase of each ratio as a single pole, as the model bench reads them. V(VX)/V(MON) is not a pole of its own in this topology, because the booster's gain rolls off inside it, so only the product V(VX)/I_photo describes the front end.
+
+| Figure | tt | ss_cold | ff_hot | Budget (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|
+| Input resistance at MON, 1 MHz | 161 ohm | 157 ohm | 177 ohm | 140 ohm |
+| V(MON)/I_photo, 300 MHz | 25.7 ps | 16.0 ps | 40.5 ps | 48, 50, 47 ps (envelope) |
+| V(VX)/V(MON), 300 MHz | 199 ps | 224 ps | 179 ps | |
+| V(xlatch.hx)/V(VX), 300 MHz | 61 ps | 67 ps | 55 ps | 46, 55, 42 ps |
+| Capacitance at VX | 40.7 fF | 43.1 fF | 38.8 fF | 20 fF |
+| VX pole (capacitance against conductance at VX) | 100 ps | 118 ps | 84 ps | 50, 58, 42 ps |
+| -3 dB bandwidth of V(VX)/I_photo | 1.36 GHz | 1.27 GHz | 1.38 GHz | |
+
+A 240 uA step from the zero level (24 uA, 60 ps edge) in `signoff sim build/frontend/rodapc.toml step --corner CORNER` leaves the errors below against the settled VX - VR and the held difference, 0.7 ns and 0.8 ns after the step's 50% point (100 ps and 0 ps before the end of the bit).
+
+| Error of the 216 uA step | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VX - VR at 0.7 ns | -0.06% | -0.30% | +0.05% |
+| VX - VR at 0.8 ns | +0.03% | -0.02% | +0.10% |
+| Held difference at 0.7 ns | -0.17% | -0.65% | +0.04% |
+| Held difference at 0.8 ns | -0.03% | -0.23% | +0.08% |
+
+A negative error is an overshoot. At ss_cold VX overshoots by about 2% 0.55 ns after the step (the complex pair of the booster loop with the VX pole), which is where the 0.3% at 0.7 ns comes from. The held difference misses the 0.22% of section 2.2 at ss_cold for a hold at the end of the bit or earlier. The isolated_240 and density rows of the mon bench were not run with this front end.
+
+### 3.4 Stability
+
+The stability bench (benches/stability.py) copies the netlist, breaks each local loop of mon_fe in the copy with a 0 V source (the product cell has none), and runs benches/stability.sp on it at iph of 0, 10u (the zero level at a 120 uA reference) and 300u, with iref = 120u. The SR latch of mon_latch is given a decided state by .ic, because its symmetric operating point flips at a random time of the run and moves VR by more than the kick does. The deck checks its operating point, then prints the figures below.
+
+| Figure | Definition |
+|---|---|
+| stability.booster_pm_deg | Phase margin of every loop through the booster, broken at its gate (Vbst). The least margin over every unity crossing of T. |
+| stability.booster_unity_ghz, _gain_db, _peak_db | Frequency of that crossing, loop gain at 10 kHz, and peak loop gain |
+| stability.hold_pm_deg (and _unity_ghz, _gain_db, _peak_db) | The same for the loop through XH alone, broken at its gate (Vhold) |
+| stability.clamp_bias_pm_deg (and the others) | The same for the clamp replica, broken at the gate of its copies (Vshift) |
+| stability.kick_vx_ns, stability.kick_vr_ns | Time from a 1 uA, 50 ps kick into MON until the deviation of VX (of VR) stays below a tenth of its peak. The deviation is the difference from a run without the kick, taken from 50 ps before the kick. |
+| stability.recovery_ns | From the zero level, a 300 uA one lasting one bit (804 ps, 60 ps edges). The time from the photocurrent's 50% point on its return to the zero level until MON stays within 1 mV and VX within 2.5 mV (1 uA) of their levels before the one. The run is the same at every iph row. |
+
+Each loop gain comes from Tian's double injection at a 0 V break: a voltage run gives v(return) = a and v(forward) = b, a current run into the forward side gives the break current c, and T = (a c - b (1 + c)) / (b (2 + c) - a (1 + c)). A loop whose gain stays below 1 at every frequency of the sweep (10 kHz to 1 THz) has no unity crossing and cannot ring. Its margin is printed as 180 degrees, with its peak gain beside it so that the case shows in the figures. A loop whose gain stays above 1 over the whole sweep, a loop gain that could not be computed, a node outside the rails, a kick that has not decayed within the run and a run whose nodes move before the kick (more than a third of the tenth) each fail the bench. tests/test_stability.py runs the deck on stand-in blocks with a known two-pole loop (1 kohm and 1.3 pF against 1 kohm and 0.1 pF, gains of 10 and 30) and holds its margins to 64.10 and 39.50 degrees worked by hand within 0.5 degrees, and a gain of 0.5 to 180 degrees with a peak of -6.0 dB; the loop breaks are tested on a netlist of their own.
+
+The figures below were made with the first form of the bench, which printed 0 for a loop below unity and ran with the earlier mon_latch (`signoff sim build/frontend/rodapc.toml stability --corner CORNER --at iph=IPH`). The rows of the present bench with the committed cells are in section 3.9.
+
+| Corner, iph | booster_pm_deg | booster_unity_ghz | booster_peak_db | hold_pm_deg | hold_peak_db | clamp_bias_pm_deg | kick_vx_ns | kick_vr_ns | recovery_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 0 | 81.8 | 2.14 | 8.98 | 0 | -56.0 | 96.1 | 0.280 | 0.537 | 0.752 |
+| tt, 10u | 82.2 | 2.11 | 9.03 | 0 | -56.0 | 96.1 | 0.287 | 0.541 | 0.752 |
+| tt, 300u | 0 | | -3.37 | 0 | -3.37 | 96.1 | 0.656 | 0.332 | 0.752 |
+| ss_cold, 0 | 87.9 | 1.73 | 7.19 | 0 | -57.7 | 95.7 | 0.305 | 0.647 | 0.851 |
+| ss_cold, 10u | 87.2 | 1.75 | 7.33 | 0 | -57.6 | 95.7 | 0.307 | 0.635 | 0.851 |
+| ss_cold, 300u | 0 | | -7.95 | 0 | -7.95 | 95.7 | 0.683 | 0.362 | 0.851 |
+| ff_hot, 0 | 84.8 | 2.13 | 9.57 | 0 | -48.5 | 100.2 | 0.292 | 0.530 | 0.649 |
+| ff_hot, 10u | 85.5 | 2.09 | 9.58 | 0 | -48.3 | 100.2 | 0.302 | 0.539 | 0.649 |
+| ff_hot, 300u | 150.7 | 0.128 | 1.31 | 149.6 | 1.29 | 100.2 | 0.684 | 0.288 | 0.649 |
+
+At 0 and the zero level the booster loop has 82 to 88 degrees against the 60 of section 2.6. At 300 uA the common gate is off, and the only loop through the booster closes through XH, with the booster near triode (VG at 0.13 V at tt). Its gain stays below 1 at tt (-3.4 dB) and ss_cold (-7.9 dB), so no oscillation is possible there. At ff_hot it reaches 1.3 dB with 151 degrees. XH at 20/0.35 with its body on MON closed that loop at every corner (7 to 10 dB, 108 to 124 degrees) but leaked 17 uA out of MON at the threshold at ff_hot, and 40/0.35 with its body on VDD closed it with 1.7 uA of leakage, so the 10/0.35 of the plan is kept. Every kick decays to a tenth within 0.7 ns, and the recovery from a 300 uA one takes at most 0.85 ns.
+
+### 3.5 Threshold bench
+
+benches/thr.sp now runs an operating point before its bisection and prints IREF, VX, VR, MON, IBM and the internal nodes of section 1, failing when one lies outside 0 to VDD. Its stand-ins in tests/test_thr_search.py carry those nodes, and a new case checks that a node outside the rails fails (`python3 -m pytest -q tests/test_thr_search.py`, 10 passed). `signoff sim build/frontend/rodapc.toml thr --corner tt --samples 30 -j 2 --out build/frontend/thr30` gives a mean of 120.35 uA and a sigma of 4.32 uA (sigma/mean 0.0359, thresholds 108.56 to 128.67 uA) with the committed mon_latch and strobe_gen. The front end's own 0.48 uA is a small part of it, and the committed latch (section 4.3) sets the rest. benches/noise.sp has the same operating-point check, and `signoff sim build/frontend/rodapc.toml noise --corner tt` gives noise_ua = 0.717 (tracking_ua = 0.531, transimpedance 1.73 kohm).
+
+### 3.6 Where the budget was wrong
+
+- The common gate's transconductance (gm + gmb) at 100 uA is 1.7 mS at tt but 1.5 mS at ff_hot, where the native is in strong inversion, and the booster loop gain is 2.3 to 3.0 (7.2 to 9.6 dB) rather than 5, because the lvt booster's output conductance (0.06 to 0.1 mS a device) loads VG. The input resistance is 157 to 177 ohm against 140 ohm.
+- VX carries 39 to 43 fF against 20 fF. The clamp that meets 0.22 V at ss_cold puts about 17 fF on VX (its source junction, overlap and gate-source capacitance) against 3 fF in the budget, and the cascode about 6 fF. The VX pole is therefore 84 to 118 ps against 42 to 58 ps.
+- The I0 sinks run at a gm/Id of 9.4 per volt, not 8, so their share is 0.27 uA against 0.21 uA. The loads (0.39 uA) and the IREF pair (0.16 uA) are inside their lines, and the front end as a whole is inside 0.52 uA.
+- The loop through XH at 300 uA does not close at tt and ss_cold, because the booster sits in triode there (section 3.4).
+
+### 3.7 Design failures
+
+#### 3.7.1 Old ring in the model bench (design review, E3)
+
+The model bench's deck fed IBM from a bare NMOS mirror of an ideal 20 uA. At ff_hot with no photocurrent its .op put the IREF node at 7,837 V without a warning, and the transient collapsed from that false state until the time step failed. No oscillation was found. The benches now feed IBM from ld_bias and check their operating points.
+
+#### 3.7.2 Native diodes as replicas
+
+A diode-connected native cannot be saturated when its threshold is below 0 V, and at ff_hot a copy of the clamp at its leakage level would need a negative gate-source voltage. A first replica with a native diode on a resistor tap gave 0.56 uA of leakage at tt at -0.18 V of gate-source voltage, with the diode in triode. The clamp replica now holds its copies' drain 0.63 V above their gate. A native copy of the common gate in the VB stack was in triode too and ran the booster at 368 uA instead of 240 uA at tt, so the VB stack holds only the load and booster copies.
+
+#### 3.7.3 Slow tail from the sink cascode gate
+
+With 0.2 pF on VCN, a 216 uA step left VX 0.45% from its settled level 0.8 ns later at tt, decaying over several ns. Holding VCN with an ideal source removed it (0.006%), and 4 pF on VCN brings it to 0.03%. Larger capacitors on VB and VGC alone did not help.
+
+#### 3.7.4 Bench numerics
+
+meas rounds its result to seven digits, which is 0.14 uV at VR against a kick response of 1 uV at tt and 0.15 uV at ff_hot, so the kick and recovery figures are read from the vectors. Under the sign-off's ngspice settings (ng_nomodcheck) the runs with and without the kick differ by a few nV before the kick, and by 0.2 uV where VX floats near VDD at 300 uA, so the kick runs use reltol 1e-9 and take the deviation from 50 ps before the kick.
+
+### 3.8 Open items
+
+- XH leaks 0.46 uA out of MON at ff_hot at the threshold. It moves isolated ones and runs of seven alike.
+- The VX pole (84 to 118 ps) is about twice its budget, because of the clamp. The rows that depend on it are met (section 3.9).
+
+### 3.9 With the new latch, hold and bias decoupling
+
+The blocks were then run together: mon_fe with the new mon_latch (doc/notes/mon_latch.md) and the strobe_gen that times the hold from the data edge (doc/notes/strobe_gen.md). The thr bench with 30 samples at tt (`signoff sim signoff/rodapc.toml thr --corner tt --samples 30 -j 3`) gave a mean of 120.8 uA and a sigma of 2.09 uA, so sigma/mean 0.0173 against the specification's 0.02667 and the target of 0.020. The budget's 2.17 uA is within 4% of the measured sigma.
+
+The mon bench was run four times on this topology for isolated_240 (`signoff sim CONFIG mon --corner CORNER`, CONFIG signoff/rodapc.toml or a copy that reads the changed ld_bias). The figures are listed below in codes, with the limit of 0.5.
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | The blocks as built | 0.889 | 0.889 | 1.162 |
+| 2 | VCAS of ld_bias held by 7.2 pF instead of 0.8 pF | 0.479 | 0.137 | 0.615 |
+| 3 | VBD and VBP held by 7.2 pF as well | 0.205 | 0 | 0.342 |
+| 4 | As 2, with VCAS's follower at 1 mA instead of 0.5 mA, VBD and VBP as before | 0.068 | 0.205 | 0.068 |
+
+Attempt 3 met the row but slowed the burst start at ss_cold from 4.20 ns to 5.14 ns (burst bench), past the 5 ns of burst_on_cold, because the unit gates that connect to VBD at a burst start then recharge a node four times larger. Attempt 4 is kept, with burst.on_ns of 4.42 ns at ss_cold and 2.43 ns at ff_hot.
+
+In attempt 1 the isolated one read high, not low. The pattern record (`make pattern-record`, benches/pattern.sp) runs the output stage at code 113 and PRE 10 with one monitor copy tracking, and reads the photocurrent and VX - VR 50 ps before the data edge that ends the run of seven and the isolated one. Its figures, isolated one less run of seven, are listed below for ld_bias as it was and as it is now.
+
+| Figure | tt, before | ff_hot, before | tt, now | ss_cold, now | ff_hot, now |
+|---|---|---|---|---|---|
+| Photocurrent | 1.165 uA | 1.707 uA | 0.039 uA | -0.550 uA | 0.276 uA |
+| VX - VR | 4.81 mV | 4.94 mV | -0.44 mV | -1.08 mV | -0.29 mV |
+| VCAS | 34.4 mV | 35.9 mV | 2.9 mV | 3.9 mV | 6.1 mV |
+| VBD | 0.48 mV | 0.75 mV | 0.06 mV | 0.05 mV | -0.03 mV |
+
+Before, the photocurrent itself was 1.2 uA higher at the end of the isolated one at tt, 0.6 codes before any monitor error. The cascode gate VCAS stood 34 mV higher after the last data edges and decayed over nanoseconds, and the pre-bias units, which hang on the laser cascode's source, carried more current with it. The monitor followed the photocurrent, VX - VR at 2.5 kohm being 1.9 uA against 1.2 uA of light at tt and 2.0 uA against 1.7 uA at ff_hot. VCAS now carries 7.2 pF and its follower runs at 1 mA (doc/notes/ld_bias.md section 5), which leaves under 0.6 uA of the laser's own difference. The density and follow rows of attempt 4 are listed below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mon.density_pct | 0.219 | 0.165 | 0.218 |
+| mon.follow_pct | 0.110 | 0.110 | 0.218 |
+| mon.isolated_240_codes | 0.068 | 0.205 | 0.068 |
+
+The stability rows with the committed cells (`signoff sim signoff/rodapc.toml stability --corner CORNER --at iph=0,10u,300u`) are listed below as the worst of the three photocurrents.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| stability.booster_pm_deg | 81.8 | 87.2 | 84.8 | at least 45 |
+| stability.hold_pm_deg | 180 (no crossing) | 180 (no crossing) | 149.6 | at least 45 |
+| stability.clamp_bias_pm_deg | 96.1 | 95.7 | 100.2 | at least 45 |
+| stability.kick_vx_ns | 0.678 | 0.683 | 0.766 | at most 2 |
+| stability.kick_vr_ns | 0.589 | 0.653 | 0.588 | at most 2 |
+| stability.recovery_ns | 0.735 | 0.834 | 0.629 | at most 1.6 |
 
 ## 4. Earlier topology
 

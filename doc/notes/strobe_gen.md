@@ -117,3 +117,127 @@ A clock that stops inside a strobe leaves STB high, so the track-and-hold stays 
 ## 6. Open checks
 
 The self-correcting feedback (D2 = Q1 and (Q0 or Q2)) was checked on the logic alone, with every one of the 16 states returning to the eight-state cycle. No SPICE run has started the counter from an illegal state yet.
+
+## 7. Hold from the data edge
+
+The sections above record the hold path that took its timing from the clock. The present strobe_gen times the hold from the data edge of the bit that follows the strobed one, so the gates between that edge and the track switches are the only delay that follows the process.
+
+### 7.1 Operation
+
+The word counter is the Johnson counter of section 1, cleared to 0000 by RST_N. The strobed bit is the one with the counter in state 0001, which is the first bit after the first rising clock edge that follows the release of RST_N. Every phase that acts within half a bit is decoded one bit early and registered on the rising edge of CLK, so that a falling-edge flop sees at most one gate after a flop. The signals are listed below, with bit k the strobed bit and edge k the rising edge of CLK that starts it.
+
+| Signal | Made by | High |
+|---|---|---|
+| PS | rising-edge flop, D = NOR(Q0, Q3), state 0000 | bit k |
+| CLRN | rising-edge flop, D = NAND(Q1, not Q0), state 1110 | every bit but k + 5 |
+| EN | falling-edge flop with set, D = not (PS TXD_P ARM + EN CLRN), stored inverted | from the falling edge in bit k to the falling edge in bit k + 5 |
+| LATE | falling-edge flop with clear, D = EN CLRN | from the falling edge in bit k + 1 to the falling edge in bit k + 5 |
+| TRACK | one AOI21 gate, not (EN TXD_N + LATE) | except during the hold |
+| FIRED | rising-edge flop, set by PS TXD_P ARM, reloaded at the end of bit k | from edge k + 1 for a whole word |
+| WCLK | three inverters after Q1 | bits k + 5 to k + 8 |
+
+EN's input is the one AOI32 gate, which holds the NAND3 of PS, TXD_P and ARM and the term that keeps EN until CLRN falls. When bit k + 1 is a zero, TXD_N rises 100 ps after edge k + 1 while EN is high, and TRACK falls through the AOI21 alone. When bit k + 1 is a one, TXD_N stays low and LATE pulls TRACK down after the falling edge in the middle of bit k + 1. LATE keeps TRACK low across any later data edge, and EN and LATE clear together on the falling edge in bit k + 5, so TRACK is low for 4.4 bits after a following zero and 4 bits after a following one. TRACK stays high with ARM low, with RST_N low or when bit k is a zero. WCLK rises at edge k + 5, 1.24 ns or more after DEC is valid, and FIRED keeps its timing of section 1.
+
+The falling-edge flops are the single-phase flops of section 1 clocked by an inverter on CLK. EN's flop holds EN inverted, so it needs an asynchronous set, which pulls QB low and opens QB's pull-up while RST_N is low. LATE's flop is plain, so that LATE rises through the fast side of the flop. The cell holds 163 MOSFETs, against 104 before.
+
+The ports are those of section 1 with TXD_N and TRACK, listed below.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| CLK | in | bit clock, data launched 100 ps after its rising edge |
+| TXD_P, TXD_N | in | complementary data |
+| ARM | in | strobes allowed, from apc_ctrl |
+| RST_N | in | clears the counter, EN and LATE, asynchronous |
+| TRACK | out | high while mon_latch tracks, its falling edge is the hold |
+| WCLK | out | word clock, rises at the fifth bit of the word |
+| FIRED | out | the last word was strobed |
+
+### 7.2 Budget of the track gate
+
+The budget was written before the new cell was simulated. The device figures come from operating points of single devices (`signoff sim build/strobe/rodapc.toml device --corner CORNER --schematic`), listed below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nfet_01v8 1/0.15, drain current at VGS = VDS = VDD | 476 uA | 343 uA | 616 uA |
+| pfet_01v8 1/0.15, the same | 183 uA | 107 uA | 253 uA |
+| Gate capacitance of nfet_01v8 1/0.15 | 0.86 fF | 0.86 fF | 0.85 fF |
+| Gate capacitance of mon_latch's track switch, nfet_03v3_nvt 4/0.5 | 4.33 fF | 4.30 fF | 4.35 fF |
+
+TRACK carries the two track switches (8.7 fF), the input of mon_latch's latch-clock chain (2.9 fF), 10 fF of wire and about 3 fF of the gate's own drains, about 25 fF in all. Two stacked NMOS of 4 um were counted as one device of 2 um, with the delay taken as C VDD / 2 over its current plus a term for the 60 ps input edge (12 to 18 ps). That gave 39 ps at tt, 47 ps at ss_cold and 32 ps at ff_hot, a spread of 15 ps inside the window of 20 ps before to 110 ps after TXD_N's 50% rise. The setup of EN was budgeted as one flop's clock-to-output time (about 150 ps at ss_cold, section 2) and one gate in the half bit of 402 ps before the falling edge.
+
+### 7.3 Proxy measurements
+
+The proxy deck (build/strobe/proxy.sp, written by build/strobe/proxy_deck.py) holds strobe_gen, one committed mon_latch with VX and VR held 10 mV apart through 2.5 kohm, 10 fF on TRACK and 15 fF on WCLK, FIRED and DEC. CLK, TXD_P, TXD_N, ARM and RST_N are driven through 100 ohm with 60 ps edges. It strobes two ones followed by a zero and two followed by a one, and checks that a zero in the strobed bit, ARM low and reset give no hold and that FIRED is high exactly at the word clocks that follow a strobe. It fails when an edge or a level is not found. The figures below are from `signoff sim build/strobe/rodapc.toml proxy --corner CORNER` and, for the crossings of specification section 2.5, `signoff sim build/strobe/crossings.toml proxy --corner CORNER`, in the runs build/strobe/proxy5_CORNER.
+
+| Corner | TRACK after TXD_N, zero follows | TRACK after the falling CLK edge, one follows | Shortest TRACK low | EN setup | Clear setup | WCLK after DEC valid |
+|---|---|---|---|---|---|---|
+| tt | 38.8 ps | 210.5 ps | 3.52 ns | 234 ps | 209 ps | 1252 ps |
+| ss_cold | 48.1 ps | 297.0 ps | 3.72 ns | 186 ps | 124 ps | 1273 ps |
+| ff_hot | 32.2 ps | 168.6 ps | 3.44 ns | 252 ps | 254 ps | 1239 ps |
+| slow, cold, high supply | 36.4 ps | 206.8 ps | 3.53 ns | 241 ps | 208 ps | 1255 ps |
+| fast, hot, low supply | 42.6 ps | 217.6 ps | 3.52 ns | 225 ps | 207 ps | 1248 ps |
+| slow transistors, fast passives | 48.0 ps | 296.9 ps | 3.72 ns | 186 ps | 124 ps | 1273 ps |
+| fast transistors, slow passives | 32.2 ps | 168.7 ps | 3.44 ns | 252 ps | 254 ps | 1238 ps |
+
+TRACK falls 32.1 to 48.1 ps after TXD_N over the seven cases, against the window of -20 to 110 ps, with 38.8 ps at tt against the target of 40 ps and a spread of 16.0 ps against 50 ps. The sizing built (6 um) gives about what the budget gave for 4 um, which itself gave 51.9 ps at tt (section 8.1). EN's setup is the time from the 50% crossing of its flop's input to the falling edge of CLK, and the clear's setup the same for the inputs of EN and LATE before the falling edge in bit k + 5. TRACK stays low at least 3.44 ns against 2.3 ns. The last column is the rising edge of WCLK less the hold and the 1.6 ns that mon_latch takes at most.
+
+### 7.4 Hold against the laser edge
+
+The deck build/strobe/hold.sp (from build/strobe/hold_deck.py) drives ld_bias, ld_predrv and ld_core with the laser at code 58 and PRE 7 from the data and strobes the end of a run of seven with strobe_gen and a committed mon_latch, TXD_N feeding both as in the transmitter. The times below are from its 50% crossing at the pins, in the runs build/strobe/hold1_CORNER.
+
+| Corner | Laser's falling 50% crossing after TXD_N | TRACK after TXD_N | Hold against the laser |
+|---|---|---|---|
+| tt | 94.8 ps | 38.7 ps | -56.1 ps |
+| ss_cold | 104.5 ps | 48.2 ps | -56.3 ps |
+| ff_hot | 89.3 ps | 32.1 ps | -57.3 ps |
+| slow, cold, high supply | 86.7 ps | 36.4 ps | -50.3 ps |
+| fast, hot, low supply | 102.3 ps | 42.6 ps | -59.8 ps |
+| slow transistors, fast passives | 97.1 ps | 48.1 ps | -49.0 ps |
+| fast transistors, slow passives | 93.0 ps | 32.2 ps | -60.8 ps |
+
+The hold comes 49 to 61 ps before the laser's falling 50% crossing at every corner and crossing, a spread of 12 ps against about 80 ps for the hold timed from the clock (section 2). The laser's crossing comes 87 to 105 ps after TXD_N's 50% crossing at the pin, later than the 80 to 83 ps that the window was set from, so the hold sits about 15 ps further ahead of the laser than the target meant. The mon bench and the model bench's laser deck read the same figures (sections 7.5 and the model notes, section 10).
+
+### 7.5 Mon bench
+
+The mon bench (`signoff sim build/strobe/rodapc.toml mon --corner CORNER`, runs build/strobe/mon2_CORNER) ran this strobe_gen with the committed mon_fe and mon_latch, each monitor copy with its own ld_bias on IBM. Its figures are listed below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Isolated one, 120 uA | 118.87 uA | 118.67 uA | 119.07 uA |
+| Run of seven, 120 uA | 119.20 uA | 118.61 uA | 119.07 uA |
+| One followed by a one, held LATE, 120 uA | 119.13 uA | 118.08 uA | 119.07 uA |
+| mon.density_pct | 0.275 | 0.055 | 0 |
+| mon.follow_pct | 0.055 | 0.443 | 0 |
+| mon.isolated_240_codes | 0.273 | 0.684 | 0.547 |
+| mon.vx_zeros_v | 0.915 V | 0.687 V | 1.172 V |
+| Laser's falling 50% crossing after TXD_N | 94.4 ps | 104.3 ps | 88.9 ps |
+| TRACK after TXD_N | 38.7 ps | 48.2 ps | 32.2 ps |
+| Hold against the laser | -55.7 ps | -56.0 ps | -56.7 ps |
+| CPU time | 7.2 min | 6.6 min | 6.9 min |
+
+Density and follow are met at all three corners, and follow at ss_cold has come from 7.97% (section 4.1) to 0.44%. isolated_240 is met at tt and missed at ss_cold and ff_hot. The same bench on the first version of the cell (section 8.3), with the same track timing, gave 0.220, 0.110 and 0.273 at tt, 0.110, 0.444 and 0.616 at ss_cold and 0.495, 0.275 and 0.752 at ff_hot (build/strobe/mon1_CORNER), so isolated_240 moves by up to 0.2 codes between two cells whose timing agrees within 1 ps, which is about twice the bisection's step at 240 uA. The operating point of every copy was printed and lay inside the rails at all three corners, with IBM at 0.54 V at tt from each copy's own ld_bias.
+
+### 7.6 Stopped clock
+
+The stopped_clock bench now stops the clock on the falling edge that sets LATE (on), after the one that clears it (off) or on the one that sets EN in the next strobed bit (mid). A short copy of it (build/strobe/stopped_short.sp, 54 ns, levels 10 ns after the stop only) gave TRACK low for both "on" cases (below 0.1 mV) and at VDD for the other three at tt, ss_cold and ff_hot (`signoff sim build/strobe/rodapc.toml stopped_short --corner CORNER`). The levels after 1 us and 20 us were not run.
+
+## 8. Design failures of the data-edge hold
+
+### 8.1 Track gate too slow at the budget's sizing
+
+With two stacked NMOS of 4 um in the AOI21, TRACK fell 51.9 ps after TXD_N at tt, 61.9 ps at ss_cold and 44.0 ps at ff_hot (build/strobe/proxy1_CORNER), 13 ps later than the budget at tt. The budget left out the TXD_N PMOS, which conducts until TXD_N is within a threshold of VDD and fights the pull-down, and counted the stack as one device of half the width. Which of the two accounts for the difference was not separated. A stack of 8 um gave 33.4 ps at tt (proxy2) and 6 um gave 38.8 ps (proxy3), which was kept.
+
+### 8.2 LATE through the flop with set
+
+LATE was first held inverted in a flop with set, like EN, with an inverter after it. Its pull-up then rises through two PMOS in series, and TRACK fell 273 ps after the falling CLK edge at tt and 391 ps at ss_cold (proxy1), about 110 ps before the TXD_N edge of the bit after at ss_cold. LATE now comes from a plain flop whose input is EN CLRN, at 211 ps and 297 ps.
+
+### 8.3 Device count and the model bench
+
+A first version registered CLRN and its complement in two flops. The model bench's threshold deck holds two copies of strobe_gen, and with 176 MOSFETs each it took 4.0 CPU minutes at tt. LATE's input is now made from CLRN by a NAND2 and an inverter, which cut the setup of the clear at ss_cold from 141.5 ps to 124.4 ps (proxy4). The bench's own changes are in the model notes, section 11.
+
+## 9. Open items of the data-edge hold
+
+- isolated_240 misses with the committed mon_fe at ss_cold and ff_hot (section 7.5). The hold is 56 ps ahead of the laser's crossing, where the committed front end has not settled to half a code, and the boosted front end of the mon_fe notes was budgeted for this hold instant.
+- The window was set from a laser crossing 80 to 83 ps after TXD, and the measured crossing is 87 to 105 ps after TXD_N at the pin (section 7.4). A track gate about 15 ps slower would put the hold where the target meant, still inside the window at every corner.
+- The thr and latch benches release reset before the first clock edge and read the second and fourth strobes. The first strobe now comes one bit later and half a bit later again (LATE), so the committed decks end before their last read: thr.sp needs 11.8 ns instead of 10.6 ns and latch.sp 25 ns instead of 24 ns. Copies of the committed decks with those ends (build/strobe/thr_head.sp and latch_head.sp) gave a threshold of 119.2 uA and a resolution of 0.614 ns at tt.
+- No SPICE run has started the counter from an illegal state yet (section 6).
