@@ -15,50 +15,61 @@ The output stage was run with ld_core extracted, and every other block as a sche
 
 ## 2. Output stage
 
-The eye bench at both operating points gave the figures below (`signoff sim benches/crossings.toml eye burst --corner CROSSINGS -j 4`). Every edge and jitter figure holds its row. The tail node at iref 240 falls below the DAC units' knee of about 0.22 V at slow_cold_high and slow_fast_passives, and the latter is kept as the row tail_passive of benches/crossings.toml, which is open.
+The eye and burst benches gave the figures below (`signoff sim benches/crossings.toml eye burst mon --corner CROSSINGS -j 4`, with VCAS of ld_bias held by 7.2 pF and a 1 mA follower). Every edge and jitter figure holds its row. The tail node at iref 240 falls below the DAC units' knee of about 0.22 V at slow_cold_high, fast_hot_low and slow_fast_passives, and the last is kept as the row tail_passive of benches/crossings.toml, which is open.
 
 | Crossing | iref | rise_ps | fall_ps | dj_ps | tail_v | vh_v | gate_edge_ps |
 |---|---|---|---|---|---|---|---|
-| slow_cold_high | 120 | 26.8 | 85.1 | 11.8 | 0.268 | 1.427 | 63.7 |
-| slow_cold_high | 240 | 30.8 | 70.1 | 6.4 | 0.177 | 1.427 | 66.4 |
-| fast_hot_low | 120 | 37.2 | 92.6 | 5.8 | 0.295 | 1.300 | 60.4 |
-| fast_hot_low | 240 | 47.5 | 79.4 | 12.0 | 0.222 | 1.300 | 62.1 |
-| slow_fast_passives | 120 | 33.1 | 83.2 | 2.6 | 0.192 | 1.256 | 62.6 |
-| slow_fast_passives | 240 | 41.5 | 69.8 | 3.4 | 0.136 | 1.256 | 63.8 |
-| fast_slow_passives | 120 | 29.8 | 94.6 | 7.7 | 0.388 | 1.491 | 64.7 |
-| fast_slow_passives | 240 | 33.9 | 78.5 | 0.6 | 0.284 | 1.491 | 68.0 |
+| slow_cold_high | 120 | 27.7 | 78.2 | 12.8 | 0.250 | 1.427 | 64.3 |
+| slow_cold_high | 240 | 32.4 | 64.6 | 6.0 | 0.166 | 1.427 | 67.1 |
+| fast_hot_low | 120 | 43.0 | 86.7 | 4.3 | 0.268 | 1.300 | 61.6 |
+| fast_hot_low | 240 | 51.7 | 76.0 | 9.9 | 0.198 | 1.300 | 62.9 |
+| slow_fast_passives | 120 | 36.8 | 80.3 | 1.8 | 0.178 | 1.256 | 63.1 |
+| slow_fast_passives | 240 | 45.8 | 68.7 | 5.3 | 0.125 | 1.256 | 64.1 |
+| fast_slow_passives | 120 | 31.6 | 84.6 | 9.1 | 0.357 | 1.492 | 65.9 |
+| fast_slow_passives | 240 | 36.7 | 70.7 | 1.2 | 0.263 | 1.491 | 69.3 |
 
 The burst bench in the same run gave the figures below. Burst timing and the off current hold their rows at every crossing. The device rating passes 1.98 V wherever VDD is 1.98 V, for the reason given in doc/notes/ld_bias.md section 2.3, and that row is open.
 
 | Crossing | on_ns | off_ns | off_ua | rating_v |
 |---|---|---|---|---|
-| slow_cold_high | 2.244 | 0.294 | 5.589 | 2.045 |
-| fast_hot_low | 2.635 | 0.316 | 6.297 | 1.701 |
-| slow_fast_passives | 4.112 | 0.455 | 5.889 | 1.706 |
-| fast_slow_passives | 2.298 | 0.232 | 6.126 | 2.030 |
+| slow_cold_high | 2.297 | 0.298 | 5.752 | 2.045 |
+| fast_hot_low | 2.850 | 0.329 | 6.551 | 1.674 |
+| slow_fast_passives | 4.458 | 0.472 | 6.010 | 1.706 |
+| fast_slow_passives | 2.343 | 0.235 | 6.432 | 2.030 |
 
 The core bench of the drawn core (`signoff sim benches/core_crossings.toml core --corner NAME`) gave core.edge_ps of 65.5, 78.3, 65.7 and 73.5 ps in the order of the table of section 1, against 200 ps.
 
 ## 3. Latch and threshold
 
-The latch bench resolved within its row at every crossing, as listed below (`signoff sim benches/crossings.toml latch thr --corner CROSSINGS --samples 2 -j 2`). The run also drew two mismatch samples of each bench, because the thr bench runs only with samples. The latch samples decided wrongly at 2 mV, as an untrimmed latch must where its offset exceeds 2 mV, and the nominal runs stand for the latch. The two thr samples are the same two draws at every crossing, both above the mean of the 30 samples at tt, so they show how the threshold moves between crossings and not its spread.
+The latch bench resolved within its row at every crossing, as listed below (`make crossings`, which runs `signoff sim benches/crossings.toml eye burst mon latch thr stability --corner CROSSINGS --samples 2`). The run also drew two mismatch samples of each bench, because the thr bench runs only with samples. The latch samples decided wrongly at 2 mV, as an untrimmed latch must where its offset exceeds 2 mV, and the nominal runs stand for the latch. The two thr samples are the same two draws at every crossing, so they show how the threshold moves between crossings and not its spread.
 
 | Crossing | latch.resolve_ns | thr.threshold_ua, two samples |
 |---|---|---|
-| slow_cold_high | 0.659 | 127.7, 133.1 |
-| fast_hot_low | 0.678 | 132.6, 137.6 |
-| slow_fast_passives | 1.250 | 129.7, 138.5 |
-| fast_slow_passives | 0.486 | 129.8, 132.0 |
+| slow_cold_high | 0.594 | 119.63, 122.67 |
+| fast_hot_low | 0.735 | 120.00, 124.74 |
+| slow_fast_passives | 1.213 | 119.63, 123.61 |
+| fast_slow_passives | 0.539 | 119.72, 122.95 |
 
-## 4. Monitor path
+## 4. Stability of the front end
 
-The mon bench gave the figures below (`signoff sim benches/crossings.toml mon --corner CROSSINGS -j 4`), with STB loaded as the top level loads it. At slow_fast_passives the bench failed, because the threshold of the isolated one lay above its bracket of 8% over the reference: the hold comes late there, as it does at ss_cold (follow 7.97%), and a following zero pulls the held level down. isolated_240 misses at slow_cold_high, as at ff_hot, because the strobe path is fast at high VDD. Both cases stay open under hold_tracking in signoff/pending.
+The stability bench of the same run gave the figures below, the worst over the photocurrents of 0, 10 uA and 300 uA. A margin of 180 degrees is a loop whose gain stays below 1 at every frequency. Every figure holds the rows of the three corners.
+
+| Crossing | booster_pm_deg | hold_pm_deg | clamp_bias_pm_deg | kick_vx_ns | kick_vr_ns | recovery_ns |
+|---|---|---|---|---|---|---|
+| slow_cold_high | 81.5 | 180 | 95.4 | 0.663 | 0.588 | 0.775 |
+| fast_hot_low | 87.5 | 135.4 | 102.7 | 0.793 | 0.622 | 0.614 |
+| slow_fast_passives | 86.1 | 180 | 98.7 | 0.563 | 0.606 | 0.829 |
+| fast_slow_passives | 84.9 | 149.6 | 97.6 | 0.894 | 0.629 | 0.639 |
+
+## 5. Monitor path
+
+The mon bench of the same run gave the figures below, with TRACK and DEC loaded as the top level loads them. Every row holds at every crossing. The bisection closes to 0.068 codes at 240 uA, so isolated_240 reads in steps of that size, and at three crossings it sits one step below its limit of 0.5 codes.
 
 | Crossing | density_pct | follow_pct | isolated_240_codes | iso_ua | run7_ua | vx_zeros_v |
 |---|---|---|---|---|---|---|
-| slow_cold_high | 0.27 | 0.98 | 0.684 | 119.66 | 119.99 | 1.009 |
-| fast_hot_low | 0.32 | 1.62 | 0.479 | 121.69 | 121.30 | 0.836 |
-| slow_fast_passives | no figure | no figure | no figure | | | |
-| fast_slow_passives | 0.05 | 0.16 | 0.273 | 119.46 | 119.53 | 1.000 |
+| slow_cold_high | 0.44 | 0.11 | 0.479 | 119.39 | 119.92 | 1.473 |
+| fast_hot_low | 0.16 | 0.11 | 0.479 | 121.04 | 120.84 | 1.140 |
+| slow_fast_passives | 0.27 | 0.27 | 0.478 | 119.92 | 119.59 | 1.197 |
+| fast_slow_passives | 0.27 | 0.16 | 0.068 | 119.92 | 120.25 | 1.397 |
 
-At fast_hot_low the lvt cascode XNCC of mon_fe stays in saturation in zeros, 82 mV above its saturation voltage at 240 uA, and the lowest VX in zeros at 240 uA is 0.852 V against VR at 1.210 V (a copy of the mon deck's first run with those voltages saved, recorded in doc/notes/mon_fe.md). The clamp therefore has nothing to correct there.
+Before the hold was timed from the data edge, the bench failed at slow_fast_passives because the hold came late there, and isolated_240 read 0.684 codes at slow_cold_high (design review, E9).

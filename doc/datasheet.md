@@ -140,12 +140,12 @@ The threshold of the 30 mismatch samples of the spread row is shown below as a h
 
 ![Threshold histogram](threshold_histogram.png)
 
-The untrimmed spread is fixed in microamperes rather than in percent, so it grows in share as the reference falls. The spread record (`make spread-record`, 30 samples at tt at each end of the reference span) gave the figures below. At 60 uA one sample decided outside the bench's bracket of 20% either side of the reference and gave no value, so the figure there is from 29 samples and understates the spread.
+The untrimmed spread is fixed in microamperes rather than in percent, so it grows in share as the reference falls. The spread record (`make spread-record`, 30 samples at tt at each end of the reference span) gave the figures below, with the spread row's 2.09 uA at 120 uA between them.
 
 | I_ref | Samples | Mean threshold | Sigma | Sigma / mean |
 |---|---|---|---|---|
-| 60 uA | 29 of 30 | 60.89 uA | 5.76 uA | 0.0946 |
-| 240 uA | 30 | 240.89 uA | 6.19 uA | 0.0257 |
+| 60 uA | 30 | 60.7 uA | 2.06 uA | 0.0339 |
+| 240 uA | 30 | 238.6 uA | 2.22 uA | 0.0093 |
 
 ![Spread against the reference](spread.png)
 
@@ -161,25 +161,25 @@ The DAC transfer below is the laser current at every code with PRE 7, from opera
 
 The loop does not need a linear DAC, because it only steps the code by one and a DNL well under one LSB keeps every step positive.
 
-The input-referred noise of the monitor path at the latch threshold is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The front end, the followers and the track switches are taken from .noise in their tracking state (TRACK high, photocurrent equal to IREF), with the output noise of the held pair integrated from 1 kHz to 100 GHz and referred to the input through the low-frequency transimpedance. The StrongARM's own noise is added by hand as 2kTγVov/(CΔV), with about 0.5 V of overdrive on the nfet_01v8 input pair, 10 fF on its integrating nodes and 0.5 V of swing before regeneration, which gives 0.91 mV. The figures below are from `make noise-record` at tt. The two current sinks of mon_fe (XNB and XNB2) carry most of the tracking noise, and the poly resistors contribute their thermal noise.
+The input-referred noise of the monitor path at the latch threshold is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The front end, the followers and the track switches are taken from .noise in their tracking state (TRACK high, photocurrent equal to IREF), with the output noise of the held pair integrated from 1 kHz to 100 GHz and referred to the input through the low-frequency transimpedance. The StrongARM's own noise is added by hand as 2kTγVov/(CΔV), with about 0.5 V of overdrive on the nfet_01v8 input pair, 10 fF on its integrating nodes and 0.5 V of swing before regeneration, which gives 0.91 mV. The figures below are from `make noise-record` at tt. The transimpedance is that of the 2.5 kohm load seen through the followers.
 
 | I_ref | Transimpedance | Tracking noise | Latch noise | Total | Total in codes |
 |---|---|---|---|---|---|
-| 60 uA | 1.296 kohm | 1.04 uA rms | 0.64 uA rms | 1.22 uA rms | 0.64 |
-| 120 uA | 1.296 kohm | 1.05 uA rms | 0.64 uA rms | 1.23 uA rms | 0.64 |
-| 240 uA | 1.296 kohm | 1.07 uA rms | 0.64 uA rms | 1.25 uA rms | 0.65 |
+| 60 uA | 2.050 kohm | 0.54 uA rms | 0.44 uA rms | 0.70 uA rms | 0.37 |
+| 120 uA | 2.050 kohm | 0.55 uA rms | 0.44 uA rms | 0.71 uA rms | 0.37 |
+| 240 uA | 2.051 kohm | 0.56 uA rms | 0.44 uA rms | 0.72 uA rms | 0.37 |
 
-One code is 1.92 uA of monitor current. A noise of about 0.64 codes rms spreads the decisions of a burst near the set-point, so the majority vote averages it and the code dithers by one step.
+One code is 1.92 uA of monitor current. A noise of about 0.37 codes rms spreads the decisions of a burst near the set-point, so the majority vote averages it and the code dithers by one step.
 
-The real-number model (model/rodapc_model.sv) runs the controller's RTL with the DAC, the laser and photodiode, the three poles of the monitor path, the hold instant and the latch threshold, each taken from the transistors at the corner by the model bench (doc/notes/model.md). It carries the records that are too long for the transistors. They were run once with `make model-records`, from the parameters of `signoff sim signoff/rodapc.toml model` at each corner. The settled one level against the reference is listed below in percent of the reference, after 20 PRBS7 bursts from four codes low.
+The real-number model (model/rodapc_model.sv) runs the controller's RTL with the DAC, the laser and photodiode, the monitor path as a delay and three poles, the hold instant and the latch threshold, each taken from the transistors at the corner by the model bench (doc/notes/model.md). It carries the records that are too long for the transistors. They were run once with `make model-records`, from the parameters of `signoff sim signoff/rodapc.toml model` at each corner. The settled one level against the reference is listed below in percent of the reference, after 20 PRBS7 bursts from four codes low.
 
 | I_ref | 60 uA | 120 uA | 180 uA | 240 uA |
 |---|---|---|---|---|
-| tt | -0.55% | +0.62% | +0.28% | -0.16% |
-| ss_cold | +4.81% | +3.01% | +1.62% | +1.52% |
-| ff_hot | -1.23% | -0.60% | -0.05% | +0.01% |
+| tt | +0.65% | -0.89% | -0.28% | +0.03% |
+| ss_cold | -1.04% | -0.17% | +0.19% | +0.32% |
+| ff_hot | -0.21% | +1.13% | +0.25% | -0.10% |
 
-The set-point moves by about one code of monitor current at tt and ff_hot, which is the dither of the loop. At ss_cold it sits 1.5 to 5% high because the hold closes 63 ps after the laser's falling edge there. A burst of 19,000 words, the length of a GPON frame, leaves the 16-bit vote counter at -9574 at every corner, and the code steps once in the gap after it. From code 0 or 127 the code moves one step a burst and turns after 54 to 76 bursts.
+The set-point sits within about one code of monitor current of the reference at every corner, which is the dither of the loop. A burst of 19,000 words, the length of a GPON frame, leaves the 16-bit vote counter at -9574 at every corner, and the code steps once in the gap after it. From code 0 or 127 the code moves one step a burst and turns after 55 to 73 bursts. With one to fifteen ones in each 16 bits, the set-point moves by at most 1.7% at tt (one code) and not at all at ss_cold and ff_hot.
 
 ## 7. Timing
 
@@ -197,7 +197,7 @@ The flops of strobe_gen are dynamic, so CLK must keep running while RST_N is hig
 
 IBIAS sets every bias of the transmitter through the mirrors of ld_bias and must be 20 uA from a current source. With IBIAS absent the DAC and the pre-bias carry no current and the monitor is unbiased, and the code drifts to 127 (doc/notes/apc_loop.md section 6).
 
-IREF sets the one level. With a photodiode of responsivity R (A/W) on a laser of slope efficiency S (W/A) and threshold I_th, the loop settles where the monitor current of a one equals IREF, so the one level is I_th + IREF / (R S). With the model of section 4 (0.024 A/A) an IREF of 120 uA gives a one level of 6.0 mA. IREF must lie between 60 and 240 uA. Because the untrimmed spread is about 6 uA of threshold sigma (section 6), a reference near the top of the span gives the tightest set-point in percent.
+IREF sets the one level. With a photodiode of responsivity R (A/W) on a laser of slope efficiency S (W/A) and threshold I_th, the loop settles where the monitor current of a one equals IREF, so the one level is I_th + IREF / (R S). With the model of section 4 (0.024 A/A) an IREF of 120 uA gives a one level of 6.0 mA. IREF must lie between 60 and 240 uA. Because the untrimmed spread is about 2.1 uA of threshold sigma (section 6), a reference near the top of the span gives the tightest set-point in percent.
 
 PRE sets the zero level, which the loop does not control. It should be chosen from the laser's threshold so that the zero level stays near threshold over temperature, which keeps the extinction ratio near 10 dB. The operating points of the specification are listed below.
 
@@ -222,13 +222,8 @@ The items below are open, with their best figures, and are listed in signoff/pen
 
 | Item | Best figure | Record |
 |---|---|---|
-| Set-point spread (spread) | sigma/mean 0.0513 against 0.02667, 30 samples at tt | doc/notes/mon_fe.md section 3 |
-| One after a one (follow) | 7.97% against 4% at ss_cold | doc/notes/strobe_gen.md section 4 |
-| Isolated one at 240 uA (isolated_240) | 0.615 codes against 0.5 at ff_hot | doc/notes/mon_fe.md section 6 |
 | Device rating (rating) | 2.03 V against 1.98 V at ff_hot | doc/notes/ld_bias.md section 2 |
-| Tail node at the slow-transistor, fast-passive crossing | 0.136 V against a knee of about 0.22 V | doc/notes/ld_bias.md section 4 |
-| mon_fe with no photocurrent at ff_hot | a growing ring of about 1.8 GHz in one deck, a decaying one in another | doc/notes/model.md section 5.4 |
+| Tail node at the slow-transistor, fast-passive crossing | 0.135 V against a knee of about 0.22 V | doc/notes/ld_bias.md section 4 |
+| CPU time of the mon bench | about 7 minutes a corner against an aim of 4 | doc/notes/mon_fe.md section 4.4.6 |
 
-The hold instant follows the process while the laser's edge does not, which is the cause of the follow and isolated_240 items. Three hold paths have been tried and none kept the monitor bench working at every corner. The same late hold at ss_cold shows in the model. Its density row compares patterns whose strobed one is followed by a zero, and a pattern whose strobed one is followed by a one settles about 4% apart from them at ss_cold.
-
-In the model bench's threshold deck at ff_hot, mon_fe with no photocurrent rings at about 1.8 GHz and the ring grows until ngspice stops. The same blocks tracking in the noise deck decay a 1 uA kick a thousandfold within 3 ns at ff_hot, and the closed-loop bench runs through its gaps at ff_hot, so the cause has not been found. The model bench starts its threshold runs from the zero level of the laser, and no stability row stands yet.
+The device rating passes 1.98 V on the bit-gate logic of ld_core, which the BEN edges kick above its rail for about 40 ps. The tail node of the output stage falls below the DAC units' knee at the crossing of slow transistors with fast passives at a 240 uA reference, because the foot of the VH replica is a resistor. The edge, jitter and monitor rows still hold there (doc/crossings.md).

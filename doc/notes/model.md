@@ -264,7 +264,21 @@ The figures below are from `signoff sim signoff/rodapc.toml model --corner CORNE
 
 At tt the two density patterns settle one code apart (120.89 and 118.93 uA), a code being 1.6% of the reference, so model.density_pct shows the loop's dither rather than a difference of the held levels.
 
-## 13. Open items of this pass
+## 13. Records with the rebuilt monitor path
+
+The records of section 4 were run again with `make -j4 model-records`, from the parameters of section 12 (the model bench's runs at each corner, copied to build/signoff/model_CORNER). They are listed below.
+
+| Record | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| GPON burst, code before and after, votes at its end | 54, 55, -9574 | 56, 57, -9574 | 50, 51, -9574 |
+| Start from code 0, turns after burst, at code | 57, 57 | 60, 60 | 55, 55 |
+| Start from code 127, turns after burst, at code | 71, 56 | 68, 59 | 73, 54 |
+| Density 1/16 to 15/16, settled one level against the reference | +0.77% (1 and 2 of 16), -0.06% (3, no step down), -0.89% (4 to 15) | -0.17% at every density | +1.13% at every density |
+| Reference 60 to 240 uA, settled one level against the reference | -0.89% to +0.65% | -1.04% to +0.67% | -0.21% to +1.13% |
+
+The late hold of section 4, which moved the set-point by 4% at ss_cold between patterns whose strobed one is followed by a one or by a zero, is gone: a following one now holds late at its settled level, and every density settles at the same code at ss_cold and ff_hot. The records took about 25 minutes of wall time on four cores.
+
+## 14. Open items of this pass
 
 - model.settle_bursts is 6 at ff_hot, at its limit, from the 120 uA reference.
 
