@@ -186,10 +186,11 @@ end
 * peak. The kick leaves only about 0.15 uV at VR at ff_hot, against a
 * solver floor of a few nV, so a run whose deviation before the kick
 * exceeds a third of that tenth fails rather than print a time set by
-* the solver.
+* the solver. reltol is 1e-7 for these runs, because at 1e-9 the
+* operating point at ss_cold with 300 uA did not converge.
 alterparam kick=0
 reset
-option reltol=1e-9
+option reltol=1e-7
 tran 1p 8n 0 2p
 set still = $curplot
 let stillvx = v(vx)

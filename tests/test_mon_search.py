@@ -176,7 +176,9 @@ def test_threshold_outside_the_bracket_fails(tmp_path):
 
 
 def test_output_that_ignores_the_photocurrent_fails(tmp_path):
-    code, output = search(tmp_path, transimpedance="0")
+    # An offset keeps the stand-in latch off an exact tie, which would
+    # chatter and cost minutes of transient.
+    code, output = search(tmp_path, transimpedance="0", offset=1e-3)
     assert code != 0
     assert "density_pct" not in figures(output)
 

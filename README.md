@@ -45,16 +45,16 @@ The figure below shows the blocks and the signals between them.
 
 ## 2. Results
 
-The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.md), and every row that simulates it (eye, mon, burst, power and apc) uses its extracted netlist, with capacitance only and parallel fingers merged. Every other block is a schematic with estimated wire loads. The model rows come from the real-number model (model/rodapc_model.sv), whose parameters the model bench takes from the transistors at the same corner, and the ctrl and flow rows from the controller's logic. The figures at the corners where a row is judged were printed by the whole `signoff run signoff/rodapc.toml` of `.ci/run`, which ended SIGNOFF OPEN with only the four rows below that three recorded attempts left open. Limits are the specification's. The datasheet (doc/datasheet.md) gives pins, ratings, timing, application information and the recorded characteristics.
+The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.md), and every row that simulates it (eye, mon, burst, power and apc) uses its extracted netlist, with capacitance only and parallel fingers merged. Every other block is a schematic with estimated wire loads. The model rows come from the real-number model (model/rodapc_model.sv), whose parameters the model bench takes from the transistors at the same corner, and the ctrl and flow rows from the controller's logic. The figures at the corners where a row is judged were printed by the whole `signoff run signoff/rodapc.toml` of `.ci/run`, which ended SIGNOFF OPEN with only the rating row of the project left open. Limits are the specification's. The datasheet (doc/datasheet.md) gives pins, ratings, timing, application information and the recorded characteristics.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | rise, fall, jitter | eye.* | 200 ps, 200 ps, 60 ps | met | met | met | met |
 | density, latch, apc_settle, apc_setpoint, burst_on, burst_off, off_current, power | as named | the specification's | met | met | met | met |
-| spread | thr.threshold_ua | sigma/mean at most 0.02667 | 0.0513 | | | open |
-| model_settle | model.settle_bursts | at most 6 | 5 | 6 | 5 | met |
-| model_density | model.density_pct | at most 4% | 0 | 0 | 0 | met |
-| model_agreement | model.threshold_err_ua | at most 1.92 uA | 0.313 | 0.39 | 0.58 | met |
+| spread | thr.threshold_ua | sigma/mean at most 0.02667 | 0.0173 | | | met |
+| model_settle | model.settle_bursts | at most 6 | 5 | 5 | 6 | met |
+| model_density | model.density_pct | at most 4% | 1.64 | 0 | 0 | met |
+| model_agreement | model.threshold_err_ua | at most 1.92 uA | 0.399 | 0.439 | 0.463 | met |
 | ctrl_bench, ctrl_reset | ctrl.failures, ctrl.unknowns | 0 | 0, 0 | | | met |
 | flow_setup, flow_hold, flow_route | flow.setup_slack_ns, flow.hold_slack_ns, flow.route_violations | at least 0 ns, at least 0 ns, 0 | +0.261 ns, +0.109 ns, 0 | | | met |
 
@@ -66,19 +66,24 @@ The drawn core has its own configuration, signoff/ld_core.toml, judged on the ex
 |---|---|---|---|---|---|---|
 | edge | core.edge_ps | at most 200 ps | met | met | met | met |
 
-The project adds rows of its own for cases found in the reviews (doc/design_review.rst). They are judged like the locked rows.
+The project adds rows of its own for cases found in the reviews (doc/design_review.rst). They are judged like the locked rows. The stability rows run the front end's loop-gain and kick bench at every corner with the photocurrent at zero, at the zero level and at 300 uA, and show the worst of the three; a margin of 180 degrees is a loop whose gain stays below 1.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| follow | mon.follow_pct | at most 4% | met | 7.97 | met | open |
-| isolated_240 | mon.isolated_240_codes | at most 0.5 codes | met | met | 0.615 | open |
-| rating | burst.rating_v | at most 1.98 V | met | met | 2.03 | open |
+| follow | mon.follow_pct | at most 4% | 0.11 | 0.11 | 0.22 | met |
+| isolated_240 | mon.isolated_240_codes | at most 0.5 codes | 0.068 | 0.205 | 0.068 | met |
+| booster_margin | stability.booster_pm_deg | at least 45 degrees | 81.8 | 87.2 | 84.8 | met |
+| hold_margin | stability.hold_pm_deg | at least 45 degrees | 180 | 180 | 149.6 | met |
+| clamp_bias_margin | stability.clamp_bias_pm_deg | at least 45 degrees | 96.1 | 95.7 | 100.2 | met |
+| kick_vx, kick_vr | stability.kick_vx_ns, stability.kick_vr_ns | at most 2 ns | 0.68, 0.59 | 0.68, 0.65 | 0.77, 0.59 | met |
+| recovery | stability.recovery_ns | at most 1.6 ns | 0.73 | 0.83 | 0.63 | met |
+| rating | burst.rating_v | at most 1.98 V | 1.86 | 1.71 | 2.03 | open |
+
+The monitor path is a native common gate held still by a one-transistor booster, with 100 uA of standing current in its matched loads, native followers on matched sinks, and a StrongARM with an NMOS input pair. Its threshold-sigma budget was written before it was simulated (doc/notes/mon_fe.md section 2), and the 30 samples of the spread row gave 2.09 uA against the budget's 2.17 uA. The hold is timed from the data edge that ends the strobed one, and a following one holds half a bit later at its settled level, so the hold comes 49 to 61 ps before the laser's falling edge at every corner and crossing (doc/notes/strobe_gen.md section 7). The device rating row is open at ff_hot, where the bit-gate logic of ld_core kicks about 50 mV above its 1.98 V rail for 40 ps at the BEN edges (doc/notes/ld_bias.md section 2). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md. Open items, with their best figures, are listed in signoff/pending.
 
 In the closed-loop runs the bench finds the lowest code whose one level reaches the reference from operating points of the DAC, loads the counter four codes below it, and runs seven bursts with the controller acting. The per-row figures of the run are in build/signoff/rodapc/spec/table.md after `make test`. The figure below shows the run at tt. It is drawn by `make plots` from the waveforms of that run.
 
 ![Closed-loop APC at tt](doc/apc_tt.png)
-
-The mon bench loads STB with the top level's 10 fF of wire besides the latch. With that load the hold comes late at ss_cold, and a one followed by a one reads 8% below a run of seven there, so the follow row is open until a hold path that tracks the driver is built (doc/notes/strobe_gen.md section 4). The device rating row is open at ff_hot, where the bit-gate logic of ld_core kicks about 50 mV above its 1.98 V rail for 40 ps at the BEN edges (doc/notes/ld_bias.md section 2). In one deck of the model bench, mon_fe with no photocurrent rings at about 1.8 GHz at ff_hot and the ring grows, while the same blocks in another deck are stable, so that item stays open (doc/notes/model.md section 5.4). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md. Open items, with their best figures, are listed in signoff/pending.
 
 ## 3. Use
 
@@ -96,12 +101,13 @@ The records below are made outside CI, and their results are kept in the notes n
 | Command | Record | Notes |
 |---|---|---|
 | `make crossings` | Each block's shortest bench at the four crossings of the ranges | doc/crossings.md |
-| `make stopped-clock` | STB with the bit clock stopped, at tt, ss_cold and ff_hot | doc/notes/strobe_gen.md |
+| `make stopped-clock` | TRACK with the bit clock stopped, at tt, ss_cold and ff_hot | doc/notes/strobe_gen.md |
 | `make apc-mon-open`, `make apc-ibias-absent` | Closed loop at tt with MON open or IBIAS absent | doc/notes/apc_loop.md |
 | `make spread-record` | Spread at 60 and 240 uA, 30 samples at tt | doc/datasheet.md section 6 |
 | `make dac-record` | Laser current at every code, at tt, ss_cold and ff_hot | doc/datasheet.md section 6 |
 | `make noise-record` | Input-referred noise of the monitor path at 60, 120 and 240 uA, at tt | doc/datasheet.md section 6 |
-| `make model-records` | Model records at each corner: a GPON-length burst, settling from codes 0 and 127, set-point against mark density and against the reference | doc/notes/model.md section 4 |
+| `make pattern-record` | Light and VX at the ends of an isolated one and a run of seven at 240 uA, at tt, ss_cold and ff_hot | doc/notes/ld_bias.md section 5 |
+| `make model-records` | Model records at each corner: a GPON-length burst, settling from codes 0 and 127, set-point against mark density and against the reference | doc/notes/model.md sections 4 and 13 |
 | `make ctrl-slips` | Each check of the controller testbench on a copy of the RTL with the slip it guards against | doc/notes/ctrl.md section 3 |
 | `make routed-cosim` | The flow afresh, then the controller testbench and the closed loop at tt with the routed netlist | doc/notes/flow.md section 5 |
 | `make layout-plot`, `make plots` | The figures of this page and of the datasheet | doc/datasheet.md |

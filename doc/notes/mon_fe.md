@@ -224,7 +224,7 @@ With 0.2 pF on VCN, a 216 uA step left VX 0.45% from its settled level 0.8 ns la
 
 #### 3.7.4 Bench numerics
 
-meas rounds its result to seven digits, which is 0.14 uV at VR against a kick response of 1 uV at tt and 0.15 uV at ff_hot, so the kick and recovery figures are read from the vectors. Under the sign-off's ngspice settings (ng_nomodcheck) the runs with and without the kick differ by a few nV before the kick, and by 0.2 uV where VX floats near VDD at 300 uA, so the kick runs use reltol 1e-9 and take the deviation from 50 ps before the kick.
+meas rounds its result to seven digits, which is 0.14 uV at VR against a kick response of 1 uV at tt and 0.15 uV at ff_hot, so the kick and recovery figures are read from the vectors. Under the sign-off's ngspice settings (ng_nomodcheck) the runs with and without the kick differ by a few nV before the kick, and by 0.2 uV where VX floats near VDD at 300 uA, so the kick runs use a tight reltol and take the deviation from 50 ps before the kick. At reltol 1e-9 the operating point of the kick runs at ss_cold with 300 uA failed in the CI run, and at 1e-7 it converges and every kick figure of the nine runs of that CI run came out as at 1e-9 where that converged (0.283 to 0.766 ns at VX, 0.288 to 0.653 ns at VR). The runs use 1e-7.
 
 ### 3.8 Open items
 
