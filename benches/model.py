@@ -153,6 +153,14 @@ class Session:
             raise MeasureError(f"ngspice failed on '{text}': {failed[0].strip()}; see {self.log.name}")
         return output
 
+    def transient(self, name, saved):
+        """Run the loaded transient and read the saved vectors back."""
+        (self.folder / f"{name}.txt").unlink(missing_ok=True)
+        self.command("run")
+        self.command(f"wrdata {name}.txt {' '.join(saved)}")
+        self.command("destroy all")
+        return read(self.folder / f"{name}.txt", saved)
+
     def close(self):
         if self.process.poll() is None:
             self.process.stdin.write("set noaskquit\nquit\n")
@@ -439,11 +447,7 @@ def transistor_thresholds(env, folder, photo, photo_one):
         def decide(gains):
             for name, gain in zip(names, gains):
                 spice.command(f"alter g{name} gain = {gain:.9g}")
-            (folder / "threshold.txt").unlink(missing_ok=True)
-            spice.command("run")
-            spice.command(f"wrdata threshold.txt {' '.join(threshold_saved())}")
-            spice.command("destroy all")
-            table = read(folder / "threshold.txt", threshold_saved())
+            table = spice.transient("threshold", threshold_saved())
             check_start(table, vdd, nodes)
             found, hold = decisions(table, vdd)
             holds.append(hold)
@@ -537,11 +541,7 @@ def static_threshold(env, folder):
     with Session(folder, "static", static_deck(env, bracket.middle * 1e-6)) as spice:
         def decide(currents):
             spice.command(f"alter iph dc = {currents[0] * 1e-6:.9g}")
-            (folder / "static.txt").unlink(missing_ok=True)
-            spice.command("run")
-            spice.command(f"wrdata static.txt {' '.join(static_saved())}")
-            spice.command("destroy all")
-            table = read(folder / "static.txt", static_saved())
+            table = spice.transient("static", static_saved())
             check_start(table, vdd, monitor_nodes())
             above, late_ps = static_decision(table, vdd)
             holds.append(late_ps)

@@ -495,3 +495,12 @@ before the blocks were built.
      - A pfet_01v8_lvt of about 10/0.35; the recovery from a 300 uA one
        is added to the stability bench.
      - stability bench at 300 uA at every corner.
+
+After the rebuild, the CI run recorded in the README gave a spread of
+0.0173 (sigma/mean of 30 samples at tt) against 0.02667, isolated_240 of
+0.205 codes and follow of 0.218% at the worst corner, and every stability
+row inside its limit. The mon bench held density, follow and isolated_240
+at the four crossings (doc/crossings.md section 5), though isolated_240
+read 0.479 codes at three of them, one step of its bisection below the
+limit of 0.5 codes. The measured threshold sigma of the front end and of
+the latch is compared with the budget in doc/notes/mon_fe.md section 3.

@@ -84,40 +84,56 @@ The figures below were printed by the CI run recorded in the README (bash .ci/ru
 
 | Row | Condition | Minimum | Typical | Maximum | Limit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| apc_settle | whole transmitter on transistors, counter preset four codes low, bursts until the code first steps down | 5 | 5 | 5 | at most 6 | schematic with the extracted core | met |
-| apc_setpoint | whole transmitter on transistors, settled one-level monitor current against the 120 uA reference | -0.55 | -0.55 | 0.205 | at least -8 %, at most 8 % | schematic with the extracted core | met |
+| apc_settle | whole transmitter on transistors, counter preset four codes low, bursts until the code first steps down | 4 | 4 | 4 | at most 6 | schematic with the extracted core | met |
+| apc_setpoint | whole transmitter on transistors, settled one-level monitor current against the 120 uA reference | -1.051 | -1.051 | -0.146 | at least -8 %, at most 8 % | schematic with the extracted core | met |
 | model_settle | model, worst over the reference span, from four codes low | 5 | 5 | 6 | at most 6 | model, parameters from the transistors | met |
-| model_density | model, settled set-point at mark density 1/8 against 7/8 | 0 | 0 | 0 | at most 4 % | model, parameters from the transistors | met |
-| model_agreement | model threshold against transistors, isolated ones and runs of seven at 120 uA | 0.313 | 0.313 | 0.58 | at most 1.92 uA | model, parameters from the transistors | met |
-| density | equivalent monitor current at the latch threshold, isolated ones against runs of seven, 120 uA reference | 0.101876 | 0.272241 | 0.438041 | at most 4 % | schematic with the extracted core | met |
-| density_stretch | isolated ones against runs of seven at typical | 0.272241 | 0.272241 | 0.272241 | at most 2 % | schematic with the extracted core | stretch, met |
-| latch | strobe to settled SR output with 2 mV overdrive, either polarity | 0.48414 | 0.66088 | 1.2411 | at most 1.6 ns | schematic | met |
-| spread (sigma/mean of 30 samples) | set-point spread at a 120 uA reference; 3 sigma of 8% is sigma/mean of 0.02667 | 0.0512723 |  | 0.0512723 | at most 0.026666 | schematic | open |
+| model_density | model, settled set-point at mark density 1/8 against 7/8 | 0 | 1.643 | 1.643 | at most 4 % | model, parameters from the transistors | met |
+| model_agreement | model threshold against transistors, isolated ones and runs of seven at 120 uA | 0.399 | 0.399 | 0.463 | at most 1.92 uA | model, parameters from the transistors | met |
+| density | equivalent monitor current at the latch threshold, isolated ones against runs of seven, 120 uA reference | 0.164625 | 0.219153 | 0.219153 | at most 4 % | schematic with the extracted core | met |
+| density_stretch | isolated ones against runs of seven at typical | 0.219153 | 0.219153 | 0.219153 | at most 2 % | schematic with the extracted core | stretch, met |
+| latch | strobe to settled SR output with 2 mV overdrive, either polarity | 0.54423 | 0.65603 | 1.06239 | at most 1.6 ns | schematic | met |
+| spread (sigma/mean of 30 samples) | set-point spread at a 120 uA reference; 3 sigma of 8% is sigma/mean of 0.02667 | 0.017303 |  | 0.017303 | at most 0.026666 | schematic | met |
 | ctrl_bench | self-checking testbench around the model | 0 | 0 | 0 | at most 0 | logic | met |
 | ctrl_reset | outputs that are unknown after reset | 0 | 0 | 0 | at most 0 | logic | met |
 | flow_setup | worst setup slack at slow and fast corners, 5% derate | 0.2611 | 0.2611 | 0.2611 | at least 0 ns | logic | met |
 | flow_hold | worst hold slack at slow and fast corners, 5% derate | 0.1086 | 0.1086 | 0.1086 | at least 0 ns | logic | met |
 | flow_route | violations left by the detailed router | 0 | 0 | 0 | at most 0 | logic | met |
-| rise (iref=120) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 30.8 | 30.8 | 32.63 | at most 200 ps | schematic with the extracted core | met |
-| rise (iref=240) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 35.65 | 35.65 | 39.99 | at most 200 ps | schematic with the extracted core | met |
-| fall (iref=120) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 86.15 | 87.49 | 89.3 | at most 200 ps | schematic with the extracted core | met |
-| fall (iref=240) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 72.34 | 72.34 | 73.9 | at most 200 ps | schematic with the extracted core | met |
-| jitter (iref=120) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 0.73 | 3.44 | 4.71 | at most 60 ps | schematic with the extracted core | met |
-| jitter (iref=240) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 0.59 | 0.59 | 4.15 | at most 60 ps | schematic with the extracted core | met |
-| rise_stretch (iref=120) | 20-80% laser-current rise at typical, extracted output core | 30.8 | 30.8 | 30.8 | at most 150 ps | schematic with the extracted core | stretch, met |
-| rise_stretch (iref=240) | 20-80% laser-current rise at typical, extracted output core | 35.65 | 35.65 | 35.65 | at most 150 ps | schematic with the extracted core | stretch, met |
-| fall_stretch (iref=120) | 20-80% laser-current fall at typical, extracted output core | 87.49 | 87.49 | 87.49 | at most 150 ps | schematic with the extracted core | stretch, met |
-| fall_stretch (iref=240) | 20-80% laser-current fall at typical, extracted output core | 72.34 | 72.34 | 72.34 | at most 150 ps | schematic with the extracted core | stretch, met |
-| burst_on | burst-enable rise to laser current within 10% of its one level | 2.295 |  | 2.295 | at most 5 ns | schematic with the extracted core | met |
-| burst_off | burst-enable fall to laser current below 10% of its one level | 0.233 |  | 0.233 | at most 5 ns | schematic with the extracted core | met |
-| off_current | laser current between bursts | 6.118 |  | 6.118 | at most 50 uA | schematic with the extracted core | met |
-| power | both supplies, full-scale code with 3 mA pre-bias, PRBS7 | 64.6946 | 64.6946 | 64.6946 | at most 115 mW | schematic with the extracted core | met |
-| isolated_240 | isolated one against a run of seven at a 240 uA reference, in codes of 1.92 uA | 0.068281 | 0.40951 | 0.615206 | at most 0.5 | schematic with the extracted core | open |
-| follow | a one followed by a one against a run of seven at a 120 uA reference, so a late hold shows | 0.657062 | 1.30684 | 7.97101 | at most 4 % | schematic with the extracted core | open |
+| rise (iref=120) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 31.29 | 32.93 | 37.21 | at most 200 ps | schematic with the extracted core | met |
+| rise (iref=240) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 39.22 | 39.32 | 45.13 | at most 200 ps | schematic with the extracted core | met |
+| fall (iref=120) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 80.75 | 80.75 | 82.1 | at most 200 ps | schematic with the extracted core | met |
+| fall (iref=240) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 67.65 | 67.65 | 70.07 | at most 200 ps | schematic with the extracted core | met |
+| jitter (iref=120) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 1.19 | 4.78 | 8.98 | at most 60 ps | schematic with the extracted core | met |
+| jitter (iref=240) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 1.25 | 1.25 | 5.46 | at most 60 ps | schematic with the extracted core | met |
+| rise_stretch (iref=120) | 20-80% laser-current rise at typical, extracted output core | 32.93 | 32.93 | 32.93 | at most 150 ps | schematic with the extracted core | stretch, met |
+| rise_stretch (iref=240) | 20-80% laser-current rise at typical, extracted output core | 39.32 | 39.32 | 39.32 | at most 150 ps | schematic with the extracted core | stretch, met |
+| fall_stretch (iref=120) | 20-80% laser-current fall at typical, extracted output core | 80.75 | 80.75 | 80.75 | at most 150 ps | schematic with the extracted core | stretch, met |
+| fall_stretch (iref=240) | 20-80% laser-current fall at typical, extracted output core | 67.65 | 67.65 | 67.65 | at most 150 ps | schematic with the extracted core | stretch, met |
+| burst_on | burst-enable rise to laser current within 10% of its one level | 2.432 |  | 2.432 | at most 5 ns | schematic with the extracted core | met |
+| burst_off | burst-enable fall to laser current below 10% of its one level | 0.242 |  | 0.242 | at most 5 ns | schematic with the extracted core | met |
+| off_current | laser current between bursts | 6.349 |  | 6.349 | at most 50 uA | schematic with the extracted core | met |
+| power | both supplies, full-scale code with 3 mA pre-bias, PRBS7 | 64.9102 | 64.9102 | 64.9102 | at most 115 mW | schematic with the extracted core | met |
+| isolated_240 | isolated one against a run of seven at a 240 uA reference, in codes of 1.92 uA | 0.068351 | 0.0684641 | 0.204596 | at most 0.5 | schematic with the extracted core | met |
+| follow | a one followed by a one against a run of seven at a 120 uA reference, so a late hold shows | 0.109551 | 0.109551 | 0.21819 | at most 4 % | schematic with the extracted core | met |
 | rating | highest voltage between two terminals of any 1.8 V device of ld_bias, ld_predrv and ld_core, from before BEN rises to 20 ns after it falls | 1.706 | 1.86 | 2.03 | at most 1.98 V | schematic with the extracted core | open |
-| burst_on_cold | burst-enable rise to laser current within 10% of its one level, slow cold | 4.195 |  | 4.195 | at most 5 ns | schematic with the extracted core | stretch, met |
-| burst_off_cold | burst-enable fall to laser current below 10% of its one level, slow cold | 0.452 |  | 0.452 | at most 5 ns | schematic with the extracted core | stretch, met |
-| edge | worse of the 20-80% laser-current rise and fall, PRBS7, code 127 with PRE 15, extracted ld_core driven by the predriver and bias | 67.89 | 67.89 | 71.7 | at most 200 ps | extracted core | met |
+| burst_on_cold | burst-enable rise to laser current within 10% of its one level, slow cold | 4.421 |  | 4.421 | at most 5 ns | schematic with the extracted core | stretch, met |
+| burst_off_cold | burst-enable fall to laser current below 10% of its one level, slow cold | 0.454 |  | 0.454 | at most 5 ns | schematic with the extracted core | stretch, met |
+| booster_margin (iph=0) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 81.797 | 81.797 | 87.8962 | at least 45 deg | schematic | met |
+| booster_margin (iph=10u) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 82.1916 | 82.1916 | 87.1677 | at least 45 deg | schematic | met |
+| booster_margin (iph=300u) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 150.708 | 180 | 180 | at least 45 deg | schematic | met |
+| hold_margin (iph=0) | phase margin of the loop through the PMOS that holds MON above full scale | 180 | 180 | 180 | at least 45 deg | schematic | met |
+| hold_margin (iph=10u) | phase margin of the loop through the PMOS that holds MON above full scale | 180 | 180 | 180 | at least 45 deg | schematic | met |
+| hold_margin (iph=300u) | phase margin of the loop through the PMOS that holds MON above full scale | 149.566 | 180 | 180 | at least 45 deg | schematic | met |
+| clamp_bias_margin (iph=0) | phase margin of the loop that sets the clamp gate from a replica of VR | 95.6779 | 96.1395 | 100.163 | at least 45 deg | schematic | met |
+| clamp_bias_margin (iph=10u) | phase margin of the loop that sets the clamp gate from a replica of VR | 95.678 | 96.1397 | 100.163 | at least 45 deg | schematic | met |
+| clamp_bias_margin (iph=300u) | phase margin of the loop that sets the clamp gate from a replica of VR | 95.6783 | 96.1396 | 100.162 | at least 45 deg | schematic | met |
+| kick_vx (iph=0) | 1 uA for 50 ps into MON, time until the deviation at VX stays below a tenth of its peak | 0.277073 | 0.277073 | 0.302549 | at most 2 ns | schematic | met |
+| kick_vx (iph=10u) | 1 uA for 50 ps into MON, time until the deviation at VX stays below a tenth of its peak | 0.283717 | 0.283717 | 0.304297 | at most 2 ns | schematic | met |
+| kick_vx (iph=300u) | 1 uA for 50 ps into MON, time until the deviation at VX stays below a tenth of its peak | 0.677277 | 0.677277 | 0.765952 | at most 2 ns | schematic | met |
+| kick_vr (iph=0) | the same kick, at VR | 0.577079 | 0.579992 | 0.650897 | at most 2 ns | schematic | met |
+| kick_vr (iph=10u) | the same kick, at VR | 0.587613 | 0.588557 | 0.652507 | at most 2 ns | schematic | met |
+| kick_vr (iph=300u) | the same kick, at VR | 0.287657 | 0.325762 | 0.354803 | at most 2 ns | schematic | met |
+| recovery (iph=10u) | a 300 uA one of one bit from the zero level, time until MON is within 1 mV and VX within 1 uA of their levels | 0.629484 | 0.734948 | 0.83424 | at most 1.6 ns | schematic | met |
+| edge | worse of the 20-80% laser-current rise and fall, PRBS7, code 127 with PRE 15, extracted ld_core driven by the predriver and bias | 63.56 | 63.56 | 66.28 | at most 200 ps | extracted core | met |
 <!-- characteristics end -->
 
 The rows named isolated_240, follow and rating are the project's own, added where the design reviews found a case that the specification's rows do not reach. A stretch row gates nothing.

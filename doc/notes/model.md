@@ -27,7 +27,7 @@ The poles are read at 300 MHz because the bias nodes VG and VGC of mon_fe, held 
 
 ## 2. Model bench
 
-benches/model.py is the command bench model. At the run's corner it simulates through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+benches/model.py is the command bench model. This section describes it as first built, and sections 8, 9 and 12 give what changed since. At the run's corner it simulates through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 
 1. the DAC operating points, eight of them,
 2. the AC run of mon_fe and mon_latch for the three monitor poles,
