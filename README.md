@@ -112,7 +112,7 @@ The records below are made outside CI, and their results are kept in the notes n
 | `make routed-cosim` | The flow afresh, then the controller testbench and the closed loop at tt with the routed netlist | doc/notes/flow.md section 5 |
 | `make layout-plot`, `make plots` | The figures of this page and of the datasheet | doc/datasheet.md |
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, with both configurations side by side) took 812 s of wall time on 8 cores, and 65.2 CPU-minutes (user plus system).
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, with both configurations side by side) took 1,485 s of wall time on 8 cores, and 113.8 CPU-minutes (user plus system). The mon bench at ff_hot, which starts when the first model run ends, and the planted fault hold_cap_tenfold, whose three model runs share two jobs, set most of that time.
 
 ## 4. Repository
 
