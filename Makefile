@@ -83,14 +83,17 @@ plots:
 	python3 doc/plots.py
 
 # Sign-off runs even when a unit test fails, so that one run shows both.
-# The drawn core's configuration runs beside the transmitter's, whose
-# closed-loop runs are the longest, and its log is printed after it.
+# The unit tests and the drawn core's configuration run beside the
+# transmitter's, whose closed-loop runs are the longest, and their logs
+# are printed after it.
 test: setup all
 	@status=0; \
-	python3 -m pytest -q tests || status=1; \
+	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/ld_core.toml -j 2 > build/ld_core.signoff.log 2>&1 & core=$$!; \
 	signoff run signoff/rodapc.toml || status=1; \
+	wait $$tests || status=1; \
 	wait $$core || status=1; \
+	cat build/pytest.log; \
 	cat build/ld_core.signoff.log; \
 	echo "signoff/pending:"; \
 	cat signoff/pending; \
@@ -108,7 +111,7 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 # Each block's shortest bench at the four crossings of the ranges. The
 # thr bench runs only with samples, so two are drawn where a row has samples.
 crossings: rtl layout
-	signoff sim benches/crossings.toml eye burst mon latch thr stability --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml eye burst mon mon240 latch thr stability --corner $(CROSSINGS) \
 		--samples 2 --out build/signoff/crossings
 	signoff sim benches/core_crossings.toml core --corner $(CROSSINGS) \
 		--out build/signoff/core_crossings

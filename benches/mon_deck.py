@@ -37,6 +37,18 @@ COPIES = [
     ("e", 2, "run", "240e-6", "run of seven, 240 uA"),
 ]
 
+# The copies at 120 uA and those at 240 uA run as two benches, each
+# with its own output stage, so that they share the machine's cores.
+BENCHES = {
+    "mon":    ("a", "b", "c"),
+    "mon240": ("d", "e"),
+}
+
+TITLES = {
+    "mon":    "monitor threshold of isolated ones and runs of seven",
+    "mon240": "monitor threshold of isolated ones at 240 uA",
+}
+
 # Each bracket runs from 6% below to 8% above the copy's reference, in
 # photocurrent, which leaves room for an isolated one 8% low. A
 # threshold outside it fails the bench.
@@ -130,11 +142,12 @@ def reset_release(bit):
     return START_PS - RESET_PS + bit * BIT_PS
 
 
-def reset_sources():
+def reset_sources(groups=tuple(READS)):
     """One reset per strobe group, released in the bit before the one
     it reads."""
     lines = []
-    for group, bit in READS.items():
+    for group in groups:
+        bit = READS[group]
         release = reset_release(bit)
         lines.append(f"Vrst_{group}  rsts_{group}  0  pwl(0 0 {release - RAMP_PS / 2:.0f}p 0 "
                      f"{release + RAMP_PS / 2:.0f}p {{vdd}})")
@@ -151,9 +164,9 @@ def bias_nodes(stages=tuple(STAGES)):
     return nodes
 
 
-def monitor_nodes():
+def monitor_nodes(copies=tuple(c for c, *_ in COPIES)):
     """Nodes of the monitor copies, each with VDD as its rail."""
-    return [(f"{node}{copy}", "vdd") for copy, *_ in COPIES
+    return [(f"{node}{copy}", "vdd") for copy in copies
             for node in ("ibias", "ibm", "iref", "mon", "vx", "vr")]
 
 
@@ -178,12 +191,12 @@ def operating_check(nodes, analysis, indent="", bench="mon"):
     return "\n".join(indent + line for line in lines)
 
 
-def bisection_step(copy, group):
+def bisection_step(copy, group, bench):
     return f"""  let dn{copy} = v(dec{copy}) / v(vdd)
   let d{copy} = -10
   meas tran d{copy} find dn{copy} at=e_{group}
   if d{copy} lt -5
-    echo "mon: copy {copy} gave no decision"
+    echo "{bench}: copy {copy} gave no decision"
     quit 1
   end
   if d{copy} gt 0.5
@@ -193,44 +206,128 @@ def bisection_step(copy, group):
   end"""
 
 
-def first_copy(group):
-    return next(c for c, _, g, *_ in COPIES if g == group)
+def first_copy(group, copies=COPIES):
+    return next(c for c, _, g, *_ in copies if g == group)
 
 
-def deck():
-    copies = "\n".join(monitor_copy(c, s, g, r, label) for c, s, g, r, label in COPIES)
-    gains = " ".join(f"g{c}=1" for c, *_ in COPIES)
+def figures_120():
+    """Figures of the copies at 120 uA, and the hold of the run of
+    seven against the laser's falling 50% crossing."""
+    zero_ns = (START_PS + 6.5 * BIT_PS + LAUNCH_PS) / 1000
+    one_ns = (START_PS + 12.5 * BIT_PS + LAUNCH_PS) / 1000
+    run_end = (START_PS + (READS["run"] + 1) * BIT_PS) / 1000
+    return f"""let density = 100 * abs(ia - ib) / ib
+let follow = 100 * abs(ic - ib) / ib
+let iso = 1e6 * ia
+let run7 = 1e6 * ib
+let next = 1e6 * ic
+
+* hold of the run of seven against the laser's falling 50% crossing
+let lz = -1
+let lo = -1
+meas tran lz find v(li_1) at={zero_ns:.3f}n
+meas tran lo find v(li_1) at={one_ns:.3f}n
+let lmid = (lz + lo) / 2
+let xn = v(txn) / v(vdd)
+let lf = -1
+let xr = -1
+meas tran lf when v(li_1)=lmid fall=1 td={run_end:.3f}n
+meas tran xr when xn=0.5 rise=1 td={run_end:.3f}n
+if lz le 0 | lo le lz | lf lt 0 | xr lt 0
+  echo "mon: the laser edge after the run was not found"
+  quit 1
+end
+let laserfall = (lf - xr) * 1e12
+let trackfall = (s_run - xr) * 1e12
+let hold = (s_run - lf) * 1e12
+echo "iso_ua = $&iso"
+echo "run7_ua = $&run7"
+echo "one_one_ua = $&next"
+echo "density_pct = $&density"
+echo "follow_pct = $&follow"
+echo "laser_fall_ps = $&laserfall"
+echo "track_fall_ps = $&trackfall"
+echo "hold_ps = $&hold"
+"""
+
+
+def figures_240():
+    """Figures of the copies at 240 uA, and the clamp's levels at VX in
+    zeros and in the gap before the burst."""
+    zeros_from = (START_PS + 0 * BIT_PS + LAUNCH_PS) / 1000
+    zeros_to = (START_PS + 7 * BIT_PS + LAUNCH_PS) / 1000
+    gap_ns = BEN_PS / 1000 - 0.05
+    return f"""let codes = abs(id - ie) / 1.92e-6
+let iso240 = 1e6 * id
+let run240 = 1e6 * ie
+
+* clamp levels in zeros and in the gap
+let z = -1
+let g = -1
+let zr = -1
+let gr = -1
+meas tran z min v(vxd) from={zeros_from:.3f}n to={zeros_to:.3f}n
+meas tran zr find v(vrd) at={zeros_to:.3f}n
+meas tran g find v(vxd) at={gap_ns:.3f}n
+meas tran gr find v(vrd) at={gap_ns:.3f}n
+if z lt 0 | g lt 0 | zr lt 0 | gr lt 0
+  echo "mon240: a level was not found"
+  quit 1
+end
+let zerodrop = zr - z
+let gapdrop = gr - g
+echo "iso_240_ua = $&iso240"
+echo "run7_240_ua = $&run240"
+echo "isolated_240_codes = $&codes"
+echo "vx_zeros_v = $&z"
+echo "vx_gap_v = $&g"
+echo "vr_minus_vx_zeros_v = $&zerodrop"
+echo "vr_minus_vx_gap_v = $&gapdrop"
+"""
+
+
+def deck(bench="mon"):
+    chosen = [copy for copy in COPIES if copy[0] in BENCHES[bench]]
+    names = [c for c, *_ in chosen]
+    stages = sorted({stage for _, stage, *_ in chosen})
+    groups = [g for g in READS if any(group == g for _, _, group, *_ in chosen)]
+    copies = "\n".join(monitor_copy(c, s, g, r, label) for c, s, g, r, label in chosen)
+    gains = " ".join(f"g{c}=1" for c in names)
     brackets = "\n".join(
         f"let low{c} = {LOW_SHARE} * {reference} / p{stage}\nset low{c} = $&low{c}\nset low{c}0 = $low{c}\n"
         f"let high{c} = {HIGH_SHARE} * {reference} / p{stage}\nset high{c} = $&high{c}\nset high{c}0 = $high{c}"
-        for c, stage, _, reference, _ in COPIES)
+        for c, stage, _, reference, _ in chosen)
     middles = "\n".join(
         f"  let mid{c} = ($low{c} + $high{c}) / 2\n  set mid{c} = $&mid{c}\n  alterparam g{c}=$mid{c}"
-        for c, *_ in COPIES)
-    steps = "\n".join(bisection_step(c, read) for c, _, read, *_ in COPIES)
+        for c in names)
+    steps = "\n".join(bisection_step(c, read, bench) for c, _, read, *_ in chosen)
     ends = "\n".join(
         f'if $low{c} eq $low{c}0 | $high{c} eq $high{c}0\n'
-        f'  echo "mon: copy {c} never crossed its threshold"\n  quit 1\nend'
-        for c, *_ in COPIES)
+        f'  echo "{bench}: copy {c} never crossed its threshold"\n  quit 1\nend'
+        for c in names)
     one_ns = (START_PS + 12.5 * BIT_PS + LAUNCH_PS) / 1000
-    zeros_from = (START_PS + 0 * BIT_PS + LAUNCH_PS) / 1000
-    zeros_to = (START_PS + 7 * BIT_PS + LAUNCH_PS) / 1000
     # A one that follows the last read holds it half a bit late.
-    stop_ns = (START_PS + (max(READS.values()) + 1.5) * BIT_PS + READ_PS + 600) / 1000
-    run_end = (START_PS + (READS["run"] + 1) * BIT_PS) / 1000
-    zero_ns = (START_PS + 6.5 * BIT_PS + LAUNCH_PS) / 1000
+    last = max(READS[g] for g in groups)
+    stop_ns = (START_PS + (last + 1.5) * BIT_PS + READ_PS + 600) / 1000
     strobes = "\n".join(
-        f"  let s_{g} = -1\n  meas tran s_{g} when trackn_{g}=0.5 fall=1" for g in READS)
+        f"  let s_{g} = -1\n  meas tran s_{g} when trackn_{g}=0.5 fall=1" for g in groups)
     strobe_levels = "\n".join(
-        f"  let trackn_{g} = v(track{first_copy(g)}) / v(vdd)" for g in READS)
-    missing = " | ".join(f"s_{g} lt 0" for g in READS)
-    reads = "\n".join(f"  let e_{g} = s_{g} + {READ_PS * 1e-12:.3e}" for g in READS)
-    saved = " ".join(f"v(track{first_copy(g)})" for g in READS)
-    checked = " ".join(f"v({node})" for node, _ in monitor_nodes())
-    gap_ns = BEN_PS / 1000 - 0.05
-    return f"""rodapc monitor path, isolated ones and runs of seven
+        f"  let trackn_{g} = v(track{first_copy(g, chosen)}) / v(vdd)" for g in groups)
+    missing = " | ".join(f"s_{g} lt 0" for g in groups)
+    reads = "\n".join(f"  let e_{g} = s_{g} + {READ_PS * 1e-12:.3e}" for g in groups)
+    saved = " ".join(f"v(track{first_copy(g, chosen)})" for g in groups)
+    levels = " ".join(f"v(pd_{stage})" for stage in stages)
+    extra = "v(li_1) v(txn)" if bench == "mon" else "v(vxd) v(vrd)"
+    nodes = monitor_nodes(names)
+    checked = " ".join(f"v({node})" for node, _ in nodes)
+    found = "\n".join(f"let p{stage} = -1\nmeas tran p{stage} find v(pd_{stage}) at={one_ns:.3f}n"
+                      for stage in stages)
+    unfound = " | ".join(f"p{stage} le 0" for stage in stages)
+    stage_decks = "\n".join(output_stage(stage) for stage in stages)
+    figures = figures_120() if bench == "mon" else figures_240()
+    return f"""rodapc monitor path, {TITLES[bench].replace("monitor threshold of ", "")}
 * ------------------------------------------------------------------
-* mon.sp  monitor threshold of isolated ones and runs of seven
+* {bench}.sp  {TITLES[bench]}
 * ------------------------------------------------------------------
 * Generated by benches/mon_deck.py; edit the generator, not this file.
 .include benches/stimulus/prbs7.inc
@@ -256,8 +353,7 @@ Rben    bens    ben     100
 * ------------------------------------------------------------------
 * Output stages and lasers
 * ------------------------------------------------------------------
-{output_stage(1)}
-{output_stage(2)}
+{stage_decks}
 * ------------------------------------------------------------------
 * Monitor paths
 * ------------------------------------------------------------------
@@ -277,7 +373,7 @@ Rarm    arms    arm     100
 
 * Each strobe group leaves reset in the bit before the one it reads, so
 * its first strobed bit is the read bit.
-{reset_sources()}
+{reset_sources(groups)}
 
 .tran 10p {stop_ns:.2f}n 0 50p
 
@@ -290,9 +386,9 @@ set num_threads=1
 * The operating point is a burst gap with no photocurrent. A false one
 * has put mon_fe's IREF node thousands of volts above the rails before.
 op
-{operating_check(bias_nodes() + monitor_nodes(), "op")}
+{operating_check(bias_nodes(stages) + nodes, "op", bench=bench)}
 destroy all
-save {saved} v(vdd) v(pd_1) v(pd_2) v(li_1) v(txn) v(vxd) v(vrd) {" ".join(f"v(dec{c})" for c, *_ in COPIES)}
+save {saved} v(vdd) {levels} {extra} {" ".join(f"v(dec{c})" for c in names)}
 save {checked}
 
 * ------------------------------------------------------------------
@@ -304,13 +400,10 @@ save {checked}
 * bracket. The bracket closes to {(HIGH_SHARE - LOW_SHARE) / 2 ** STEPS * 100:.3f}% of the reference in {STEPS}
 * steps, below a tenth of a code at 240 uA.
 run
-{operating_check(monitor_nodes(), "tran")}
-let p1 = -1
-let p2 = -1
-meas tran p1 find v(pd_1) at={one_ns:.3f}n
-meas tran p2 find v(pd_2) at={one_ns:.3f}n
-if p1 le 0 | p2 le 0
-  echo "mon: the coarse run found no one level"
+{operating_check(nodes, "tran", bench=bench)}
+{found}
+if {unfound}
+  echo "{bench}: the coarse run found no one level"
   quit 1
 end
 {brackets}
@@ -320,11 +413,11 @@ while $step lt {STEPS}
 {middles}
   reset
   run
-{operating_check(monitor_nodes(), "tran", "  ")}
+{operating_check(nodes, "tran", "  ", bench)}
 {strobe_levels}
 {strobes}
   if {missing}
-    echo "mon: a strobe group gave no strobe"
+    echo "{bench}: a strobe group gave no strobe"
     quit 1
   end
 {reads}
@@ -339,83 +432,33 @@ end
 * ------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------
-* The settled one level is read inside bit 12 of the run of seven. The
-* gap level is the operating point, before BEN rises.
-let p1 = -1
-let p2 = -1
-let z = -1
-let g = -1
-let zr = -1
-let gr = -1
-meas tran p1 find v(pd_1) at={one_ns:.3f}n
-meas tran p2 find v(pd_2) at={one_ns:.3f}n
-meas tran z min v(vxd) from={zeros_from:.3f}n to={zeros_to:.3f}n
-meas tran zr find v(vrd) at={zeros_to:.3f}n
-meas tran g find v(vxd) at={gap_ns:.3f}n
-meas tran gr find v(vrd) at={gap_ns:.3f}n
-if p1 le 0 | p2 le 0 | z lt 0 | g lt 0 | zr lt 0 | gr lt 0
-  echo "mon: a level was not found"
+* The settled one level is read again inside bit 12 of the run of
+* seven, because the coarse run's vectors went with its plot.
+{found}
+if {unfound}
+  echo "{bench}: a one level was not found"
   quit 1
 end
 
 * a threshold at an end of the bracket was never crossed
 {ends}
-{chr(10).join(f"let i{c} = p{s} * ($low{c} + $high{c}) / 2" for c, s, *_ in COPIES)}
-let density = 100 * abs(ia - ib) / ib
-let follow = 100 * abs(ic - ib) / ib
-let codes = abs(id - ie) / 1.92e-6
-let iso = 1e6 * ia
-let run7 = 1e6 * ib
-let next = 1e6 * ic
-let zerodrop = zr - z
-let gapdrop = gr - g
-
-* hold of the run of seven against the laser's falling 50% crossing
-let lz = -1
-let lo = -1
-meas tran lz find v(li_1) at={zero_ns:.3f}n
-meas tran lo find v(li_1) at={one_ns:.3f}n
-let lmid = (lz + lo) / 2
-let xn = v(txn) / v(vdd)
-let lf = -1
-let xr = -1
-meas tran lf when v(li_1)=lmid fall=1 td={run_end:.3f}n
-meas tran xr when xn=0.5 rise=1 td={run_end:.3f}n
-if lz le 0 | lo le lz | lf lt 0 | xr lt 0
-  echo "mon: the laser edge after the run was not found"
-  quit 1
-end
-let laserfall = (lf - xr) * 1e12
-let trackfall = (s_run - xr) * 1e12
-let hold = (s_run - lf) * 1e12
-echo "iso_ua = $&iso"
-echo "run7_ua = $&run7"
-echo "one_one_ua = $&next"
-echo "density_pct = $&density"
-echo "follow_pct = $&follow"
-echo "isolated_240_codes = $&codes"
-echo "vx_zeros_v = $&z"
-echo "vx_gap_v = $&g"
-echo "vr_minus_vx_zeros_v = $&zerodrop"
-echo "vr_minus_vx_gap_v = $&gapdrop"
-echo "laser_fall_ps = $&laserfall"
-echo "track_fall_ps = $&trackfall"
-echo "hold_ps = $&hold"
-.endc
+{chr(10).join(f"let i{c} = p{s} * ($low{c} + $high{c}) / 2" for c, s, *_ in chosen)}
+{figures}.endc
 .end
 """
 
 
 def main(argv=None):
     check = "--check" in (argv if argv is not None else sys.argv[1:])
-    path = HERE / "mon.sp"
-    if check:
-        if not path.exists() or path.read_text() != deck():
-            print("benches/mon.sp differs from what benches/mon_deck.py writes", file=sys.stderr)
-            return 1
-        return 0
-    path.write_text(deck())
-    return 0
+    status = 0
+    for bench in BENCHES:
+        path = HERE / f"{bench}.sp"
+        if not check:
+            path.write_text(deck(bench))
+        elif not path.exists() or path.read_text() != deck(bench):
+            print(f"benches/{bench}.sp differs from what benches/mon_deck.py writes", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ CONFIGS = [
 ]
 
 # benches whose deck holds the drawn core in place of its schematic
-WITH_CORE = {"eye", "mon", "burst", "power", "apc"}
+WITH_CORE = {"eye", "mon", "mon240", "burst", "power", "apc"}
 LOGIC = {"ctrl", "flow"}
 
 

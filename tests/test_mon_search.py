@@ -81,12 +81,12 @@ Rfire FIRED VSS 10k
 """
 
 
-def search(tmp_path, run=1.0, isolated=1.0, follow=1.0, sign=1, offset=0.0, strobe="{vdd}",
+def search(tmp_path, bench="mon", run=1.0, isolated=1.0, follow=1.0, sign=1, offset=0.0, strobe="{vdd}",
            transimpedance="2k", late=0.0, reference_ohm="1k"):
     (tmp_path / ".spiceinit").write_text(
         f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    bench = (ROOT / "benches" / "mon.sp").read_text()
-    title, body = bench.split("\n", 1)
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    title, body = deck.split("\n", 1)
     parameters = (f".param run={run} isolated={isolated} follow={follow} sign={sign} "
                   f"offset={offset} strobe={strobe} one120={ONE_120} one240={ONE_240} "
                   f"transimpedance={transimpedance} late={late} reference_ohm={reference_ohm}\n")
@@ -122,6 +122,15 @@ def test_finds_known_thresholds(tmp_path, run, isolated, follow):
     assert found["one_one_ua"] == pytest.approx(120 * follow, rel=4e-4)
     assert found["density_pct"] == pytest.approx(100 * abs(isolated - run) / run, abs=0.08)
     assert found["follow_pct"] == pytest.approx(100 * abs(follow - run) / run, abs=0.08)
+
+
+@pytest.mark.parametrize("run, isolated", [(1.0, 0.99), (0.995, 1.005)])
+def test_finds_known_thresholds_at_240(tmp_path, run, isolated):
+    code, output = search(tmp_path, "mon240", run=run, isolated=isolated)
+    assert code == 0, output
+    found = figures(output)
+    assert found["run7_240_ua"] == pytest.approx(240 * run, rel=4e-4)
+    assert found["iso_240_ua"] == pytest.approx(240 * isolated, rel=4e-4)
     assert found["isolated_240_codes"] == pytest.approx(240 * abs(isolated - run) / 1.92, abs=0.1)
 
 
@@ -154,7 +163,7 @@ def test_large_error_is_measured(tmp_path):
 def test_small_isolated_240_error(tmp_path):
     # 0.3 codes either way round must read 0.3
     for isolated in (1 - 0.3 * 1.92 / 240, 1 + 0.3 * 1.92 / 240):
-        code, output = search(tmp_path, isolated=isolated)
+        code, output = search(tmp_path, "mon240", isolated=isolated)
         assert code == 0, output
         assert figures(output)["isolated_240_codes"] == pytest.approx(0.3, abs=0.08)
 
@@ -167,6 +176,12 @@ def test_inverted_decision_fails(tmp_path):
     code, output = search(tmp_path, sign=-1)
     assert code != 0
     assert "density_pct" not in figures(output)
+
+
+def test_inverted_decision_fails_at_240(tmp_path):
+    code, output = search(tmp_path, "mon240", sign=-1)
+    assert code != 0
+    assert "isolated_240_codes" not in figures(output)
 
 
 def test_threshold_outside_the_bracket_fails(tmp_path):
@@ -189,10 +204,17 @@ def test_missing_strobes_fail(tmp_path):
     assert "density_pct" not in figures(output)
 
 
+def test_missing_strobes_fail_at_240(tmp_path):
+    code, output = search(tmp_path, "mon240", strobe="0")
+    assert code != 0
+    assert "isolated_240_codes" not in figures(output)
+
+
 def test_operating_point_outside_the_rails_fails(tmp_path):
     # 120 uA into 65 Mohm puts IREF near 7.8 kV, as a false operating
     # point once did.
-    code, output = search(tmp_path, reference_ohm="65meg")
-    assert code != 0
-    assert "outside its rails" in output
-    assert "density_pct" not in figures(output)
+    for bench, figure in (("mon", "density_pct"), ("mon240", "isolated_240_codes")):
+        code, output = search(tmp_path, bench, reference_ohm="65meg")
+        assert code != 0
+        assert "outside its rails" in output
+        assert figure not in figures(output)

@@ -71,7 +71,7 @@ The project adds rows of its own for cases found in the reviews (doc/design_revi
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | follow | mon.follow_pct | at most 4% | 0.11 | 0.11 | 0.22 | met |
-| isolated_240 | mon.isolated_240_codes | at most 0.5 codes | 0.068 | 0.205 | 0.068 | met |
+| isolated_240 | mon240.isolated_240_codes | at most 0.5 codes | 0.068 | 0.205 | 0.068 | met |
 | booster_margin | stability.booster_pm_deg | at least 45 degrees | 81.8 | 87.2 | 84.8 | met |
 | hold_margin | stability.hold_pm_deg | at least 45 degrees | 180 | 180 | 149.6 | met |
 | clamp_bias_margin | stability.clamp_bias_pm_deg | at least 45 degrees | 96.1 | 95.7 | 100.2 | met |
@@ -94,7 +94,7 @@ make transmitter
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Magic, Netgen, KLayout with its Python module, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. Python 3 with NumPy and pytest runs the measurements and their tests. `make test` runs pytest, then `signoff run` on signoff/rodapc.toml and, beside it, on signoff/ld_core.toml, and prints signoff/pending. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 (with d_cosim and Icarus support), Icarus Verilog, Magic, Netgen, KLayout with its Python module, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. Python 3 with NumPy and pytest runs the measurements and their tests. `make test` runs `signoff run` on signoff/rodapc.toml, with pytest and `signoff run` on signoff/ld_core.toml beside it, then prints the logs of those two and signoff/pending. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 The records below are made outside CI, and their results are kept in the notes named.
 

@@ -240,6 +240,5 @@ The items below are open, with their best figures, and are listed in signoff/pen
 |---|---|---|
 | Device rating (rating) | 2.03 V against 1.98 V at ff_hot | doc/notes/ld_bias.md section 2 |
 | Tail node at the slow-transistor, fast-passive crossing | 0.135 V against a knee of about 0.22 V | doc/notes/ld_bias.md section 4 |
-| CPU time of the mon bench | about 7 minutes a corner against an aim of 4 | doc/notes/mon_fe.md section 4.4.6 |
 
 The device rating passes 1.98 V on the bit-gate logic of ld_core, which the BEN edges kick above its rail for about 40 ps. The tail node of the output stage falls below the DAC units' knee at the crossing of slow transistors with fast passives at a 240 uA reference, because the foot of the VH replica is a resistor. The edge, jitter and monitor rows still hold there (doc/crossings.md).

@@ -383,7 +383,9 @@ The mon bench takes nine transients of 20 ns a corner (a coarse run and eight bi
 - A step ceiling of 200 ps instead of 50 ps gave 1254 time points against 1317, because the clock and data edges set the step.
 - A search that also read the held difference at each latch input, as the latch clock falls, and used it to place the trials. The copies' latches are the same circuit, so their decisions bracket a common deciding difference, and each copy's held differences map it onto its gain. On stand-in blocks it closed every bracket in 5 to 7 transients. On the real cells the copies decided up to about 0.2 mV of held difference apart (the 240 uA copies about 0.5 mV below the 120 uA ones at ss_cold), so end checks placed from the common level seldom straddled a copy's own threshold, and the search still had open brackets after 9 transients at tt, ss_cold and ff_hot. A first form of it that took each threshold at the common level without end checks of its own finished in 5 transients at tt, but read the isolated one 0.07% and isolated_240 0.055 codes away from the bisection.
 
-The bench therefore keeps its bisection. tests/test_mon_search.py runs it around stand-in blocks with known thresholds, in both orders of isolated one against run of seven, with a latch offset, with copies that decide 0.5 mV apart, and in broken cases (a decision of the wrong sign, a threshold outside the bracket, an output that ignores the photocurrent, no strobe), each of which must fail.
+The bench therefore keeps its bisection. tests/test_mon_search.py runs both decks around stand-in blocks with known thresholds, in both orders of isolated one against run of seven, with a latch offset, with copies that decide 0.5 mV apart, and in broken cases (a decision of the wrong sign, a threshold outside the bracket, an output that ignores the photocurrent, no strobe), each of which must fail.
+
+The bench was then split in two. benches/mon_deck.py now writes benches/mon.sp, with the output stage at 120 uA and the three copies read there (rows density and follow), and benches/mon240.sp, with the output stage at 240 uA and its two copies (row isolated_240 and the clamp levels). signoff runs the two on separate cores. `signoff sim signoff/rodapc.toml mon mon240 --corner tt -j 2` gave the same figures as the single bench (density_pct 0.219, follow_pct 0.110, isolated_240_codes 0.068) and took 3.9 CPU minutes for mon and 2.1 for mon240, against about 7 for the single bench, within the aim of 4 minutes a bench.
 
 ### 4.5 Results
 
