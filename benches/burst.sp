@@ -94,7 +94,7 @@ CWVBN vbn  0 30f
 
 .control
 * rating probes, written by python3 -m measure.burst --write
-set rating_probes = ( v(ben) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(ibias) v(ibm) v(pre0) v(pre1) v(pre2) v(pre3) v(swn) v(swp) v(txn) v(txp) v(vbd) v(vbn) v(vbp) v(vdd) v(xb.arep) v(xb.fsnk) v(xb.pref) v(xb.rg) v(xb.sink) v(xb.td) v(xb.trep) v(xb.vgd) v(xc.a) v(xc.b) v(xc.gd0) v(xc.gd1) v(xc.gd2) v(xc.gd3) v(xc.gd4) v(xc.gd5) v(xc.gd6) v(xc.gp0) v(xc.gp1) v(xc.gp2) v(xc.gp3) v(xc.t) v(xc.xg0.mid) v(xc.xg0.off) v(xc.xg0.on) v(xc.xg1.mid) v(xc.xg1.off) v(xc.xg1.on) v(xc.xg2.mid) v(xc.xg2.off) v(xc.xg2.on) v(xc.xg3.mid) v(xc.xg3.off) v(xc.xg3.on) v(xc.xg4.mid) v(xc.xg4.off) v(xc.xg4.on) v(xc.xg5.mid) v(xc.xg5.off) v(xc.xg5.on) v(xc.xg6.mid) v(xc.xg6.off) v(xc.xg6.on) v(xc.xh0.mid) v(xc.xh0.off) v(xc.xh0.on) v(xc.xh1.mid) v(xc.xh1.off) v(xc.xh1.on) v(xc.xh2.mid) v(xc.xh2.off) v(xc.xh2.on) v(xc.xh3.mid) v(xc.xh3.off) v(xc.xh3.on) v(xp.c1) v(xp.c2) v(xp.hrep) v(xp.rsnk) v(xp.s1n) v(xp.s1p) v(xp.trep) )
+set rating_probes = ( v(ibias) v(ibm) v(swn) v(swp) v(txn) v(txp) v(vbd) v(vbn) v(vbp) v(vdd) v(xb.arep) v(xb.fsnk) v(xb.pref) v(xb.rg) v(xb.sink) v(xb.td) v(xb.trep) v(xb.vgd) v(xc.a) v(xc.b) v(xc.gd0) v(xc.gd1) v(xc.gd2) v(xc.gd3) v(xc.gd4) v(xc.gd5) v(xc.gd6) v(xc.gp0) v(xc.gp1) v(xc.gp2) v(xc.gp3) v(xc.t) v(xp.c1) v(xp.c2) v(xp.hrep) v(xp.rsnk) v(xp.s1n) v(xp.s1p) v(xp.trep) )
 * end of rating probes
 save v(ben) v(li) $rating_probes
 run

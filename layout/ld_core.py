@@ -39,9 +39,9 @@ UNIT_L = 0.5
 DAC_FINGER = 3.0            # two fingers make the 6/0.5 unit
 PRE_FINGER = 7.5            # two fingers make the 15/0.5 unit
 TRACK_PITCH = 0.55
-BAND_H = 15.4               # one bit gate
+BAND_H = 20.3               # one bit gate
+GATE_W = 68.0               # the column of bit gates
 GATE_NETS = ["GD0", "GD1", "GD2", "GD3", "GD4", "GD5", "GD6", "GP0", "GP1", "GP2", "GP3"]
-GATE_WIDTHS = [1, 2, 4, 8, 16, 32, 64, 2.5, 5, 10, 20]
 GATE_INPUTS = ["CODE0", "CODE1", "CODE2", "CODE3", "CODE4", "CODE5", "CODE6",
                "PRE0", "PRE1", "PRE2", "PRE3"]
 
@@ -172,9 +172,9 @@ class Mos:
         (d.pdiff if kind == "p" else d.ndiff).insert(diff)
         if kind == "p":
             d.pmos.insert(diff)
-        if flavour == "hv":
+        if flavour in ("hv", "native"):
             d.hv.insert(diff)
-        if flavour == "lvt":
+        if flavour in ("lvt", "native"):
             d.lvt.insert(diff)
         self.centres = [snap(x + k * (sd + l) + sd / 2) for k in range(nf + 1)]
         self.fingers = [snap(x + sd + k * (sd + l)) for k in range(nf)]
@@ -345,52 +345,77 @@ def draw_array(d, x0, y0):
 
 GATE_TRACKS = ["BUS", "VB", "BEN", "BIT", "OFF", "MID", "ON"]
 
+# Width and fingers of each device of a bit gate, as in spice/ld_core.sp:
+# bus switch to VB, bus switch to VSS, inverter, NAND.
+GATE_SIZES = {
+    "GD0": {"sb": (3, 1), "sg": (0.5, 1), "ip": (1, 1), "in": (0.5, 1), "np": (1, 1), "nn": (1, 1)},
+    "GD1": {"sb": (6, 1), "sg": (1, 1), "ip": (1.5, 1), "in": (0.6, 1), "np": (1, 1), "nn": (1, 1)},
+    "GD2": {"sb": (12, 2), "sg": (2, 1), "ip": (3, 1), "in": (1.2, 1), "np": (1, 1), "nn": (1, 1)},
+    "GD3": {"sb": (24, 3), "sg": (4, 1), "ip": (6, 2), "in": (2.4, 1), "np": (2, 1), "nn": (2, 1)},
+    "GD4": {"sb": (48, 6), "sg": (8, 1), "ip": (12, 3), "in": (4.8, 1), "np": (4, 1), "nn": (4, 1)},
+    "GD5": {"sb": (96, 12), "sg": (16, 2), "ip": (24, 6), "in": (9.6, 2), "np": (8, 2), "nn": (8, 1)},
+    "GD6": {"sb": (192, 24), "sg": (32, 4), "ip": (48, 12), "in": (19.2, 3), "np": (16, 4), "nn": (16, 2)},
+    "GP0": {"sb": (7.5, 1), "sg": (1.25, 1), "ip": (2, 1), "in": (0.75, 1), "np": (1, 1), "nn": (1, 1)},
+    "GP1": {"sb": (15, 2), "sg": (2.5, 1), "ip": (4, 1), "in": (1.5, 1), "np": (1.25, 1), "nn": (1.25, 1)},
+    "GP2": {"sb": (30, 4), "sg": (5, 1), "ip": (8, 2), "in": (3, 1), "np": (2.5, 1), "nn": (2.5, 1)},
+    "GP3": {"sb": (60, 8), "sg": (10, 2), "ip": (16, 4), "in": (6, 1), "np": (5, 2), "nn": (5, 1)},
+}
+
+# rows of a band, from its VSS rail
+NMOS_Y, PMOS_Y, TRACK_Y = 0.95, 14.5, 10.0
+NTAP_Y = 19.0
+
 
 def band_track(base, net):
-    return snap(base + 5.75 + GATE_TRACKS.index(net) * TRACK_PITCH)
+    return snap(base + TRACK_Y + GATE_TRACKS.index(net) * TRACK_PITCH)
 
 
-def switch_fingers(width):
-    """Fingers of at most 4 um for a bus switch, on the 5 nm grid."""
-    count = max(1, math.ceil(width / 4 - 1e-9))
-    while abs(snap(width / count) * count - width) > 1e-6:
-        count += 1
-    return count, snap(width / count)
+def regions(first, second, count):
+    """Nets of the count + 1 regions of a device that alternates two nets."""
+    return [(first, second)[k % 2] for k in range(count + 1)]
 
 
-def draw_gate(d, x, base, width, right):
+def draw_gate(d, x, base, sizes, right):
     """NAND, inverter and bus switches of one bit, in one band.
 
-    The nMOS row sits on the VSS rail and the pMOS row under the VDD
-    rail, with every other terminal brought to tracks between them. The
-    pMOS devices are placed right of the nMOS ones, so that no two stubs
-    share a column.
+    Every device is a 5 V one, so the BEN edges that kick OFF and ON over
+    VDD reach no 1.8 V gate. The nMOS row sits on the VSS rail and the
+    pMOS row under the VDD rail, with every other terminal brought to
+    tracks between them. The pMOS devices are placed right of the nMOS
+    ones, so that no two stubs share a column.
     """
-    fingers, finger_w = switch_fingers(width)
-    nmos = [  # w, nf, flavour, gate, nets of the regions
-        (1.0, 1, "", "BIT", ["MID", "OFF"]),
-        (1.0, 1, "", "BEN", ["VSS", "MID"]),
-        (2.0, 1, "", "OFF", ["VSS", "ON"]),
-        (finger_w, fingers, "", "OFF", [("VSS", "BUS")[k % 2] for k in range(fingers + 1)]),
-        (finger_w, fingers, "lvt", "ON", [("VB", "BUS")[k % 2] for k in range(fingers + 1)]),
+    def finger(key):
+        w, nf = sizes[key]
+        return snap(w / nf), nf
+
+    nmos = [  # key, length, flavour, gate, nets of the regions
+        ("nn", 0.5, "hv", "BIT", None),
+        ("nn", 0.5, "hv", "BEN", None),
+        ("in", 0.5, "hv", "OFF", ("VSS", "ON")),
+        ("sg", 0.5, "hv", "OFF", ("VSS", "BUS")),
+        ("sb", 0.9, "native", "ON", ("VB", "BUS")),
     ]
     pmos = [
-        (1.0, 1, "", "BIT", ["VDD", "OFF"]),
-        (1.0, 1, "", "BEN", ["VDD", "OFF"]),
-        (4.0, 1, "", "OFF", ["VDD", "ON"]),
+        ("np", "BIT", ("VDD", "OFF")),
+        ("np", "BEN", ("VDD", "OFF")),
+        ("ip", "OFF", ("VDD", "ON")),
     ]
     stubs = {net: [] for net in GATE_TRACKS}
     cursor = x
 
-    for w, nf, flavour, gate, nets in nmos:
-        device = Mos(d, cursor, base + 0.85, w, 0.15, nf, 0.35, "n", flavour)
+    for index, (key, length, flavour, gate, pair) in enumerate(nmos):
+        w, nf = finger(key)
+        if pair is None:
+            # the NAND stack: MID between the two, OFF and VSS outside
+            pair = ("MID", "OFF") if index == 0 else ("VSS", "MID")
+        device = Mos(d, cursor, base + NMOS_Y, w, length, nf, 0.35, "n", flavour)
         device.gates(d)
         device.gate_bar(d, right=device.right + 0.6)
         stub = device.right + 0.45
         d.via(stub, device.bar_y, "m1", "m2")
         d.box("m2", stub - 0.16, device.bar_y, stub + 0.16, band_track(base, gate))
         stubs[gate].append(stub)
-        for centre, net in zip(device.centres, nets):
+        for centre, net in zip(device.centres, regions(*pair, nf)):
             if net == "VSS":
                 d.box("m1", centre - 0.16, base + 0.3, centre + 0.16, device.y)
                 continue
@@ -400,17 +425,18 @@ def draw_gate(d, x, base, width, right):
             stubs[net].append(centre)
         cursor = device.right + 1.0
 
-    for w, nf, flavour, gate, nets in pmos:
-        device = Mos(d, cursor, base + 10.0, w, 0.15, nf, 0.35, "p")
+    for key, gate, pair in pmos:
+        w, nf = finger(key)
+        device = Mos(d, cursor, base + PMOS_Y, w, 0.5, nf, 0.35, "p", "hv")
         device.gates(d, side="bottom")
         device.gate_bar(d, right=device.right + 0.6)
         stub = device.right + 0.45
         d.via(stub, device.bar_y, "m1", "m2")
         d.box("m2", stub - 0.16, band_track(base, gate), stub + 0.16, device.bar_y)
         stubs[gate].append(stub)
-        for centre, net in zip(device.centres, nets):
+        for centre, net in zip(device.centres, regions(*pair, nf)):
             if net == "VDD":
-                d.box("m1", centre - 0.16, device.top, centre + 0.16, base + 14.5)
+                d.box("m1", centre - 0.16, device.top, centre + 0.16, base + NTAP_Y + 0.25)
                 continue
             pad = device.y + 0.3
             d.via(centre, pad, "m1", "m2")
@@ -419,7 +445,7 @@ def draw_gate(d, x, base, width, right):
         cursor = device.right + 1.0
 
     if cursor > right:
-        raise RuntimeError(f"bit gate of {width} um is {cursor - x:.2f} um wide")
+        raise RuntimeError(f"bit gate is {cursor - x:.2f} um wide, {right - x:.2f} um allowed")
 
     # tracks and their vias
     for net, columns in stubs.items():
@@ -442,20 +468,22 @@ def draw_gates(d, x0, y0, x_left, x_right):
         bottom[net] = min(bottom.get(net, y), y)
         top[net] = max(top.get(net, y), y)
 
-    for index, (net, width) in enumerate(zip(GATE_NETS, GATE_WIDTHS)):
+    for index, net in enumerate(GATE_NETS):
         base = y0 + index * BAND_H
 
-        # rails
+        # rails and the n-well of the pMOS row
         tap_strip(d, x_left - 0.2, base, x_right, base + 0.5)
         d.box("m1", line["VSS"] - 0.2, base - 0.15, x_right, base + 0.65)
         d.via(line["VSS"], base + 0.25, "m1", "m2")
         reach("VSS", base + 0.25)
-        tap_strip(d, x_left - 0.2, base + 14.35, x_right, base + 14.85, kind="n")
-        d.box("m1", line["VDD"] - 0.2, base + 14.2, x_right, base + 15.0)
-        d.via(line["VDD"], base + 14.5, "m1", "m2")
-        reach("VDD", base + 14.5)
+        vdd = base + NTAP_Y + 0.25
+        tap_strip(d, x_left - 0.2, base + NTAP_Y, x_right, base + NTAP_Y + 0.5, kind="n")
+        d.box("nwell", x_left - 0.55, base + PMOS_Y - 0.4, x_right + 0.35, base + NTAP_Y + 0.85)
+        d.box("m1", line["VDD"] - 0.2, vdd - 0.4, x_right, vdd + 0.4)
+        d.via(line["VDD"], vdd, "m1", "m2")
+        reach("VDD", vdd)
 
-        stubs = draw_gate(d, x_left + 0.5, base, width, x_right)
+        stubs = draw_gate(d, x_left + 0.5, base, GATE_SIZES[net], x_right)
         supply = "VBD" if net.startswith("GD") else "VBP"
         for track, target in (("BEN", "BEN"), ("VB", supply)):
             y = band_track(base, track)
@@ -473,6 +501,10 @@ def draw_gates(d, x0, y0, x_left, x_right):
 
     for net, x in line.items():
         d.box("m2", x - 0.16, bottom[net] - 0.2, x + 0.16, top[net] + 0.2)
+
+    # one thick-oxide region over the whole column
+    d.hv.insert(db.Box(dbu(x_left - 0.5), dbu(y0 - 0.2), dbu(x_right + 0.3),
+                       dbu(y0 + len(GATE_NETS) * BAND_H)))
     return line, bottom
 
 
@@ -612,7 +644,7 @@ def draw_core(d):
 
     # bit gates left of the gate lines, band 0 on the bottom rail
     edge = line_x(0.0, len(GATE_NETS) - 1) - 0.8
-    lines, bottom = draw_gates(d, 0.0, 0.0, -42.0, edge)
+    lines, bottom = draw_gates(d, 0.0, 0.0, edge - GATE_W, edge)
     d.box("m1", edge, -0.15, -0.6, 0.65)
     for net in ("VDD", "BEN", "VBD", "VBP"):
         d.label("m2", lines[net], bottom[net], net)

@@ -22,21 +22,24 @@ XM P G VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=17.9 p
 * ------------------------------------------------------------------
 * bit gate, BEN AND bit, steers a unit gate bus
 * ------------------------------------------------------------------
-.subckt ld_core_gate BIT BEN VB BUS VDD VSS wsw=1
+.subckt ld_core_gate BIT BEN VB BUS VDD VSS wsb=1 nsb=1 wsg=1 nsg=1 wip=1 nip=1 win=1 nin=1
++ wnp=1 nnp=1 wnn=1 nnn=1
 
-* nand and inverter
-XNP1 OFF BIT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNP2 OFF BEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNN1 OFF BIT MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNN2 MID BEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIP ON OFF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIN ON OFF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NAND and inverter from 5 V devices. The 60 ps BEN edges kick OFF and
+* ON up to 0.15 V over VDD, so no 1.8 V device may touch either node.
+XNP1 OFF BIT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wnp} l=0.5 nf={nnp} ad={0.29*wnp} as={0.29*wnp} pd={2*wnp+0.58*nnp} ps={2*wnp+0.58*nnp}
+XNP2 OFF BEN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wnp} l=0.5 nf={nnp} ad={0.29*wnp} as={0.29*wnp} pd={2*wnp+0.58*nnp} ps={2*wnp+0.58*nnp}
+XNN1 OFF BIT MID VSS sky130_fd_pr__nfet_g5v0d10v5 w={wnn} l=0.5 nf={nnn} ad={0.29*wnn} as={0.29*wnn} pd={2*wnn+0.58*nnn} ps={2*wnn+0.58*nnn}
+XNN2 MID BEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wnn} l=0.5 nf={nnn} ad={0.29*wnn} as={0.29*wnn} pd={2*wnn+0.58*nnn} ps={2*wnn+0.58*nnn}
+XIP ON OFF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wip} l=0.5 nf={nip} ad={0.29*wip} as={0.29*wip} pd={2*wip+0.58*nip} ps={2*wip+0.58*nip}
+XIN ON OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={win} l=0.5 nf={nin} ad={0.29*win} as={0.29*win} pd={2*win+0.58*nin} ps={2*win+0.58*nin}
 
-* Bus switches, 1 um a DAC unit so a bus settles within 2 ns. The
-* switch to VBD is low-threshold, because a standard device has only
-* 0.75 V of gate drive above VBD at ss_cold and crawls in subthreshold.
-XSB VB ON BUS VSS sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
-XSG BUS OFF VSS VSS sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58}
+* Bus switches, 5 V. XSB is a native device, 3 um a DAC unit, because
+* its gate stops at VDD: at ss_cold it keeps about 0.5 V of drive over
+* VBD, where an enhancement 5 V device would be off. Gated off, it leaks
+* about 0.2 uA a um from VB into the grounded bus at ff_hot.
+XSB VB ON BUS VSS sky130_fd_pr__nfet_05v0_nvt w={wsb} l=0.9 nf={nsb} ad={0.29*wsb} as={0.29*wsb} pd={2*wsb+0.58*nsb} ps={2*wsb+0.58*nsb}
+XSG BUS OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wsg} l=0.5 nf={nsg} ad={0.29*wsg} as={0.29*wsg} pd={2*wsg+0.58*nsg} ps={2*wsg+0.58*nsg}
 .ends ld_core_gate
 
 * ------------------------------------------------------------------
@@ -60,17 +63,17 @@ XSN B SWN T VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=23.2 pd=18
 XRD VDDL DUMMY VSS sky130_fd_pr__res_high_po w=5.73 l=5.77 m=4
 
 * bit gates
-XG0 CODE0 BEN VBD GD0 VDD VSS ld_core_gate wsw=1.0
-XG1 CODE1 BEN VBD GD1 VDD VSS ld_core_gate wsw=2.0
-XG2 CODE2 BEN VBD GD2 VDD VSS ld_core_gate wsw=4.0
-XG3 CODE3 BEN VBD GD3 VDD VSS ld_core_gate wsw=8.0
-XG4 CODE4 BEN VBD GD4 VDD VSS ld_core_gate wsw=16.0
-XG5 CODE5 BEN VBD GD5 VDD VSS ld_core_gate wsw=32.0
-XG6 CODE6 BEN VBD GD6 VDD VSS ld_core_gate wsw=64.0
-XH0 PRE0 BEN VBP GP0 VDD VSS ld_core_gate wsw=2.5
-XH1 PRE1 BEN VBP GP1 VDD VSS ld_core_gate wsw=5.0
-XH2 PRE2 BEN VBP GP2 VDD VSS ld_core_gate wsw=10.0
-XH3 PRE3 BEN VBP GP3 VDD VSS ld_core_gate wsw=20.0
+XG0 CODE0 BEN VBD GD0 VDD VSS ld_core_gate wsb=3 nsb=1 wsg=0.5 nsg=1 wip=1 nip=1 win=0.5 nin=1 wnp=1 nnp=1 wnn=1 nnn=1
+XG1 CODE1 BEN VBD GD1 VDD VSS ld_core_gate wsb=6 nsb=1 wsg=1 nsg=1 wip=1.5 nip=1 win=0.6 nin=1 wnp=1 nnp=1 wnn=1 nnn=1
+XG2 CODE2 BEN VBD GD2 VDD VSS ld_core_gate wsb=12 nsb=2 wsg=2 nsg=1 wip=3 nip=1 win=1.2 nin=1 wnp=1 nnp=1 wnn=1 nnn=1
+XG3 CODE3 BEN VBD GD3 VDD VSS ld_core_gate wsb=24 nsb=3 wsg=4 nsg=1 wip=6 nip=2 win=2.4 nin=1 wnp=2 nnp=1 wnn=2 nnn=1
+XG4 CODE4 BEN VBD GD4 VDD VSS ld_core_gate wsb=48 nsb=6 wsg=8 nsg=1 wip=12 nip=3 win=4.8 nin=1 wnp=4 nnp=1 wnn=4 nnn=1
+XG5 CODE5 BEN VBD GD5 VDD VSS ld_core_gate wsb=96 nsb=12 wsg=16 nsg=2 wip=24 nip=6 win=9.6 nin=2 wnp=8 nnp=2 wnn=8 nnn=1
+XG6 CODE6 BEN VBD GD6 VDD VSS ld_core_gate wsb=192 nsb=24 wsg=32 nsg=4 wip=48 nip=12 win=19.2 nin=3 wnp=16 nnp=4 wnn=16 nnn=2
+XH0 PRE0 BEN VBP GP0 VDD VSS ld_core_gate wsb=7.5 nsb=1 wsg=1.25 nsg=1 wip=2 nip=1 win=0.75 nin=1 wnp=1 nnp=1 wnn=1 nnn=1
+XH1 PRE1 BEN VBP GP1 VDD VSS ld_core_gate wsb=15 nsb=2 wsg=2.5 nsg=1 wip=4 nip=1 win=1.5 nin=1 wnp=1.25 nnp=1 wnn=1.25 nnn=1
+XH2 PRE2 BEN VBP GP2 VDD VSS ld_core_gate wsb=30 nsb=4 wsg=5 nsg=1 wip=8 nip=2 win=3 nin=1 wnp=2.5 nnp=1 wnn=2.5 nnn=1
+XH3 PRE3 BEN VBP GP3 VDD VSS ld_core_gate wsb=60 nsb=8 wsg=10 nsg=2 wip=16 nip=4 win=6 nin=1 wnp=5 nnp=2 wnn=5 nnn=1
 
 * DAC units
 XU0 T GD0 VSS ld_core_unit

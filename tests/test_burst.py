@@ -185,7 +185,9 @@ def test_deck_without_probe_markers_fails():
 def test_burst_deck_probes_every_rated_device():
     devices = output_stage()
     paths = {path for path, _, _ in devices}
-    assert {"xb.xnf", "xc.xsp", "xc.xsn", "xp.xm2p", "xc.xu126.xm", "xc.xg6.xsb"} <= paths
+    assert {"xb.xnf", "xc.xsp", "xc.xsn", "xp.xm2p", "xc.xu126.xm", "xc.xv14.xm"} <= paths
+    # the bit gates are 5 V devices throughout
+    assert not any(path.startswith(("xc.xg", "xc.xh")) for path in paths)
     assert DECK.read_text() == deck_with_probes(DECK.read_text(), devices)
 
 

@@ -47,7 +47,7 @@ The pins of the top level (spice/rodapc.sp) are listed below.
 
 ## 3. Absolute maximum ratings
 
-The 1.8 V devices of the output stage, the bias and the predriver are rated at 1.98 V across any two terminals, and the 5 V cascodes carry the rest of the laser supply. The ratings below follow from that. The burst bench prints the highest voltage across any two terminals of every 1.8 V device of ld_core, ld_bias and ld_predrv, from before BEN rises to 20 ns after it falls, as burst.rating_v. It stays within 1.98 V at tt and ss_cold. At ff_hot the bit-gate logic of ld_core kicks its own gates about 50 mV above VDD for about 40 ps at the BEN edges, so the rating row is open (section 10).
+The 1.8 V devices of the output stage, the bias and the predriver are rated at 1.98 V across any two terminals, and the 5 V cascodes carry the rest of the laser supply. The ratings below follow from that. The burst bench prints the highest voltage across any two terminals of every 1.8 V device of ld_core, ld_bias and ld_predrv, from before BEN rises to 20 ns after it falls, as burst.rating_v. It stays within 1.98 V at every corner, because the bit gates of ld_core, whose outputs the BEN edges kick above VDD, are built from 5 V devices. At ff_hot the figure is VDD itself, on the gate of the predriver's input device.
 
 | Parameter | Maximum |
 |---|---|
@@ -234,11 +234,10 @@ ld_core is drawn by layout/ld_core.py, a klayout.db script, and is 119.7 um by 2
 
 ## 10. Limitations
 
-The items below are open, with their best figures, and are listed in signoff/pending.
+The item below is open, with its best figure, and is listed in signoff/pending.
 
 | Item | Best figure | Record |
 |---|---|---|
-| Device rating (rating) | 2.03 V against 1.98 V at ff_hot | doc/notes/ld_bias.md section 2 |
-| Tail node at the slow-transistor, fast-passive crossing | 0.135 V against a knee of about 0.22 V | doc/notes/ld_bias.md section 4 |
+| Tail node at the slow-transistor, fast-passive crossing | 0.125 V against a knee of about 0.22 V | doc/notes/ld_bias.md section 4 |
 
-The device rating passes 1.98 V on the bit-gate logic of ld_core, which the BEN edges kick above its rail for about 40 ps. The tail node of the output stage falls below the DAC units' knee at the crossing of slow transistors with fast passives at a 240 uA reference, because the foot of the VH replica is a resistor. The edge, jitter and monitor rows still hold there (doc/crossings.md).
+The tail node of the output stage falls below the DAC units' knee at the crossing of slow transistors with fast passives at a 240 uA reference, because the foot of the VH replica is a resistor. The edge, jitter and monitor rows still hold there (doc/crossings.md).

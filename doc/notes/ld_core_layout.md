@@ -2,7 +2,7 @@
 
 ## 1. Floorplan
 
-The core is drawn by layout/ld_core.py, a klayout.db script that `make layout` runs into build/layout/ld_core.gds. It is 119.7 um wide and 219.4 um tall. The unit array sits on the right, with the switch pair, the two cascodes and the dummy load stacked under it. The eleven bit gates form a column on the left, and their eleven gate lines run on met2 between that column and the array. The picture is drawn by layout/plot.py (`make layout-plot`).
+The core is drawn by layout/ld_core.py, a klayout.db script that `make layout` runs into build/layout/ld_core.gds. It is 153.8 um wide and 273.9 um tall. The unit array sits on the right, with the switch pair, the two cascodes and the dummy load stacked under it. The eleven bit gates form a column of 5 V devices on the left, 68 um wide and 223 um tall, and their eleven gate lines run on met2 between that column and the array. The picture is drawn by layout/plot.py (`make layout-plot`).
 
 ![Drawn output core](../ld_core_layout.png)
 
@@ -14,7 +14,7 @@ The blocks and their drawn devices are listed below.
 | Switch pair | 32 fingers of 10 um by 0.15 um in one diffusion, order P N N P repeated | under the array |
 | Cascodes | two rows of 60 fingers of 10 um by 0.5 um, nfet_g5v0d10v5 | laser side above dummy side |
 | Dummy load | four res_high_po strips of 5.73 um by 5.77 um in parallel | bottom |
-| Bit gates | NAND, inverter and the two bus switches of each bit in a band of 15.4 um, bus switches in fingers of at most 4 um | left column |
+| Bit gates | NAND, inverter and the two bus switches of each bit in a band of 20.3 um, all 5 V devices, NMOS fingers of at most 8 um and PMOS fingers of at most 4 um | left column |
 
 Every row of the array sits on a p-tap stripe under a met1 VSS rail, and p-tap columns close the ring on both sides. Above the diffusion of each row lies a channel of eleven met1 gate tracks, one for each gate bus (GD0 to GD6, GP0 to GP3). A unit reaches its own track through a met2 stub, and each track reaches its gate line at the left edge. The drains of a row land on two met3 bands, the tail band T over the DAC fingers and the pre-bias band A higher up, where only the pre-bias fingers reach. The bands join met4 trunks on the right (T and A) and the switch pair's bands. The switch pair has one met3 band for each of T, A and B over its fingers, and the cascodes have a source band and a drain band each. Taps run under every row of the switch and cascodes and beside the switch.
 
@@ -78,11 +78,11 @@ The wiring capacitance of the nodes of the output stage, summed over every capac
 | B | 161 fF | 13 fF | 82 fF to the dummy-load node |
 | OUT | 105 fF | 3 fF | 71 fF to A |
 
-Every figure is well above the schematic's estimate. The coupling between A and OUT lies between the laser cascode's own source and drain stripes and bands, and the node B sees the same from the dummy-side cascode. All wiring of the core together holds 2162 fF.
+Every figure is well above the schematic's estimate. The coupling between A and OUT lies between the laser cascode's own source and drain stripes and bands, and the node B sees the same from the dummy-side cascode. All wiring of the core together holds 2863 fF (2162 fF with the 1.8 V bit gates of the first drawing), and VBD, VBP and BEN hold 110 fF, 44 fF and 119 fF.
 
 ## 5. Simulated netlist
 
-Magic extracts every finger as a transistor, 728 of them with 132 dummy fingers. On that netlist the core bench took 33 CPU minutes at tt, beyond signoff's 30-minute limit for a run, against 9 on the schematic. layout/merge.py joins the fingers that share gate, bulk, length and channel nodes into one device with nf fingers and summed W and junction areas, drops the dummies, and passes every capacitor and resistor unchanged. Its result, build/extracted/ld_core.merged.spice, has 103 transistors, and signoff/ld_core.toml names it as the extracted netlist. signoff's extraction check compares it with the schematic and with Magic's capacitance, and it failed a copy with one merged device left out. The core bench then takes about 4 CPU minutes a corner. At tt it gave a rise of 37.92 ps and a fall of 67.39 ps on the merged netlist, against 36.54 ps and 67.54 ps on Magic's netlist with a 60-minute limit in a copy of the configuration, so the merge moves core.edge_ps by 0.15 ps. A merged device draws one mismatch value for the whole bit, with the sigma of its total area, which is the statistics of the bit current that the units give.
+Magic extracts every finger as a transistor, 728 of them with 132 dummy fingers. On that netlist the core bench took 33 CPU minutes at tt, beyond signoff's 30-minute limit for a run, against 9 on the schematic. layout/merge.py joins the fingers that share gate, bulk, length and channel nodes into one device with nf fingers and summed W and junction areas, drops the dummies, and passes every capacitor and resistor unchanged. Its result, build/extracted/ld_core.merged.spice, has 107 transistors, and signoff/ld_core.toml names it as the extracted netlist. signoff's extraction check compares it with the schematic and with Magic's capacitance, and it failed a copy with one merged device left out. The core bench then took about 4 CPU minutes a corner when the merge was first made, and section 6 gives its present times. At tt it gave a rise of 37.92 ps and a fall of 67.39 ps on the merged netlist, against 36.54 ps and 67.54 ps on Magic's netlist with a 60-minute limit in a copy of the configuration, so the merge moves core.edge_ps by 0.15 ps. A merged device draws one mismatch value for the whole bit, with the sigma of its total area, which is the statistics of the bit current that the units give.
 
 `make layout` runs the whole chain: the script, Magic's extraction through `signoff extract layout/extract.toml ld_core`, and the merge. layout/extract.toml is the drawn core's configuration without the merged netlist, kept outside signoff/ so that CI does not run it.
 
@@ -97,6 +97,11 @@ The edges of the laser current at full scale (code 127, PRE 15, PRBS7) from the 
 | Extracted and merged | `signoff run signoff/ld_core.toml -j 2` | tt | 37.92 ps | 67.39 ps | 67.39 ps |
 | | | ss_cold | 45.09 ps | 71.23 ps | 71.23 ps |
 | | | ff_hot | 41.12 ps | 69.24 ps | 69.24 ps |
+| Extracted and merged, 5 V bit gates | `signoff sim signoff/ld_core.toml core --corner CORNER` | tt | 42.99 ps | 63.57 ps | 63.57 ps |
+| | | ss_cold | 41.74 ps | 64.47 ps | 64.47 ps |
+| | | ff_hot | 49.47 ps | 66.39 ps | 66.39 ps |
+
+The same bench on the drawing before the bit gates changed gave 43.15 ps and 63.56 ps at tt, so the new column moves the edges by well under a picosecond, and it took 29.6 s of CPU time at tt, against 27.2 s at ss_cold and 27.7 s at ff_hot on the new drawing. The crossings below were run on the first drawing and not again.
 
 The core bench at the four crossings of the specification's section 2.5, run by `signoff sim benches/core_crossings.toml core --corner NAME` on the extracted and merged core, is listed below. The fast, hot, low-supply crossing is the slowest, and every crossing holds the 200 ps row.
 
@@ -129,3 +134,10 @@ The first extraction put 341 fF on T and 330 fF on A, of which 103 fF was coupli
 The first cut of the band change skipped the dummy rows whole, so the top and bottom rows of the ring were not drawn. DRC and LVS passed, because shorted dummies are not compared, and the count of shorted devices in Magic's extraction (28 fingers against 132) showed it. Only the bands and tracks now skip those rows.
 
 The VSS rail of an array row carried up to 2.28 mA at its end, against 2.24 mA for its 0.8 um of met1. The rails are 1.0 um wide, with the rows 15.4 um apart instead of 15.2 um.
+
+## 8. Bit gates of 5 V devices
+
+The bit gates were redrawn when they moved to 5 V devices (doc/notes/ld_core.md section 5). One thick-oxide region (hvi) covers the whole column, so every diffusion and tap in it follows the 5 V rules, and the native bus switches carry lvtn as well, which is how Magic tells an nfet_05v0_nvt from an nfet_g5v0d10v5. The rows of a band are placed for the 5 V spacings: the NMOS row starts 0.45 um above its p-tap (0.37 um needed), the n-well reaches 0.4 um past the PMOS diffusion and 0.35 um past the n-tap (0.33 um), and the n-tap ends 0.8 um below the next band's p-tap (0.76 um). The NMOS row is 8 um tall so that the native switch of bit 6 (192 um) fits in 24 fingers, and the band grew from 15.4 um to 20.3 um. The PMOS devices still sit right of the NMOS ones, so the widest band (bit 6) sets the column's width at 67.2 um of devices.
+
+The first drawing passed DRC in KLayout and Magic and LVS at once (`signoff run signoff/ld_core.toml --only drawn,faults`), and the planted fault array_drain_band is still caught by LVS. The fault's patch did not need to change.
+
