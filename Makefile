@@ -4,7 +4,7 @@
 
 IVERILOG   ?= iverilog
 VVP        ?= vvp
-RTL_TESTS  := reset r7 long_burst step frozen
+RTL_TESTS  := reset r7 long_burst step frozen eol fast
 
 .PHONY: rtl test-rtl
 
@@ -105,7 +105,7 @@ test: setup all
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent spread-record dac-record \
+.PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent apc-fast spread-record dac-record \
         noise-record pattern-record
 
 # Each block's shortest bench at the four crossings of the ranges. The
@@ -155,5 +155,14 @@ apc-ibias-absent: rtl layout
 		--out build/signoff/apc_ibias_absent
 	test $$(grep -cE '^(final_code|sat_hi|sat_lo) = [0-9]+$$' \
 		build/signoff/apc_ibias_absent/spec/apc/tt/command.log) -eq 3
+
+# Closed loop at tt with FAST high from a load of code 0: the search in a
+# first burst of 1,024 bits, then two bursts of the loop. signoff sim exits
+# 1 here too, so the bench's own figures are checked.
+apc-fast: rtl layout
+	-APC_FAST_START=1 signoff sim signoff/rodapc.toml apc --corner tt \
+		--out build/signoff/apc_fast
+	test $$(grep -cE '^(search_steps|search_code|final_code|eol) = [0-9]+$$' \
+		build/signoff/apc_fast/spec/apc/tt/command.log) -eq 4
 
 include model/model.mk flow/flow.mk

@@ -38,6 +38,16 @@ SEARCH_CODES = 6              # codes either side of the full-scale estimate
 FAULTS = ("mon_open", "ibias_absent")
 FAULT_PRESET = 123
 
+# End-of-life threshold of every run, above the code of the 120 uA
+# set-point at every corner
+EOL_THRESHOLD = 100
+
+# Fast start, chosen by APC_FAST_START=1 outside CI: a load of code 0 with
+# FAST high, a first burst of 1,024 bits for the search, then two bursts
+# of the loop.
+FAST_PRESET = 0
+FAST_BURSTS = (1024, 128, 128)
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -61,6 +71,66 @@ def input_fault():
     if fault and fault not in FAULTS:
         raise MeasureError(f"APC_INPUT_FAULT={fault} is none of {', '.join(FAULTS)}")
     return fault or None
+
+
+def fast_start():
+    """True for the fast-start run."""
+    value = os.environ.get("APC_FAST_START", "")
+    if value not in ("", "0", "1"):
+        raise MeasureError(f"APC_FAST_START={value} is neither 0 nor 1")
+    return value == "1"
+
+
+def fast_pattern():
+    """Data and BEN bit lists of the fast-start run, PRBS7 throughout."""
+    lead, gap = 64, 32
+    sequence = stimulus.prbs7(sum(FAST_BURSTS))
+    data, enable = [0] * lead, [0] * lead
+    used = 0
+    for length in FAST_BURSTS:
+        data += sequence[used:used + length] + [0] * gap
+        enable += [1] * length + [0] * gap
+        used += length
+    return data, enable
+
+
+def fast_stimulus(folder):
+    """The run's own burst stimulus, written into its folder."""
+    data, enable = fast_pattern()
+    path = folder / "fast_bursts.inc"
+    blocks = [stimulus.source("burst_data", data),
+              stimulus.source("burst_enable", enable, delay_ps=0.0, complementary=False),
+              stimulus.clock("burst_clock", len(data) + 8)]
+    rule = "* " + "-" * 66
+    title = [rule, f"* {path.name}  PRBS7 bursts of the fast-start run", rule,
+             "* Written by benches/apc.py into its run folder.", ""]
+    path.write_text("\n".join(title) + "\n\n".join(blocks) + "\n")
+    return path, data, enable
+
+
+def search_codes(time, levels, first, last, vdd):
+    """Successive codes inside bits first to last, read at every bit centre.
+
+    A reading taken while a code bit switches is skipped, so every change
+    shows once. A record that ends before the last bit fails.
+    """
+    if first >= last:
+        raise MeasureError(f"no bits from {first} to {last}")
+    centre = apc.START + (last - 0.5) * apc.BIT + apc.LAUNCH
+    if centre > time[-1]:
+        raise MeasureError(f"the record ends at {time[-1] * 1e9:.1f} ns, before bit {last}")
+    found = []
+    for index in range(first, last):
+        at = apc.START + (index + 0.5) * apc.BIT + apc.LAUNCH
+        try:
+            code = apc.read_code(time, levels, at, vdd)
+        except MeasureError:
+            continue
+        if not found or found[-1] != code:
+            found.append(code)
+    if not found:
+        raise MeasureError(f"no code could be read from bit {first} to {last}")
+    return found
 
 
 def controller():
@@ -177,12 +247,18 @@ def lowest_code(env, folder):
 # ------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------
-def loop_deck(env, preset, fault=None):
+def loop_deck(env, preset, fault=None, fast_bursts=None):
+    """The closed-loop deck; fast_bursts names the fast-start run's stimulus file."""
     vdd = float(env["vdd"])
     bias = "" if fault == "ibias_absent" else "Iibias   0 ibias 20u"
     # An open MON pin leaves the photodiode shorted across VDDL.
     monitor = "vddl" if fault == "mon_open" else "mon"
-    data, _ = stimulus.bursts(stimulus.BURSTS)
+    if fast_bursts:
+        data, _ = fast_pattern()
+        bursts = fast_bursts
+    else:
+        data, _ = stimulus.bursts(stimulus.BURSTS)
+        bursts = f"{ROOT}/benches/stimulus/bursts.inc"
     stop_ns = (stimulus.START_PS + len(data) * stimulus.BIT_PS) / 1000 + 1
     codes = " ".join(f"v(code{bit})" for bit in range(apc.CODE_BITS))
     return f"""* apc bench, closed loop
@@ -191,7 +267,7 @@ def loop_deck(env, preset, fault=None):
 .include {ROOT}/spice/apc_ctrl_cosim.sp
 .include {ROOT}/spice/rodapc.sp
 .include {ROOT}/benches/models/laser.sp
-.include {ROOT}/benches/stimulus/bursts.inc
+.include {bursts}
 
 * The loop runs at ngspice's default tolerance and a 20 ps step ceiling,
 * twice as fast as the block benches' settings, because its figures are
@@ -210,7 +286,10 @@ Vload    load_s 0 pwl(0 0 20n 0 20.1n {{vdd}} 40n {{vdd}} 40.1n 0)
 Rload    load_s code_ld 100
 Vapc     apc_s 0 dc {{vdd}}
 Rapc     apc_s apc_en 100
+Vfast    fast_s 0 dc {vdd if fast_bursts else 0:g}
+Rfast    fast_s fast 100
 {bit_sources('code_in', preset, apc.CODE_BITS, vdd)}
+{bit_sources('eol_th', EOL_THRESHOLD, apc.CODE_BITS, vdd)}
 {bit_sources('pre', PRE_CODE, 4, vdd)}
 
 xdata    txd_p txd_n burst_data
@@ -220,17 +299,18 @@ xclock   clk burst_clock
 xdut     vdd 0 vddl out mon txd_p txd_n clk ben rst_n ibias iref
 +        pre0 pre1 pre2 pre3 code_ld code_in0 code_in1 code_in2 code_in3
 +        code_in4 code_in5 code_in6 apc_en code0 code1 code2 code3 code4
-+        code5 code6 sat_hi sat_lo                                   rodapc
++        code5 code6 sat_hi sat_lo fast eol_th0 eol_th1 eol_th2 eol_th3
++        eol_th4 eol_th5 eol_th6 eol                                 rodapc
 xlaser   vddl out {monitor} li pd laser
 
-.save {codes} v(pd) v(sat_hi) v(sat_lo)
+.save {codes} v(pd) v(sat_hi) v(sat_lo) v(eol)
 .tran 20p {stop_ns:.1f}n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata apc.txt {codes} v(pd) v(sat_hi) v(sat_lo)
+wrdata apc.txt {codes} v(pd) v(sat_hi) v(sat_lo) v(eol)
 .endc
 .end
 """
@@ -247,29 +327,51 @@ def main():
         link.unlink()
     link.symlink_to(program)
 
+    fast = fast_start()
+    if fault and fast:
+        raise MeasureError("APC_INPUT_FAULT and APC_FAST_START cannot be run together")
     if fault:
         preset = FAULT_PRESET
     else:
         lowest, step = lowest_code(env, folder)
-        preset = lowest - PRESET_BELOW
+        preset = FAST_PRESET if fast else lowest - PRESET_BELOW
         print(f"lsb_ua = {step * 1e6:.3f}")
         print(f"lowest_code = {lowest}")
 
-    simulate(folder, "loop", loop_deck(env, preset, fault))
+    if fast:
+        bursts, data, enable = fast_stimulus(folder)
+    else:
+        bursts = None
+        data, enable = stimulus.bursts(stimulus.BURSTS)
+    simulate(folder, "loop", loop_deck(env, preset, fault, bursts))
     vdd = float(env["vdd"])
     names = [f"v(code{bit})" for bit in range(apc.CODE_BITS)]
-    table = read(folder / "apc.txt", names + ["v(pd)", "v(sat_hi)", "v(sat_lo)"])
-    data, enable = stimulus.bursts(stimulus.BURSTS)
+    table = read(folder / "apc.txt", names + ["v(pd)", "v(sat_hi)", "v(sat_lo)", "v(eol)"])
     levels = [table[name] for name in names]
+    if fast:
+        history = apc.codes(table["time"], levels, enable, vdd)
+        first, last = apc.burst_bounds(enable)[0]
+        steps = search_codes(table["time"], levels, first, last, vdd)
+        end = table["time"][-1]
+        alarm, = apc.flags(table["time"], [table["v(eol)"]], end, vdd)
+        print("codes: " + " ".join(str(code) for code in history))
+        print("search: " + " ".join(str(code) for code in steps))
+        print(f"search_steps = {len(steps) - 1}")
+        print(f"search_code = {history[1]}")
+        print(f"final_code = {history[-1]}")
+        print(f"eol = {alarm}")
+        return
     if fault:
         history = apc.codes(table["time"], levels, enable, vdd)
         end = table["time"][-1]
-        flags = apc.flags(table["time"], [table["v(sat_hi)"], table["v(sat_lo)"]], end, vdd)
+        flags = apc.flags(table["time"], [table["v(sat_hi)"], table["v(sat_lo)"], table["v(eol)"]],
+                          end, vdd)
         print(f"input fault: {fault}")
         print("codes: " + " ".join(str(code) for code in history))
         print(f"final_code = {history[-1]}")
         print(f"sat_hi = {flags[0]}")
         print(f"sat_lo = {flags[1]}")
+        print(f"eol = {flags[2]}")
         return
 
     settled, setpoint, history = apc.analyse(

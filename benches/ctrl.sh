@@ -12,6 +12,8 @@ checks=(
     load_between_bursts enable_between_bursts
     long_burst_above_first long_burst_below_first
     reset_mid_burst ben_glitch mon_open
+    fast_from_0 fast_from_127 fast_six_steps fast_low_frozen
+    eol_after_load eol_fourth eol_release eol_dither eol_mon_open eol_reset
 )
 
 # ------------------------------------------------------------------

@@ -10,8 +10,8 @@ rodapc output stage, PRBS7 eye
 * operating point
 * ------------------------------------------------------------------
 
-.param code = {iref > 180 ? 113 : 58}
-.param pre  = {iref > 180 ? 10 : 7}
+.param code = {iref > 180 ? 113 : iref > 90 ? 58 : 29}
+.param pre  = {iref > 180 ? 10 : iref > 90 ? 7 : 6}
 
 .param c0 = {floor(code / 1)  - 2 * floor(code / 2)}
 .param c1 = {floor(code / 2)  - 2 * floor(code / 4)}
@@ -96,12 +96,12 @@ CWVBN vbn  0 30f
 .tran 1p 209.4n 0 10p
 
 .control
-save v(li) v(swp) v(swn) v(xp.vh) v(xc.t) v(xc.a)
+save v(li) v(xlaser.light) v(swp) v(swn) v(xp.vh) v(xc.t) v(xc.a)
 run
 
 set wr_singlescale
 set wr_vecnames
-wrdata eye.txt v(li)
+wrdata eye.txt v(li) v(xlaser.light)
 
 * headroom during ones, after the settling bits
 let tnow   = time

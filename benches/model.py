@@ -62,6 +62,13 @@ AC_HZ = 300e6
 STEP_UA = 10.0
 STEP_S = 2.0e-9
 
+# Fast start: a first burst of 1,024 bits with the search, then three
+# bursts of the loop, from either end of the counter.
+FAST_REFERENCES_UA = (60.0, 120.0, 240.0)
+FAST_STARTS = (0, 127)
+FAST_FIRST_BITS = 1024
+FAST_BURSTS = 4
+
 # Bursts of the model runs: enough after the first step down to average
 # the dither of a settled loop. The density runs take 32, because with a
 # hold ten times too slow the sparse pattern needs about 20 bursts before
@@ -607,6 +614,7 @@ def main():
 
     # settling over the reference span
     worst = 0
+    settled_codes = {}
     for reference in REFERENCES_UA:
         preset = model.setpoint_code(units, prebias_ma, reference) - PRESET_BELOW
         if preset < 0:
@@ -615,8 +623,25 @@ def main():
                            iref=reference, code=preset, bursts=SETTLE_BURSTS)
         codes, _ = model.parse_bursts(output)
         settled = model.settle_bursts(codes)
+        settled_codes[reference] = model.settled_code(codes)
         figures.append(f"settle_{reference:.0f}_bursts = {settled}")
+        figures.append(f"settled_{reference:.0f}_code = {settled_codes[reference]:.2f}")
         worst = max(worst, settled)
+
+    # fast start against the settled code of normal mode
+    fast_bursts, fast_codes = 0, 0.0
+    for reference in FAST_REFERENCES_UA:
+        for start in FAST_STARTS:
+            name = f"fast_{reference:.0f}_{start}"
+            output = run_model(folder, program, params, name, mode="bursts", iref=reference,
+                               code=start, bursts=FAST_BURSTS, first=FAST_FIRST_BITS, fast=1)
+            codes, _ = model.parse_bursts(output)
+            settle = model.fast_settle_bursts(codes, settled_codes[reference])
+            error = model.fast_setpoint_codes(codes, settle, settled_codes[reference])
+            figures.append(f"fast start at {reference:.0f} uA from {start}, codes: "
+                           + " ".join(str(code) for code in codes))
+            fast_bursts = max(fast_bursts, settle)
+            fast_codes = max(fast_codes, error)
 
     # set-point against mark density
     preset = model.setpoint_code(units, prebias_ma, REFERENCE_UA) - PRESET_BELOW
@@ -630,6 +655,8 @@ def main():
     figures.append(f"settle_bursts = {worst}")
     figures.append(f"density_pct = {model.density_pct(setpoints['sparse'], setpoints['dense']):.3f}")
     figures.append(f"threshold_err_ua = {model.threshold_error_ua(found, thresholds):.3f}")
+    figures.append(f"fast_settle_bursts = {fast_bursts}")
+    figures.append(f"fast_setpoint_codes = {fast_codes:.2f}")
 
     # nothing is printed unless every step gave its figure
     print("\n".join(figures))

@@ -504,3 +504,61 @@ at the four crossings (doc/crossings.md section 5), though isolated_240
 read 0.479 codes at three of them, one step of its bisection below the
 limit of 0.5 codes. The measured threshold sigma of the front end and of
 the latch is compared with the budget in doc/notes/mon_fe.md section 3.
+
+7. End-of-life alarm, fast start and the output stage
+=====================================================
+
+The controller gained the end-of-life alarm that the specification
+announces and a fast-start mode, and the output stage took up E6 to E8 of
+section 5. Fast start departs from rule D5 of the plan: with FAST high,
+and only in the first burst after a reset or a load, the code steps while
+the synchronised BEN is high. With FAST low the controller behaves as
+before, which the checks of the controller testbench and a slip of their
+own show (doc/notes/apc_ctrl.md and doc/notes/ctrl.md). The findings of
+section 5 that this pass closes are listed below with their fixes and the
+runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E6
+     - The BEN edges kick ON and OFF of the bit gates of ld_core up to
+       0.15 V above VDD, past the 1.98 V rating of the 1.8 V devices
+       there.
+     - Device rating
+     - The NAND, the inverter and the bus switch to VSS are 5 V devices,
+       and the switch to VBD or VBP is a 5 V native gated from VDD, so
+       no 1.8 V device touches a kicked node. ld_core was redrawn
+       (doc/notes/ld_core.md section 5).
+     - burst bench at every corner (project row rating) and at the four
+       crossings; ld_core's own configuration for DRC, LVS and the edge
+       row.
+   * - E7
+     - With code 113 and PRE 10 the extinction ratio is 9.87 dB at
+       ff_hot.
+     - Lesser
+     - The eye bench prints eye.er_db, and the datasheet's application
+       section chooses PRE = 5 + IREF / 60 uA, which gives at least
+       10.66 dB over the reference span at every corner.
+     - eye bench with code and PRE moved, sixteen runs
+       (doc/notes/ld_bias.md section 7); tests of the extinction-ratio
+       measurement.
+   * - E8
+     - burst_on at ss_cold was 4.42 ns with the extracted core.
+     - Lesser
+     - The bus switch to VBD was the limit at ss_cold, and the native
+       switch of E6 removed it. VBD is driven at 2.4 mA and VCAS at
+       2 mA. burst_on is now 2.03, 2.64 and 1.69 ns at tt, ss_cold and
+       ff_hot. A stiffer VBD reached 1.57 ns at ss_cold but moved
+       isolated_240 past its limit, because the soft VBD had cancelled
+       part of the monitor path's own error, so the stretch goal of 2 ns
+       stays open at tt and ss_cold.
+     - burst bench at every corner (rows burst_on, burst_on_cold and the
+       stretch row burst_on_stretch) and at the four crossings
+       (doc/notes/ld_bias.md section 6).

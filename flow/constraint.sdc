@@ -20,8 +20,8 @@ set_clock_transition 0.10 [get_clocks WCLK]
 # Drivers, loads and derates
 # ------------------------------------------------------------------
 
-set inputs  [get_ports {rst_n ben fired dec code_ld apc_en code_in[*]}]
-set outputs [get_ports {arm code[*] sat_hi sat_lo}]
+set inputs  [get_ports {rst_n ben fired dec code_ld apc_en code_in[*] fast eol_th[*]}]
+set outputs [get_ports {arm code[*] sat_hi sat_lo eol}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports wclk]
@@ -44,10 +44,11 @@ set_input_delay {*}$outside -min 0.0 [get_ports {fired dec}]
 # Asynchronous inputs
 # ------------------------------------------------------------------
 
-# BEN, CODE_LD, APC_EN and CODE_IN enter two-flop synchronisers or wait
-# behind one, and RST_N only clears the reset synchroniser. Each keeps a
-# bound of one word against skew between bits, with no hold check.
-set asynchronous [get_ports {rst_n ben code_ld apc_en code_in[*]}]
+# BEN, CODE_LD, APC_EN, FAST and CODE_IN enter two-flop synchronisers or
+# wait behind one, and RST_N only clears the reset synchroniser. EOL_TH is
+# static while the loop runs. Each keeps a bound of one word against skew
+# between bits, with no hold check.
+set asynchronous [get_ports {rst_n ben code_ld apc_en code_in[*] fast eol_th[*]}]
 set_max_delay $word_ns -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 
@@ -55,9 +56,11 @@ set_false_path -hold -from $asynchronous
 # Outputs
 # ------------------------------------------------------------------
 
-# CODE drives the DAC gates, which the code changes only in gaps.
-set_output_delay {*}$outside -max 3.0 [get_ports {code[*] sat_hi sat_lo}]
-set_output_delay {*}$outside -min 0.0 [get_ports {code[*] sat_hi sat_lo}]
+# CODE drives the DAC gates, which the code changes only in gaps or in
+# the steps of the search, each followed by three words that no decision
+# is taken from.
+set_output_delay {*}$outside -max 3.0 [get_ports {code[*] sat_hi sat_lo eol}]
+set_output_delay {*}$outside -min 0.0 [get_ports {code[*] sat_hi sat_lo eol}]
 
 # The strobe gate samples ARM at the CLK edge that ends the word, four
 # bits after WCLK rises. One bit is left for the WCLK buffers, the gate

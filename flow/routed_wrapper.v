@@ -13,10 +13,13 @@ module apc_ctrl_routed (
     input        code_ld,
     input        apc_en,
     input  [6:0] code_in,
+    input        fast,
+    input  [6:0] eol_th,
     output       arm,
     output [6:0] code,
     output       sat_hi,
-    output       sat_lo
+    output       sat_lo,
+    output       eol
 );
 
     apc_ctrl routed (
@@ -28,10 +31,13 @@ module apc_ctrl_routed (
         .code_ld (code_ld),
         .apc_en  (apc_en),
         .code_in (code_in),
+        .fast    (fast),
+        .eol_th  (eol_th),
         .arm     (arm),
         .code    (code),
         .sat_hi  (sat_hi),
-        .sat_lo  (sat_lo)
+        .sat_lo  (sat_lo),
+        .eol     (eol)
     );
 
 endmodule

@@ -1,17 +1,21 @@
 # ------------------------------------------------------------------
-# eye.py  laser-current edges and eye-crossing jitter
+# eye.py  laser-current edges, jitter and extinction ratio
 # ------------------------------------------------------------------
-"""Print eye.rise_ps, eye.fall_ps and eye.dj_ps from eye.txt of a run.
+"""Print eye.rise_ps, eye.fall_ps, eye.dj_ps and eye.er_db from eye.txt of a run.
 
 The laser current of the second PRBS7 period is judged. The one and zero
 levels are the current at the centre of the last bit of the longest run
-of ones and of zeros, where the current has settled furthest.
+of ones and of zeros, where the current has settled furthest. The
+extinction ratio takes the bench laser's light at the same two instants.
 """
+
+import math
 
 from measure import stimulus
 from measure.waveform import MeasureError, crossings, folded, read, run, run_folder, sample
 
 PERIOD_BITS = 127
+LIGHT = "v(xlaser.light)"
 
 
 def longest_run(bits, level):
@@ -40,15 +44,38 @@ def driver_delay(time, current, first, last, bit, start, launch):
     return median
 
 
+def level_times(time, current, bits, first, last, bit=stimulus.BIT_PS * 1e-12,
+                start=stimulus.START_PS * 1e-12, launch=stimulus.LAUNCH_PS * 1e-12):
+    """Instants of the one and zero levels, and the driver delay, in seconds."""
+    if time[-1] < start + last * bit:
+        raise MeasureError("the record ends before the judged period")
+    delay = driver_delay(time, current, first, last, bit, start, launch)
+    edge_time = lambda index: start + index * bit + launch + delay
+    judged = bits[first:last]
+    one = edge_time(first + longest_run(judged, 1)) + bit / 2
+    zero = edge_time(first + longest_run(judged, 0)) + bit / 2
+    return one, zero, delay
+
+
+def extinction_db(time, current, light, bits, first, last, **timing):
+    """Extinction ratio in dB of light, at the instants of the current's levels."""
+    at_one, at_zero, _ = level_times(time, current, bits, first, last, **timing)
+    one, zero = sample(time, light, at_one), sample(time, light, at_zero)
+    if zero <= 0:
+        raise MeasureError("the zero level gives no light")
+    if one <= zero:
+        raise MeasureError("the light of the one level is not above the zero level")
+    return 10 * math.log10(one / zero)
+
+
 def analyse(time, current, bits, first, last, bit=stimulus.BIT_PS * 1e-12,
             start=stimulus.START_PS * 1e-12, launch=stimulus.LAUNCH_PS * 1e-12):
     """Edges of bits[first:last]; returns rise, fall and jitter in seconds."""
-    delay = driver_delay(time, current, first, last, bit, start, launch)
+    at_one, at_zero, delay = level_times(time, current, bits, first, last, bit, start, launch)
     edge_time = lambda index: start + index * bit + launch + delay
 
-    judged = bits[first:last]
-    one = sample(time, current, edge_time(first + longest_run(judged, 1)) + bit / 2)
-    zero = sample(time, current, edge_time(first + longest_run(judged, 0)) + bit / 2)
+    one = sample(time, current, at_one)
+    zero = sample(time, current, at_zero)
     if one - zero <= 0:
         raise MeasureError("the one level is not above the zero level")
     levels = {share: zero + share * (one - zero) for share in (0.2, 0.5, 0.8)}
@@ -83,13 +110,16 @@ def analyse(time, current, bits, first, last, bit=stimulus.BIT_PS * 1e-12,
 
 
 def main():
-    table = read(run_folder() / "eye.txt", ["v(li)"])
+    table = read(run_folder() / "eye.txt", ["v(li)", LIGHT])
     bits = stimulus.prbs7(3 * PERIOD_BITS)
     rise, fall, jitter = analyse(table["time"], table["v(li)"], bits,
                                  PERIOD_BITS, 2 * PERIOD_BITS)
+    ratio = extinction_db(table["time"], table["v(li)"], table[LIGHT], bits,
+                          PERIOD_BITS, 2 * PERIOD_BITS)
     print(f"rise_ps = {rise * 1e12:.2f}")
     print(f"fall_ps = {fall * 1e12:.2f}")
     print(f"dj_ps = {jitter * 1e12:.2f}")
+    print(f"er_db = {ratio:.3f}")
 
 
 if __name__ == "__main__":

@@ -265,6 +265,39 @@ def parse_bursts(text):
     return [codes[index] for index in range(count + 1)], [ones[index] for index in range(count)]
 
 
+def parse_alarms(text, count):
+    """EOL after each burst, from the model's "eol" lines."""
+    alarms = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "eol":
+            continue
+        if len(words) != 3 or words[2] not in ("0", "1") or not words[1].isdigit():
+            raise MeasureError(f"model output: cannot read '{line}'")
+        alarms[int(words[1])] = int(words[2])
+    if sorted(alarms) != list(range(count)):
+        raise MeasureError(f"model output holds {len(alarms)} alarm levels for {count} bursts")
+    return [alarms[index] for index in range(count)]
+
+
+def alarm_burst(codes, threshold, bursts=4):
+    """Burst after which the end-of-life alarm asserts by its definition.
+
+    codes[n] is the code that burst n runs at, and codes[n + 1] the code
+    after its step. A burst counts once the code has stepped down since
+    the start of the run, or at once at code 127. None if it never asserts.
+    """
+    settled, count = False, 0
+    for burst in range(len(codes) - 1):
+        code = codes[burst]
+        count = count + 1 if (settled and code >= threshold) or code == 127 else 0
+        if count == bursts:
+            return burst
+        if codes[burst + 1] < code:
+            settled = True
+    return None
+
+
 def parse_threshold(text):
     found = re.findall(r"^threshold_ua (\S+)$", text, re.M)
     if len(found) != 1:
@@ -290,6 +323,39 @@ def settled_one_ua(codes, ones, least=4):
     if len(after) < least:
         raise MeasureError(f"{len(after)} bursts follow the first step down, fewer than {least}")
     return float(numpy.mean(after))
+
+
+def settled_code(codes, least=3):
+    """Mean code from the first step down to the end of a run."""
+    settled = first_step_down(codes)
+    after = codes[settled:]
+    if len(after) < least:
+        raise MeasureError(f"{len(after)} codes follow the first step down, fewer than {least}")
+    return float(numpy.mean(after))
+
+
+def fast_settle_bursts(codes, settled):
+    """Bursts until the code comes within one of the settled code and stays.
+
+    codes holds the code before the first burst and after each burst.
+    """
+    if len(codes) < 2:
+        raise MeasureError("a fast start needs the code after one burst at least")
+    near = [abs(code - settled) <= 1 for code in codes]
+    if not near[-1]:
+        raise MeasureError(f"the code ends {codes[-1]}, not within one of {settled:.2f}")
+    burst = len(codes) - 1
+    while burst > 1 and near[burst - 1]:
+        burst -= 1
+    return burst
+
+
+def fast_setpoint_codes(codes, settle, settled):
+    """Mean code from the settling burst on against the settled code of
+    normal mode, in codes."""
+    if not 1 <= settle < len(codes):
+        raise MeasureError(f"burst {settle} is outside a run of {len(codes) - 1} bursts")
+    return abs(float(numpy.mean(codes[settle:])) - settled)
 
 
 def density_pct(sparse_ua, dense_ua):

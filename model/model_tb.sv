@@ -14,11 +14,11 @@ module model_tb;
     localparam int  SETTLE_BITS = 24;
     localparam int  STEPS      = 18;
 
-    logic       clk = 1'b0, rst_n = 1'b0, ben = 1'b0, txd = 1'b0;
-    logic       code_ld = 1'b0, apc_en = 1'b0;
-    logic [6:0] code_in = '0;
+    logic       clk = 1'b0, rst_n = 1'b1, ben = 1'b0, txd = 1'b0;
+    logic       code_ld = 1'b0, apc_en = 1'b0, fast = 1'b0;
+    logic [6:0] code_in = '0, eol_th = 7'd127;
     logic [6:0] code;
-    logic       sat_hi, sat_lo;
+    logic       sat_hi, sat_lo, eol;
 
     rodapc_model dut (
         .clk     (clk),
@@ -28,12 +28,19 @@ module model_tb;
         .code_ld (code_ld),
         .apc_en  (apc_en),
         .code_in (code_in),
+        .fast    (fast),
+        .eol_th  (eol_th),
         .code    (code),
         .sat_hi  (sat_hi),
-        .sat_lo  (sat_lo)
+        .sat_lo  (sat_lo),
+        .eol     (eol)
     );
 
     always #(BIT_NS / 2) clk = ~clk;
+
+    // The model holds WCLK low in reset, so the controller is reset by the
+    // falling edge of RST_N, which must come after time zero to be seen.
+    initial #0.01 rst_n = 1'b0;
 
     // ------------------------------------------------------------------
     // Bit timing
@@ -75,8 +82,8 @@ module model_tb;
         repeat (24) send(1'b0, 1'b0);
         code_ld = 1'b0;
         repeat (LEAD_BITS - 40) send(1'b0, 1'b0);
-        if (code != preset[6:0])
-            $fatal(1, "model_tb: the counter holds %0d, not the preset %0d", code, preset);
+        if (code != (fast && enable ? 7'd64 : preset[6:0]))
+            $fatal(1, "model_tb: the counter holds %0d after a load of %0d", code, preset);
     endtask
 
     // ------------------------------------------------------------------
@@ -106,17 +113,26 @@ module model_tb;
         return 1'b0;
     endfunction
 
-    task automatic bursts(input int count, input string pattern, input int length);
+    // The first burst may be longer, for the search of fast start. The
+    // laser's slope moves in equal steps from burst to burst, from 0.3 W/A
+    // to slope_end in the last.
+    task automatic bursts(input int count, input string pattern, input int length,
+                          input int first, input real slope_end);
+        int bits;
         for (int burst = 0; burst < count; burst++) begin
+            if (count > 1)
+                dut.slope_w_a = 0.3 + (slope_end - 0.3) * burst / (count - 1);
             $display("code %0d %0d", burst, code);
-            for (int index = 0; index < length; index++) begin
+            bits = burst == 0 ? first : length;
+            for (int index = 0; index < bits; index++) begin
                 launch();
                 ben = 1'b1;
                 txd = pattern_bit(pattern);
-                if (index == length / 2) $display("one %0d %.6f", burst, dut.one_ua);
+                if (index == bits / 2) $display("one %0d %.6f", burst, dut.one_ua);
             end
             $display("votes %0d %0d", burst, dut.controller.votes);
             repeat (GAP_BITS) send(1'b0, 1'b0);
+            $display("eol %0d %0d", burst, eol);
         end
         $display("code %0d %0d", count, code);
     endtask
@@ -204,8 +220,8 @@ module model_tb;
 
     initial begin
         string mode, pattern, read, bits;
-        int    preset, count, length;
-        real   reference;
+        int    preset, count, length, first, threshold_code, fast_start;
+        real   reference, slope_end;
 
         if (!$value$plusargs("mode=%s", mode))
             $fatal(1, "model_tb: no +mode given");
@@ -213,6 +229,12 @@ module model_tb;
         if (!$value$plusargs("code=%d", preset))
             $fatal(1, "model_tb: no +code given");
         dut.iref_ua = reference;
+        if ($value$plusargs("fast=%d", fast_start)) fast = fast_start != 0;
+        if ($value$plusargs("eol_th=%d", threshold_code)) begin
+            if (threshold_code < 0 || threshold_code > 127)
+                $fatal(1, "model_tb: +eol_th must lie from 0 to 127");
+            eol_th = threshold_code[6:0];
+        end
 
         if (mode == "bursts") begin
             if (!$value$plusargs("bursts=%d", count))
@@ -223,8 +245,12 @@ module model_tb;
             if (!$value$plusargs("length=%d", length)) length = BURST_BITS;
             if ($value$plusargs("ones=%d", ones_in_16) && (ones_in_16 < 1 || ones_in_16 > 16))
                 $fatal(1, "model_tb: +ones must lie from 1 to 16");
+            if (!$value$plusargs("first=%d", first)) first = length;
+            if (!$value$plusargs("slope_end=%f", slope_end)) slope_end = 0.3;
+            if (first < 1 || length < 1 || !(slope_end > 0.0))
+                $fatal(1, "model_tb: +first, +length and +slope_end must be positive");
             start(preset, 1'b1);
-            bursts(count, pattern, length);
+            bursts(count, pattern, length, first, slope_end);
         end else if (mode == "threshold") begin
             if (!$value$plusargs("read=%s", read))
                 $fatal(1, "model_tb: no +read given");

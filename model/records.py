@@ -23,6 +23,16 @@ REFERENCE_BURSTS = 20
 REFERENCES_UA = range(60, 241, 20)
 LAST_BURSTS = 10
 
+# An ageing laser: its slope falls from 0.3 to 0.15 W/A over the run, with
+# the alarm threshold of the closed-loop bench
+AGEING_BURSTS = 400
+AGEING_SLOPE = 0.15
+AGEING_THRESHOLD = 100
+
+# Fast start: the search in a first burst of 1,024 bits, then the loop
+FAST_FIRST_BITS = 1024
+FAST_BURSTS = 6
+
 
 class Model:
     def __init__(self, program, params, folder):
@@ -92,9 +102,48 @@ def references(runs, units, prebias, folder):
     write(folder / "model_reference.csv", "iref_ua,first_step_down,setpoint_ua,error_pct", rows)
 
 
+def ageing(runs, units, prebias, folder):
+    """Code and alarm burst by burst while the laser's slope falls."""
+    preset = model.setpoint_code(units, prebias, REFERENCE_UA) - PRESET_BELOW
+    output = runs.bursts("ageing", code=preset, bursts=AGEING_BURSTS,
+                         slope_end=AGEING_SLOPE, eol_th=AGEING_THRESHOLD)
+    codes, ones = model.parse_bursts(output)
+    alarms = model.parse_alarms(output, AGEING_BURSTS)
+    predicted = model.alarm_burst(codes, AGEING_THRESHOLD)
+    observed = alarms.index(1) if 1 in alarms else None
+    print(f"ageing: EOL predicted after burst {predicted}, asserted after burst {observed}")
+    rows = []
+    for burst in range(AGEING_BURSTS):
+        slope = 0.3 + (AGEING_SLOPE - 0.3) * burst / (AGEING_BURSTS - 1)
+        rows.append((burst, f"{slope:.5f}", codes[burst], f"{ones[burst]:.3f}", alarms[burst]))
+    write(folder / "model_ageing.csv", "burst,slope_w_a,code,one_ua,eol", rows)
+    write(folder / "model_ageing_alarm.csv", "eol_th,predicted_burst,asserted_burst",
+          [(AGEING_THRESHOLD, predicted, observed)])
+    if predicted is None or predicted != observed:
+        raise MeasureError(f"EOL asserted after burst {observed}, the definition gives {predicted}")
+
+
+def fast(runs, units, prebias, folder):
+    """Fast start from either end of the counter at every reference."""
+    rows = []
+    for reference in REFERENCES_UA:
+        setpoint = model.setpoint_code(units, prebias, reference)
+        for start in START_CODES:
+            output = runs.bursts(f"fast_{reference}_{start}", code=start, iref=reference,
+                                 bursts=FAST_BURSTS, first=FAST_FIRST_BITS, fast=1)
+            codes, _ = model.parse_bursts(output)
+            try:
+                within = model.fast_settle_bursts(codes, setpoint)
+            except MeasureError:
+                within = "none"
+            rows.append((reference, start, setpoint, within, " ".join(str(code) for code in codes)))
+    write(folder / "model_fast.csv", "iref_ua,start_code,setpoint_code,bursts_within_one,codes", rows)
+
+
 def main():
     parser = argparse.ArgumentParser(description="long runs of the model at one corner")
-    parser.add_argument("record", choices=["gpon", "starts", "density", "reference"])
+    parser.add_argument("record", choices=["gpon", "starts", "density", "reference", "ageing",
+                                           "fast"])
     parser.add_argument("params")
     parser.add_argument("folder")
     args = parser.parse_args()
@@ -114,8 +163,12 @@ def main():
         starts(runs, folder)
     elif args.record == "density":
         densities(runs, units, prebias, folder)
-    else:
+    elif args.record == "reference":
         references(runs, units, prebias, folder)
+    elif args.record == "ageing":
+        ageing(runs, units, prebias, folder)
+    else:
+        fast(runs, units, prebias, folder)
 
 
 if __name__ == "__main__":

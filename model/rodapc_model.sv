@@ -12,12 +12,16 @@ module rodapc_model (
     input  logic       code_ld,
     input  logic       apc_en,
     input  logic [6:0] code_in,
+    input  logic       fast,
+    input  logic [6:0] eol_th,
     output logic [6:0] code,
     output logic       sat_hi,
-    output logic       sat_lo
+    output logic       sat_lo,
+    output logic       eol
 );
 
     real  iref_ua      = 120.0;
+    real  slope_w_a    = 0.3;
     logic mon_open     = 1'b0;
     real  monitor_gain = 1.0;
     real  one_ua;
@@ -29,7 +33,6 @@ module rodapc_model (
     // ------------------------------------------------------------------
 
     localparam real THRESHOLD_MA = 1.0;
-    localparam real SLOPE_W_A    = 0.3;
     localparam real RESPONSIVITY = 0.08;
     localparam real STEP_PS      = 5.0;
     localparam real DECIDE_NS    = 1.6;
@@ -135,7 +138,7 @@ module rodapc_model (
     endfunction
 
     function automatic real photo_ua(input real laser_ma);
-        real light_mw = laser_ma > THRESHOLD_MA ? SLOPE_W_A * (laser_ma - THRESHOLD_MA) : 0.0;
+        real light_mw = laser_ma > THRESHOLD_MA ? slope_w_a * (laser_ma - THRESHOLD_MA) : 0.0;
         return monitor_gain * RESPONSIVITY * light_mw * 1000.0;
     endfunction
 
@@ -192,8 +195,9 @@ module rodapc_model (
         one_ua    = photo_ua(prebias_ma + dac_ma(dac_code));
     endfunction
 
-    // The DAC sees the counter only outside bursts, as the frozen code does.
-    always @(code or ben) if (!ben) dac_code = code;
+    // The bit gates of ld_core pass the code whenever BEN is high, so the
+    // DAC follows every change, the steps of the search included.
+    always @(code) dac_code = code;
 
     always @(txd_laser or ben or dac_code) retarget();
 
@@ -275,10 +279,13 @@ module rodapc_model (
         .code_ld (code_ld),
         .apc_en  (apc_en),
         .code_in (code_in),
+        .fast    (fast),
+        .eol_th  (eol_th),
         .arm     (arm),
         .code    (code),
         .sat_hi  (sat_hi),
-        .sat_lo  (sat_lo)
+        .sat_lo  (sat_lo),
+        .eol     (eol)
     );
 
 endmodule

@@ -12,7 +12,8 @@ Xn1  Y   mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.30 l=0.15 nf=2 ad=0.19 as=0.38 
 
 .subckt apc_ctrl_cosim WCLK RST_N BEN FIRED DEC CODE_LD APC_EN
 + CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_IN5 CODE_IN6
-+ ARM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAT_HI SAT_LO VDD VSS
++ FAST EOL_TH0 EOL_TH1 EOL_TH2 EOL_TH3 EOL_TH4 EOL_TH5 EOL_TH6
++ ARM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAT_HI SAT_LO EOL VDD VSS
 
 * ------------------------------------------------------------------
 * Bridges and the Icarus model
@@ -31,16 +32,19 @@ Xn1  Y   mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.30 l=0.15 nf=2 ad=0.19 as=0.38 
 +                                  delay=10p)
 
 Ain  [WCLK RST_N BEN FIRED DEC CODE_LD APC_EN
-+     CODE_IN6 CODE_IN5 CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0]
++     CODE_IN6 CODE_IN5 CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0
++     FAST EOL_TH6 EOL_TH5 EOL_TH4 EOL_TH3 EOL_TH2 EOL_TH1 EOL_TH0]
 +    [d_wclk d_rst_n d_ben d_fired d_dec d_code_ld d_apc_en
-+     d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0] apc_ctrl_cosim_in
++     d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0
++     d_fast d_th6 d_th5 d_th4 d_th3 d_th2 d_th1 d_th0] apc_ctrl_cosim_in
 
 Artl [d_wclk d_rst_n d_ben d_fired d_dec d_code_ld d_apc_en
-+     d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0]
-+    [d_arm d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_sat_hi d_sat_lo] apc_ctrl_cosim_rtl
++     d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0
++     d_fast d_th6 d_th5 d_th4 d_th3 d_th2 d_th1 d_th0]
++    [d_arm d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_sat_hi d_sat_lo d_eol] apc_ctrl_cosim_rtl
 
-Aout [d_arm d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_sat_hi d_sat_lo]
-+    [a_arm a_c6 a_c5 a_c4 a_c3 a_c2 a_c1 a_c0 a_sat_hi a_sat_lo] apc_ctrl_cosim_out
+Aout [d_arm d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_sat_hi d_sat_lo d_eol]
++    [a_arm a_c6 a_c5 a_c4 a_c3 a_c2 a_c1 a_c0 a_sat_hi a_sat_lo a_eol] apc_ctrl_cosim_out
 
 * ------------------------------------------------------------------
 * Output drivers
@@ -56,5 +60,6 @@ Xc5  a_c5     CODE5  VDD VSS apc_ctrl_cosim_buf
 Xc6  a_c6     CODE6  VDD VSS apc_ctrl_cosim_buf
 Xshi a_sat_hi SAT_HI VDD VSS apc_ctrl_cosim_buf
 Xslo a_sat_lo SAT_LO VDD VSS apc_ctrl_cosim_buf
+Xeol a_eol    EOL    VDD VSS apc_ctrl_cosim_buf
 
 .ends apc_ctrl_cosim

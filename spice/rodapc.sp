@@ -7,7 +7,8 @@
 .subckt rodapc VDD VSS VDDL OUT MON TXD_P TXD_N CLK BEN RST_N IBIAS IREF
 + PRE0 PRE1 PRE2 PRE3 CODE_LD CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
 + CODE_IN5 CODE_IN6 APC_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
-+ SAT_HI SAT_LO
++ SAT_HI SAT_LO FAST EOL_TH0 EOL_TH1 EOL_TH2 EOL_TH3 EOL_TH4 EOL_TH5 EOL_TH6
++ EOL
 
 * ------------------------------------------------------------------
 * Output stage
@@ -29,7 +30,8 @@ Xstrobe   CLK TXD_P TXD_N ARM RST_N TRACK WCLK FIRED VDD VSS            strobe_g
 * ------------------------------------------------------------------
 Xcontrol  WCLK RST_N BEN FIRED DEC CODE_LD APC_EN
 +         CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_IN5 CODE_IN6
-+         ARM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAT_HI SAT_LO
++         FAST EOL_TH0 EOL_TH1 EOL_TH2 EOL_TH3 EOL_TH4 EOL_TH5 EOL_TH6
++         ARM CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 SAT_HI SAT_LO EOL
 +         VDD VSS                                                       apc_ctrl_cosim
 
 * ------------------------------------------------------------------
@@ -52,5 +54,6 @@ Cw_code3  CODE3  VSS  15f
 Cw_code4  CODE4  VSS  15f
 Cw_code5  CODE5  VSS  15f
 Cw_code6  CODE6  VSS  15f
+Cw_eol    EOL    VSS  15f
 
 .ends rodapc

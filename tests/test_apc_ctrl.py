@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-TESTBENCHES = ["reset", "r7", "long_burst", "step", "frozen"]
+TESTBENCHES = ["reset", "r7", "long_burst", "step", "frozen", "eol", "fast"]
 
 
 @pytest.mark.parametrize("name", TESTBENCHES)

@@ -35,8 +35,10 @@ def test_apc_ctrl_cosim_steps_down(tmp_path):
     assert found.get("code_before") == 58, run.stdout[-2000:]
     assert found.get("code_after") == 57, run.stdout[-2000:]
     assert found.get("arm_in_burst") == 1, run.stdout[-2000:]
+    assert found.get("eol_low") == 1, run.stdout[-2000:]
 
 
 def test_figures_reads_only_whole_lines():
     assert figures("code_before = 58\ncode_after = 57\n") == {"code_before": 58, "code_after": 57}
+    assert figures("eol_low = 1\n") == {"eol_low": 1}
     assert figures("code_before = \nnoise code_after = 3\n") == {}

@@ -219,6 +219,66 @@ def test_loop_that_never_steps_down_fails():
         model.settle_bursts([54, 55, 56, 57, 58])
 
 
+def test_settled_code_is_the_mean_from_the_first_step_down():
+    assert model.settled_code([54, 55, 56, 55, 56, 55, 56]) == pytest.approx(55.5)
+    assert model.settled_code([60, 59, 58, 59, 57]) == pytest.approx(58.25)
+
+
+def test_settled_code_needs_codes_after_the_step():
+    with pytest.raises(MeasureError):
+        model.settled_code([54, 55, 56, 57, 56])
+    with pytest.raises(MeasureError):
+        model.settled_code([54, 55, 56, 57, 58])
+
+
+def test_fast_start_settles_at_the_burst_that_stays_within_one():
+    assert model.fast_settle_bursts([64, 57, 56, 57, 56], 56.5) == 1
+    assert model.fast_settle_bursts([64, 54, 55, 56, 57], 56.5) == 3
+    assert model.fast_settle_bursts([64, 57, 52, 56, 57], 56.5) == 3
+    assert model.fast_settle_bursts([64, 52, 57, 56], 56.5) == 2
+
+
+def test_fast_start_that_ends_away_or_has_no_burst_fails():
+    with pytest.raises(MeasureError):
+        model.fast_settle_bursts([64, 57, 56, 54], 56.5)
+    with pytest.raises(MeasureError):
+        model.fast_settle_bursts([64], 56.5)
+
+
+def test_fast_setpoint_is_taken_from_the_settling_burst_on():
+    assert model.fast_setpoint_codes([64, 54, 57, 56, 57], 2, 55.5) == pytest.approx(1.1666667)
+    assert model.fast_setpoint_codes([64, 54, 57, 56, 57], 2, 57.5) == pytest.approx(0.8333333)
+    with pytest.raises(MeasureError):
+        model.fast_setpoint_codes([64, 57, 56], 3, 56.5)
+
+
+def test_alarm_burst_counts_from_the_burst_after_the_first_step_down():
+    codes = [96, 97, 98, 99, 100, 101, 100, 101, 100, 101, 100, 101]
+    assert model.alarm_burst(codes, 100) == 9
+    assert model.alarm_burst(codes, 101) is None
+
+
+def test_alarm_burst_restarts_below_the_threshold():
+    codes = [103, 102, 101, 100, 99, 100, 101, 100, 101, 100]
+    assert model.alarm_burst(codes, 100) == 8
+    assert model.alarm_burst(codes, 99) == 4
+
+
+def test_alarm_burst_at_full_scale_needs_no_step_down():
+    assert model.alarm_burst([124, 125, 126, 127, 127, 127, 127, 127], 127) == 6
+    assert model.alarm_burst([124, 125, 126, 127, 127, 127, 127], 127) is None
+
+
+def test_alarms_are_read():
+    assert model.parse_alarms("code 0 5\neol 0 0\neol 1 1\neol 2 1\n", 3) == [0, 1, 1]
+
+
+@pytest.mark.parametrize("text", ["eol 0 0\neol 2 1\n", "eol 0 0\neol 1 x\n", "eol 0 0\neol 1\n", ""])
+def test_missing_or_garbled_alarms_fail(text):
+    with pytest.raises(MeasureError):
+        model.parse_alarms(text, 2)
+
+
 def test_threshold_is_read():
     assert model.parse_threshold("threshold_ua 120.158\nfinish\n") == pytest.approx(120.158)
 

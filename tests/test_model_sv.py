@@ -216,3 +216,51 @@ def test_no_parameter_file_stops_the_model(program):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "FATAL" in result.stdout + result.stderr
+
+
+# ------------------------------------------------------------------
+# Fast start, ageing and the alarm
+# ------------------------------------------------------------------
+FAST_POLES = dict(mon_tau_ps=80.0, vx_tau_ps=60.0, hold_tau_ps=60.0, laser_tau_ps=45.0)
+
+
+def bursts_of(program, params, **arguments):
+    result = run(program, params, mode="bursts", **arguments)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def test_fast_start_reaches_the_setpoint_in_its_first_burst(program, tmp_path):
+    params = params_file(tmp_path, **FAST_POLES)
+    setpoint = model.setpoint_code([QUIET[f"unit_ua_{bit}"] for bit in range(7)], 1.0, 120.0)
+    for start in (0, 127):
+        codes, _ = model.parse_bursts(bursts_of(program, params, code=start, bursts=2,
+                                                first=1024, fast=1))
+        assert codes[0] == 64
+        assert abs(codes[1] - setpoint) <= 1 and abs(codes[2] - setpoint) <= 1
+
+
+def test_without_fast_the_loaded_code_steps_once(program, tmp_path):
+    params = params_file(tmp_path, **FAST_POLES)
+    codes, _ = model.parse_bursts(bursts_of(program, params, code=0, bursts=1, first=1024, fast=0))
+    assert codes == [0, 1]
+
+
+def test_slope_falls_to_its_end_value_in_the_last_burst(program, tmp_path):
+    params = params_file(tmp_path, **FAST_POLES)
+    ones = {}
+    for slope in (0.3, 0.15):
+        _, ones[slope] = model.parse_bursts(bursts_of(program, params, code=60, bursts=2,
+                                                      slope_end=slope))
+    assert ones[0.15][0] == pytest.approx(ones[0.3][0])
+    assert ones[0.15][1] == pytest.approx(ones[0.3][1] / 2, rel=1e-4)
+
+
+def test_alarm_asserts_where_its_definition_says(program, tmp_path):
+    params = params_file(tmp_path, **FAST_POLES)
+    output = bursts_of(program, params, code=59, bursts=12, eol_th=62)
+    codes, _ = model.parse_bursts(output)
+    alarms = model.parse_alarms(output, 12)
+    expected = model.alarm_burst(codes, 62)
+    assert expected is not None and expected >= 7
+    assert alarms == [0] * expected + [1] * (12 - expected)

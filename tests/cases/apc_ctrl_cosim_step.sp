@@ -39,8 +39,19 @@ Rci4 vdd ci4 100
 Rci5 vdd ci5 100
 Rci6 vss ci6 100
 
+* FAST low, EOL_TH = 100 (1100100)
+Rfast vss fast 100
+Rth0  vss th0  100
+Rth1  vss th1  100
+Rth2  vdd th2  100
+Rth3  vss th3  100
+Rth4  vss th4  100
+Rth5  vdd th5  100
+Rth6  vdd th6  100
+
 Xdut wclk rst_n ben fired dec code_ld apc_en ci0 ci1 ci2 ci3 ci4 ci5 ci6
-+    arm c0 c1 c2 c3 c4 c5 c6 sat_hi sat_lo vdd vss apc_ctrl_cosim
++    fast th0 th1 th2 th3 th4 th5 th6
++    arm c0 c1 c2 c3 c4 c5 c6 sat_hi sat_lo eol vdd vss apc_ctrl_cosim
 
 * ------------------------------------------------------------------
 * Loads, about the gate switches of ld_core and strobe_gen's input
@@ -56,6 +67,7 @@ Cc5  c5  0 20f
 Cc6  c6  0 20f
 Chi  sat_hi 0 10f
 Clo  sat_lo 0 10f
+Ceol eol 0 10f
 
 .tran 20p 180n
 
@@ -76,8 +88,11 @@ foreach bit c0 c1 c2 c3 c4 c5 c6
 end
 meas tran arm_mid find v(arm) at=100n
 let armed = arm_mid gt half
+meas tran eol_end find v(eol) at=175n
+let alarm = eol_end lt 0.2 * supply
 echo "code_before = $&before"
 echo "code_after = $&after"
 echo "arm_in_burst = $&armed"
+echo "eol_low = $&alarm"
 .endc
 .end

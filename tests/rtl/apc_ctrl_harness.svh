@@ -8,9 +8,9 @@ localparam real WORD_NS = 6.430864;
 logic       wclk = 1'b0;
 logic       rst_n = 1'b0;
 logic       ben = 1'b0, fired = 1'b0, dec = 1'b0;
-logic       code_ld = 1'b0, apc_en = 1'b1;
-logic [6:0] code_in = 7'd0;
-logic       arm, sat_hi, sat_lo;
+logic       code_ld = 1'b0, apc_en = 1'b1, fast = 1'b0;
+logic [6:0] code_in = 7'd0, eol_th = 7'd127;
+logic       arm, sat_hi, sat_lo, eol;
 logic [6:0] code;
 
 int passed = 0;
@@ -39,14 +39,16 @@ task automatic finish_test();
 endtask
 
 // The code may change only while BEN is low, or in the first word after
-// BEN rises, which the synchroniser cannot see yet.
+// BEN rises, which the synchroniser cannot see yet. The search of fast
+// start is the exception, and a testbench of it sets search_allowed.
 realtime ben_rise_time = 0;
 int      burst_changes = 0;
+bit      search_allowed = 1'b0;
 
 always @(posedge ben) ben_rise_time = $realtime;
 
 always @(code) begin
-    if (ben === 1'b1 && $realtime - ben_rise_time > WORD_NS) begin
+    if (ben === 1'b1 && $realtime - ben_rise_time > WORD_NS && !search_allowed) begin
         burst_changes++;
         $display("FAIL %0t: code changed to %0d inside a burst", $time, code);
     end

@@ -10,7 +10,7 @@ module apc_ctrl_reset_tb;
 
 task automatic check_known(input string when);
     // reduction XOR is X when any bit is X or Z
-    check((^{arm, code, sat_hi, sat_lo}) !== 1'bx, {"outputs known ", when});
+    check((^{arm, code, sat_hi, sat_lo, eol}) !== 1'bx, {"outputs known ", when});
 endtask
 
 initial begin
@@ -27,7 +27,7 @@ initial begin
         #0.1;
         check_known("in the words after release");
     end
-    check(code == 7'd0 && arm == 1'b0 && sat_lo == 1'b1 && sat_hi == 1'b0,
+    check(code == 7'd0 && arm == 1'b0 && sat_lo == 1'b1 && sat_hi == 1'b0 && eol == 1'b0,
           "reset values");
 
     // asynchronous assert with the clock in mid-word

@@ -28,8 +28,9 @@ The figure below shows the blocks and the signals between them.
                     │     ^ ARM                                                      │ DEC
                     │     │                                                          v
                     └─WCLK, FIRED──> apc_ctrl (CLK/8) <──────────────────────────────┘
-                                        │ CODE[6:0], SAT_HI, SAT_LO
-                                        └──> ld_core
+                                        ^       │ CODE[6:0] to ld_core
+ CODE_LD, CODE_IN[6:0], APC_EN, FAST, ──┘       └──> SAT_HI, SAT_LO, EOL
+ EOL_TH[6:0]
 ```
 
 | Block | File | Function |
@@ -40,7 +41,7 @@ The figure below shows the blocks and the signals between them.
 | mon_fe | spice/mon_fe.sp | Native common gate held by a one-transistor booster, reference subtraction, 2.5 kohm load and clamp |
 | mon_latch | spice/mon_latch.sp | Native followers on matched sinks, track-and-hold, StrongARM latch and SR output |
 | strobe_gen | spice/strobe_gen.sp | Word counter, strobe enable, hold from the data edge, word clock |
-| apc_ctrl | rtl/apc_ctrl.sv | Synchronisers, 16-bit vote counter, saturating code counter |
+| apc_ctrl | rtl/apc_ctrl.sv | Synchronisers, 16-bit vote counter, saturating code counter, fast-start search, end-of-life alarm |
 | rodapc | spice/rodapc.sp | Top level |
 
 ## 2. Results
@@ -108,6 +109,7 @@ The records below are made outside CI, and their results are kept in the notes n
 | `make noise-record` | Input-referred noise of the monitor path at 60, 120 and 240 uA, at tt | doc/datasheet.md section 6 |
 | `make pattern-record` | Light and VX at the ends of an isolated one and a run of seven at 240 uA, at tt, ss_cold and ff_hot | doc/notes/ld_bias.md section 5 |
 | `make model-records` | Model records at each corner: a GPON-length burst, settling from codes 0 and 127, set-point against mark density and against the reference | doc/notes/model.md sections 4 and 13 |
+| `make apc-fast` | Closed loop at tt with FAST high from a load of code 0 | doc/notes/model.md section 15.4 |
 | `make ctrl-slips` | Each check of the controller testbench on a copy of the RTL with the slip it guards against | doc/notes/ctrl.md section 3 |
 | `make routed-cosim` | The flow afresh, then the controller testbench and the closed loop at tt with the routed netlist | doc/notes/flow.md section 5 |
 | `make layout-plot`, `make plots` | The figures of this page and of the datasheet | doc/datasheet.md |

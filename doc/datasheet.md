@@ -19,8 +19,9 @@ The block diagram below shows the signals between the blocks.
                     │     ^ ARM                                                      │ DEC
                     │     │                                                          v
                     └─WCLK, FIRED──> apc_ctrl (CLK/8) <──────────────────────────────┘
-                                        │ CODE[6:0], SAT_HI, SAT_LO
-                                        └──> ld_core
+                                        ^       │ CODE[6:0] to ld_core
+ CODE_LD, CODE_IN[6:0], APC_EN, FAST, ──┘       └──> SAT_HI, SAT_LO, EOL
+ EOL_TH[6:0]
 ```
 
 ## 2. Pins
@@ -42,8 +43,11 @@ The pins of the top level (spice/rodapc.sp) are listed below.
 | PRE[3:0] | input | Pre-bias, 200 uA a step, 0 to 3.0 mA |
 | CODE_LD, CODE_IN[6:0] | input | Loads the counter with CODE_IN between bursts |
 | APC_EN | input | Loop enable, the code holds while it is low |
+| FAST | input | Fast start, a search in the first burst after reset or CODE_LD |
+| EOL_TH[6:0] | input | End-of-life threshold code, static while the loop runs |
 | CODE[6:0] | output | Modulation code, 80 uA a step |
 | SAT_HI, SAT_LO | output | Counter at 127 or at 0 |
+| EOL | output | End-of-life alarm |
 
 ## 3. Absolute maximum ratings
 
@@ -205,7 +209,11 @@ The hold is timed from the data edge and not from CLK, so only one gate between 
 
 BEN is asynchronous. The controller synchronises it in two WCLK flops and raises ARM one word after it sees BEN high, so no strobe falls inside the burst-enable on-time. Decisions pass a pipeline of four words before they reach the vote counter, and the pipeline is discarded when the synchronised BEN falls, so no decision taken after the laser turned off is counted. Every change of the code, a step or a load, waits for a WCLK edge at which both synchroniser stages read BEN low. In gaps of two words or more the step comes three word clocks after BEN falls. A gap of one word defers the step to the next gap, and the votes of both bursts add up into one step. CODE_LD and APC_EN are synchronised in the same way and act only between bursts. A reset clears APC_EN until the first gap, so the burst in which the reset is released takes no step.
 
-apc_ctrl is taken through the stock OpenROAD flow for sky130hd by flow/run.sh, with the word clock of 6.431 ns, a 5% derate, and the kit's ss_100C_1v60 and ff_n40C_1v95 libraries. FIRED and DEC must settle 2.4 ns before the sampling edge of WCLK, and ARM must settle 2.41 ns after the wclk pin, because the strobe gate reads it at the clock edge that ends the word. The routed block has 291 cells and 2808 um2 of cell area after synthesis (doc/notes/flow.md). Its slack and route violations are rows of section 5. With the routed netlist in place of the RTL, the closed-loop bench at tt (`make routed-cosim`) took the same code steps in the same bursts as with the RTL, with apc.settle_bursts of 5 and apc.setpoint_pct of -0.529% against -0.550%.
+EOL is updated at the word clock of the end-of-burst step, from the code that the burst ran at. It is asserted on the fourth consecutive burst at or above EOL_TH, counted from the burst after the first step down that follows a reset, a load, a search or a rise of APC_EN, and on the fourth consecutive burst at code 127 at any time, which covers an open MON pin. It is released on the fourth consecutive burst at or below EOL_TH - 2, and cleared at once by RST_N. Bursts are counted only while the loop is enabled, and a load or a search restarts the counts without changing EOL. EOL_TH is read at each step, so it must not change while the loop runs.
+
+FAST is synchronised like APC_EN and taken between bursts. With FAST high, a load sets the code to 64 in place of CODE_IN, and so does the first gap of five word clocks or more after reset release. The next burst then runs a successive approximation. After each group of eight decisions, read two words after they are sampled, the code steps by 32, 16, 8, 4, 2 and 1 in turn in the direction of the group's majority, one down for a majority above, and a tie of four against four holds the code. The three decisions after each step are discarded, two taken on the old code and one taken 3.2 ns after the change, before the DAC and the monitor have settled. With half the words strobed the six steps take about 118 words (944 bits) from BEN rising, and in the closed-loop run at tt the sixth step came 781 bits after BEN rose, so the first burst must be at least 1,024 bits long. A shorter burst leaves the code where the search stopped. The search burst takes no end-of-burst step, and from the next burst the loop steps once a burst. These are the only code changes while the synchronised BEN is high. With FAST low the code never changes inside a burst.
+
+apc_ctrl is taken through the stock OpenROAD flow for sky130hd by flow/run.sh, with the word clock of 6.431 ns, a 5% derate, and the kit's ss_100C_1v60 and ff_n40C_1v95 libraries. FIRED and DEC must settle 2.4 ns before the sampling edge of WCLK, and ARM must settle 2.41 ns after the wclk pin, because the strobe gate reads it at the clock edge that ends the word. The routed block has 543 cells and 4676 um2 of cell area after synthesis (doc/notes/flow.md). Its slack and route violations are rows of section 5. With the routed netlist of the block before the alarm and fast start, the closed-loop bench at tt (`make routed-cosim`) took the same code steps in the same bursts as with the RTL, with apc.settle_bursts of 5 and apc.setpoint_pct of -0.529% against -0.550%. The present netlist has not been co-simulated.
 
 The flops of strobe_gen are dynamic, so CLK must keep running while RST_N is high. A clock that stops inside a hold leaves TRACK low, and one that stops between holds leaves it high, in short runs at tt, ss_cold and ff_hot (doc/notes/strobe_gen.md section 7.6). The levels after 1 us and 20 us were recorded for the earlier strobe_gen only (section 5 of the same notes). No decision is counted either way, because WCLK stops with CLK.
 
@@ -215,7 +223,7 @@ IBIAS sets every bias of the transmitter through the mirrors of ld_bias and must
 
 IREF sets the one level. With a photodiode of responsivity R (A/W) on a laser of slope efficiency S (W/A) and threshold I_th, the loop settles where the monitor current of a one equals IREF, so the one level is I_th + IREF / (R S). With the model of section 4 (0.024 A/A) an IREF of 120 uA gives a one level of 6.0 mA. IREF must lie between 60 and 240 uA. Because the untrimmed spread is about 2.1 uA of threshold sigma (section 6), a reference near the top of the span gives the tightest set-point in percent.
 
-PRE sets the zero level, which the loop does not control. It should be chosen from the laser's threshold so that the zero level stays near threshold over temperature, which keeps the extinction ratio near 10 dB. The operating points of the specification are listed below.
+PRE sets the zero level, which the loop does not control. It should be chosen from the laser's threshold so that the zero level stays near threshold over temperature, which keeps the extinction ratio at 10 dB or more (section 8.1). The operating points of the specification are listed below.
 
 | I_ref | One level | PRE | Pre-bias | Modulation code | Modulation |
 |---|---|---|---|---|---|
@@ -225,6 +233,34 @@ PRE sets the zero level, which the loop does not control. It should be chosen fr
 | full scale | 13.16 mA | 15 | 3.0 mA | 127 | 10.16 mA |
 
 The counter steps one code a burst. At power-up CODE_IN should be loaded with CODE_LD to a code a few steps below the expected set-point, so that the loop settles within a few bursts without overshoot. APC_EN low holds the code. SAT_HI is raised at code 127, which is also where an open MON pin drives the code (doc/notes/apc_loop.md section 6), so SAT_HI should be read as a fault of the monitor or of the laser.
+
+### 8.1 Choice of PRE
+
+The loop sets the one level and PRE sets the zero level, so the extinction ratio is chosen with PRE. For the bench laser of section 4, whose threshold does not move with temperature, PRE = 5 + IREF / 60 uA, rounded down, keeps the extinction ratio at or above 10 dB over the whole reference span at every corner. At 240 uA it gives PRE 9, one step below the specification's operating point, which gives 9.87 dB at ff_hot. For another laser, PRE should be chosen from its threshold at its hottest, so that the light of the zero level stays at or below a tenth of the light of the one level.
+
+The extinction ratio below is eye.er_db of the eye bench, the ratio of the light at the one and zero levels, at the lowest code whose one level reaches 1 mA + IREF / 24 at each corner, which is where the loop settles, and at the PRE of the rule. The last column is one PRE step higher, at the fast corner, where the ratio is lowest.
+
+| IREF | PRE | Pre-bias | tt | ss_cold | ff_hot | ff_hot at PRE + 1 |
+|---|---|---|---|---|---|---|
+| 60 uA | 6 | 1.2 mA | 12.5 dB | 13.9 dB | 11.7 dB | 8.3 dB |
+| 120 uA | 7 | 1.4 mA | 11.8 dB | 12.5 dB | 11.3 dB | 9.5 dB |
+| 180 uA | 8 | 1.6 mA | 11.5 dB | 12.0 dB | 11.0 dB | 9.8 dB |
+| 240 uA | 9 | 1.8 mA | 11.4 dB | 11.8 dB | 10.7 dB | 9.8 dB |
+
+Between these points the ratio only rises, because the one level grows with IREF while PRE holds. At the PRE of the rule the laser-current edges stay within 45 ps (rise) and 100 ps (fall), and the eye-crossing jitter within 13 ps, at every corner. The runs are recorded in doc/notes/ld_bias.md section 7.
+
+### 8.2 End-of-life threshold
+
+As the laser ages its slope efficiency falls, and the loop raises the modulation code to keep the one level, so the code itself measures the laser's decline. EOL_TH should be set to the code of a new laser at the operating reference, taken at the temperature that gives the highest code, plus the rise of modulation current that the laser's data allows at end of life. It must lie at least two codes above that highest code, because the loop dithers by one code and the alarm needs four bursts in a row at or above EOL_TH. The settled codes of a new laser of section 4 in the model, from the model bench at each corner, are listed below with EOL_TH for an alarm at 1.5 times the modulation code of a new laser.
+
+| I_ref | tt | ss_cold | ff_hot | EOL_TH for 1.5 times |
+|---|---|---|---|---|
+| 60 uA | 26.5 | 27.5 | 25.5 | 42 |
+| 120 uA | 57.5 | 59.5 | 56.4 | 90 |
+| 180 uA | 88.4 | 92.5 | 86.5 | beyond 127 |
+| 240 uA | 119.5 | 124.5 | 116.4 | beyond 127 |
+
+The highest code comes at ss_cold, where the DAC's unit current is smallest. The laser model of section 4 does not change with temperature, so a real laser's own loss of slope when hot must be added from its data. Where 1.5 times the code of a new laser passes 127, as at 180 and 240 uA, the DAC runs out of range before that point, and EOL then asserts on the fourth burst at code 127 (SAT_HI). A lower reference, or a lower factor, keeps the alarm ahead of saturation. The record of an ageing laser in the model (doc/notes/model.md section 15.2) shows the code climbing and EOL asserting at the burst that the alarm's definition gives.
 
 ## 9. Layout of the output core
 

@@ -59,3 +59,20 @@ The target then runs the apc bench at tt with the routed netlist in d_cosim, thr
 | Routed netlist (build/routed/apc) | 53 54 55 56 57 56 57 56 | 5 | -0.529% | about 4.5 |
 
 The routed controller takes the same steps as the RTL in the same bursts. The set-point figures differ by 0.02%. The cause of that difference was not looked into. The whole target took 8.0 CPU minutes, of which the flow took 2.1 and the testbench 1.2.
+
+## 6. End-of-life alarm and fast start
+
+The alarm and fast start added the inputs FAST and EOL_TH[6:0] and the output EOL. FAST and EOL_TH join the asynchronous inputs of section 2 (one word at most, no hold check), because FAST enters a two-flop synchroniser and EOL_TH is static while the loop runs. EOL gets the 3.0 ns output delay of CODE, SAT_HI and SAT_LO. flow/routed_wrapper.v carries the new ports in the RTL's order.
+
+The runs are listed below, each made by `SIGNOFF_DIR=build/ctrl13/RUN bash flow/run.sh` on a scratch copy of rtl/ and flow/ in build/ctrl13/tree, except the last.
+
+| Run | RTL | Setup slack (slow, fast) | Hold slack (slow, fast) | Route violations | Worst setup path |
+|---|---|---|---|---|---|
+| flowtry | alarm judged on the code after the step | -0.395, +1.562 ns | +0.276, +0.090 ns | 0 | votes[12] to eol, through the step's increment and the comparator |
+| flowtry2 | the same code judged one word later from the code register | +0.178, +1.563 ns | +0.365, +0.125 ns | 0 | code[0] to high_bursts[0] |
+| flowtry3 | the code each burst ran at, judged at the step edge | +0.054, +1.558 ns | +0.316, +0.107 ns | 0 | ben_sync[1] to code[6] |
+| flow1 | as flowtry3, `signoff sim signoff/rodapc.toml flow --corner tt --out build/ctrl13/flow1` | +0.054, +1.558 ns | +0.316, +0.107 ns | 0 | ben_sync[1] to code[6] |
+
+The first run missed setup at the slow corner, and the alarm's definition was changed (apc_ctrl notes, section 8). In the last run the worst path starts at the BEN synchroniser and runs through the idle and priority logic of the code register and the search's step of 32 to 1 into code[6]. Its slack of +0.054 ns is thinner than the +0.261 ns of the block without the search, where ARM was the worst path. The flow run took 3.24 CPU minutes. The block has 543 cells and 4676 um2 of cell area after synthesis, against 291 cells and 2808 um2 before.
+
+The routed netlist has not been simulated again with the new ports (`make routed-cosim` was not run), so section 5 describes the block without the alarm and fast start.

@@ -2,7 +2,7 @@
 
 ## 1. Bias and predriver
 
-ld_bias mirrors the 20 uA IBIAS pin into every bias of the output stage. A 100 uA copy feeds a PMOS reference diode (PREF), and PMOS copies of it feed the DAC gate diode (VBD, 1.6 mA), the pre-bias diode (VBP, 0.8 mA), the predriver tail diode (VBN, 200 uA) and the level of the VBD diode's drain. VCAS, the gate of the 5 V cascodes of ld_core, comes from a native follower on VDDL whose gate is set by a replica of the output stack at 1/100 of the core current. ld_predrv is a two-stage resistor-loaded CML predriver whose second stage hangs from VH, a native follower set by a replica of switch and tail. The output stage as a whole is described in the notes of ld_core.
+ld_bias mirrors the 20 uA IBIAS pin into every bias of the output stage. A 100 uA copy feeds a PMOS reference diode (PREF), and PMOS copies of it feed the DAC gate diode (VBD, 2.4 mA), the pre-bias diode (VBP, 0.8 mA), the predriver tail diode (VBN, 200 uA) and the level of the VBD diode's drain. VCAS, the gate of the 5 V cascodes of ld_core, comes from a native follower on VDDL whose gate is set by a replica of the output stack at 1/100 of the core current. ld_predrv is a two-stage resistor-loaded CML predriver whose second stage hangs from VH, a native follower set by a replica of switch and tail. The output stage as a whole is described in the notes of ld_core.
 
 The devices whose matching sets a current are listed below with the way they are built.
 
@@ -10,7 +10,7 @@ The devices whose matching sets a current are listed below with the way they are
 |---|---|---|
 | IBIAS to PREF, 100 uA | XN0, XN1 | five repeated 6 um by 2 um units |
 | PMOS mirror from PREF | XP0, XPD, XPB, XPN, XPG | one multi-finger device per copy, 8 um fingers 1 um long |
-| VBD diode | XND, XNS | twenty repeated copies of the DAC unit (two 3 um fingers, 0.5 um long), four repeated series devices |
+| VBD diode | XND, XNS | thirty repeated copies of the DAC unit (two 3 um fingers, 0.5 um long), one series device of six 8 um fingers |
 | VBP diode | XNB | four repeated copies of the pre-bias unit |
 | VCAS sinks | XNC, XNF | m= (their matching is not judged) |
 
@@ -38,6 +38,8 @@ With XNF mended, ld_predrv reached 1.9815 V at ff_hot, on S1P (gate of XM2N) aga
 
 The highest voltage left at ff_hot is on the bit gates of ld_core, which this note does not cover: 2.032 V on ON of the bit 0 gate at the fall of BEN and 2.024 V on OFF at its rise, both for about 40 ps. These are the Miller kicks of the NAND and inverter at the 60 ps BEN edge, on nodes with a few fF of load, and they are largest for bit 0 because its bus switch is the smallest. With VDD at 1.98 V any such kick exceeds the figure. A trial with 2 fF of wire estimate on ON and OFF of every gate lowered the peak only to 2.024 V.
 
+The bit gates of ld_core are now built from 5 V devices (doc/notes/ld_core.md section 5), so no 1.8 V device sees the kicked nodes, and the rating row is met at every corner and crossing.
+
 ## 3. Multiplicity
 
 The kit's models scale threshold mismatch by the mult parameter, which m= on an instance does not set, so copies made with m= shared one draw at the sigma of a single copy. Every mirror that sets the DAC, pre-bias or predriver current now uses repeated instances or nf (section 1 lists them). ngspice selects the model bin from the total width of a device and not from its fingers, so a multi-finger device is used only where its total width lies in the bin of the unit it copies. For the PMOS mirror (8 um units, bin 7 to 1010 um at 1 um length) it does, and the copy ratios of nf and m= devices agree within 0.06% at tt, ss and ff in an operating point of the two. The NMOS units of 6 um would move from the 5 to 7 um bin, so they are repeated. The burst bench at tt took 38 s of CPU time with the multi-finger PMOS copies and 35 s with m=, while repeating every PMOS unit instead took 92 s, so the PMOS copies are not repeated.
@@ -62,4 +64,93 @@ The foot of the replica is a res_high_po carrying 100 uA mirrored from IBIAS, so
 
 With the faster monitor front end, an isolated one at 240 uA read high against a run of seven, by 0.89 codes at tt and 1.16 codes at ff_hot, against the 0.5 codes of the isolated_240 row. The pattern record (`make pattern-record`, benches/pattern.sp) traced it to the output stage. The data edges kick the cascode gate VCAS through the 600 um cascodes, and VCAS, held by 0.8 pF and the native follower XFC at 0.5 mA, stood 34 mV higher at the end of the isolated one than at the end of the run of seven. The laser cascode's source, and with it the pre-bias units that hang on it, followed, so the laser current itself was 1.2 uA of photocurrent higher at tt (1.7 uA at ff_hot). VBD, which the units' gate-drain capacitance kicks in the same way, added about a tenth of that.
 
-Three changes were run (doc/notes/mon_fe.md section 3.9 has the mon bench's figures). XCC at 60 um square (7.2 pF) alone left 0.6 codes at ff_hot. XCC, XCD and XCB all at 60 um square met the row, but burst.on_ns at ss_cold rose from 4.20 ns to 5.14 ns, because the 127 unit gates that connect to VBD at a burst start then recharge a node about four times larger. XCC at 60 um square with XFC at 1 mA (XNF now 50 copies of the IBIAS device) is kept: the pattern record gives 0.04 uA at tt, -0.55 uA at ss_cold and 0.28 uA at ff_hot, and the burst bench 4.42 ns at ss_cold and 2.43 ns at ff_hot. The follower's extra 0.5 mA comes from VDDL.
+Three changes were run (doc/notes/mon_fe.md section 3.9 has the mon bench's figures). XCC at 60 um square (7.2 pF) alone left 0.6 codes at ff_hot. XCC, XCD and XCB all at 60 um square met the row, but burst.on_ns at ss_cold rose from 4.20 ns to 5.14 ns, because the 127 unit gates that connect to VBD at a burst start then recharge a node about four times larger. XCC at 60 um square with XFC at 1 mA (XNF now 50 copies of the IBIAS device) is kept: the pattern record gives 0.04 uA at tt, -0.55 uA at ss_cold and 0.28 uA at ff_hot, and the burst bench 4.42 ns at ss_cold and 2.43 ns at ff_hot. The follower's extra 0.5 mA comes from VDDL. Section 6 later doubles both XCC and the follower's current.
+
+## 6. Burst start
+
+### 6.1 What sets it
+
+At a burst start the bit gates of ld_core connect the unit gate buses, held at 0 V between bursts, to VBD and VBP, and nodes A and B of the output stack fall by about 0.9 V and drag VCAS down through the cascode gates. The burst bench gave burst.on_ns of 4.42 ns at ss_cold, 2.47 ns at tt and 2.43 ns at ff_hot with the 1.8 V bit gates, and 3.07 ns, 2.53 ns and 2.27 ns once the bit gates were built from 5 V devices with a native bus switch (doc/notes/ld_core.md section 5), all with the core extracted.
+
+Copies of the bench's run deck, in which ideal buffers copied VBD, VBP or VCAS from an unloaded ld_bias to the core, showed what each output costs. The figures below are burst.on_ns in ns, with the 1.8 V bit gates except the last row.
+
+| Outputs buffered | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| none | 4.421 | 2.471 | 2.432 |
+| VBD | 3.439 | 1.289 | 1.244 |
+| VBP | 4.174 | | |
+| VCAS | 4.268 | | |
+| VBD, VBP and VCAS | 2.952 | 1.064 | 0.830 |
+| VBD, VBP and VCAS, 5 V bit gates | 1.888 | | |
+
+The restore of VBD sets most of the start at tt and ff_hot. With the 1.8 V bit gates the rest at ss_cold was the bus switch, an lvt device with about 0.73 V of gate over VBD, which the native switch of the 5 V bit gates removed. With any bias, the start at ss_cold cannot come below about 1.9 ns, which the bit gates' own delay and the bus switches set.
+
+### 6.2 Budget
+
+A zero-volt source in series with each output in a copy of the run deck gave the charge that the core takes from it between 4.9 ns and 15 ns (full scale, PRE 15, 5 V bit gates), the peak current and the deepest dip. The output resistance is the slope of each output against 20 uA (50 uA for VCAS) injected in an operating point with BEN high.
+
+| Output | Charge, tt / ss_cold / ff_hot | Peak current at tt | Dip, tt / ss_cold / ff_hot | Output resistance, tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| VBD | 1.32 / 1.58 / 1.06 pC | 2.70 mA | 194 / 187 / 181 mV | 89 / 80 / 107 ohm |
+| VBP | 0.38 / 0.46 / 0.30 pC | 0.83 mA | 88 / 77 / 88 mV | 151 / 139 / 164 ohm |
+| VCAS | 0.75 / 0.72 / 0.93 pC | 2.02 mA | 75 / 65 / 83 mV | 569 / 515 / 643 ohm |
+
+The VBD diode restores through its own 1/gm. With an estimated 1.6 pF of its own (the decoupling capacitor, the diode devices and the PMOS drains) and the 1.5 pF that the buses present at tt, its time constant is about 0.27 ns, and a dip of 194 mV needs about five of them (1.3 ns) to come within 1% of the unit current (1.4 mV). A unit's current moves about 0.7% a millivolt of its gate. VBP carries a quarter of the laser current, so its error counts a quarter as much. VCAS holds 7.2 pF and 2.7 pF of cascode gate behind 569 ohm, a time constant of 5.6 ns, and reaches the laser current through node A and the tail node. At ff_hot the current still crept up by 3.3% between 10 ns and 45 ns after BEN while A recovered. The budget for the change was the start at or below 2 ns at tt and ff_hot, from VBD at about half its output resistance and VCAS restored twice as fast.
+
+### 6.3 Attempts
+
+Each attempt ran the burst bench at the three corners, either through signoff on a scratch configuration (`signoff sim CONFIG burst --corner CORNER` on a copy of signoff/rodapc.toml whose schematics are the trial copies) or, while sizing, on copies of that bench's run deck with the trial ld_bias in place of the committed one. All figures below are with the 5 V bit gates and the extracted core. isolated_240 is the mon240 row at ss_cold, its worst corner, and the last column is the difference of VX between the ends of the isolated one and the run of seven in the pattern deck (benches/pattern.sp) at ss_cold, which follows that row (1.92 mV for 0.341 codes, 3.88 mV for 0.614 codes).
+
+| Attempt | VBD | VBP | VCAS | on_ns ss_cold / tt / ff_hot | isolated_240 at ss_cold | VX difference |
+|---|---|---|---|---|---|---|
+| committed | 1.6 mA | 0.8 mA | 1 mA, 7.2 pF | 3.068 / 2.530 / 2.267 | 0.341 | 1.92 mV |
+| 1 | 6.4 mA | 1.6 mA | 2 mA, 14.4 pF | 2.184 / 1.574 / 1.278 | 0.614 (0.136 at tt, 0 at ff_hot) | 3.88 mV |
+| 2 | 3.2 mA | 1.6 mA | 2 mA, 14.4 pF | 2.388 / 1.768 / 1.450 | not run | 3.23 mV |
+| 3 | 1.6 mA | 1.6 mA | 2 mA, 14.4 pF | 2.951 / 2.382 / 2.020 | not run | 1.81 mV |
+| kept | 2.4 mA | 0.8 mA | 2 mA, 14.4 pF | 2.635 / 2.034 / 1.693 | 0.342 | 2.11 mV |
+
+Attempt 1 met the budget but failed isolated_240 at ss_cold. The pattern deck with all three outputs buffered gave a VX difference of 3.73 mV at ss_cold, against 1.92 mV with the committed bias, so the monitor path misreads an isolated one by about 0.6 codes there on its own. The committed, softer VBD answers each data edge with a kick that outlasts the bit and offsets about half of that error. A stiffer VBD removes the offset (VBD at 6.4 mA alone gave 3.82 mV), a stronger VBP adds to the error (2.45 mV alone) and the stronger VCAS removes part of it (1.25 mV alone). The kept design takes as much VBD as leaves the row where it was. The error itself belongs to the monitor path, and once it is removed there VBD can be made as stiff as attempt 1.
+
+Two further changes were tried on attempt 1 at ss_cold. Decoupling VBD and VBP with 3.2 pF each slowed the start to 2.277 ns and 0.2 pF each gave 2.194 ns, so the 0.8 pF ones stay. Making VBP 3.2 mA gave 2.158 ns, VBD 9.6 mA with it 2.097 ns and VCAS at 3 mA on top 2.086 ns, so nothing in ld_bias brings ss_cold under 2 ns. A native follower from VDD onto VBD, its gate held on a 1.8 pF capacitor and biased by a native diode at 12.5 uA, gave 2.823 ns at ss_cold and 2.233 ns at tt (four times the diode's width) or 2.744 ns and 2.136 ns (eight times), but moved the one level at tt by +1.2% and +2.3%, most likely because the follower's drain sits about 0.6 V above the diode's, so it copies the diode's current high. It was not kept.
+
+With the 1.8 V bit gates, VBD at 6.4 mA with multi-finger diode devices, VBP at 1.6 mA and VCAS at 2 mA and 7.2 pF gave 3.272 ns at ss_cold, 1.373 ns at tt and 1.219 ns at ff_hot. Multi-finger diode devices of twenty units fall in the model bin of the merged units in the extracted core, while the single units of the committed diode share the bin of one unit. They moved the one level by -0.67% at ss_cold and +0.46% at ff_hot, so the kept design repeats single units.
+
+### 6.4 Results
+
+The kept design holds the one level at the end of the burst within 0.02% of the committed one (12.410 mA at tt against 12.408 mA, 12.064 mA against 12.064 mA at ss_cold, 12.779 mA against 12.778 mA at ff_hot, the mean over the last 2 ns before BEN falls). No device of ld_bias or ld_predrv exceeds VDD (burst.rating_v is 1.80 V at tt, 1.62 V at ss_cold and 1.98 V at ff_hot, on devices with a terminal at VDD, XRS in ld_bias and XM1P in ld_predrv with TXP high), the creep of the current at ff_hot between 10 ns and 45 ns after BEN falls from 3.3% to 1.5%, and the rating probes of the burst bench are unchanged, because no net was added. The output resistances are 59, 54 and 71 ohm for VBD and 285, 258 and 321 ohm for VCAS at tt, ss_cold and ff_hot.
+
+The start stays above 2 ns at ss_cold (2.635 ns) and tt (2.034 ns), and is 1.693 ns at ff_hot. It misses the budget of section 6.2 at tt by 0.034 ns, because VBD kept two thirds of its output resistance to hold isolated_240. The stretch row burst_on_stretch of 2 ns at every corner is therefore unmet at ss_cold and tt.
+
+The rows that see the bias were run once more with the kept design (`signoff sim CONFIG BENCH --corner CORNER` on the scratch configuration, and `signoff sim CROSSINGS burst --corner ...` on a copy of benches/crossings.toml that includes it). They are listed below against the same benches with the committed bias and the 5 V bit gates.
+
+| Row | Kept, tt / ss_cold / ff_hot | Committed, tt / ss_cold / ff_hot |
+|---|---|---|
+| burst_on, burst_on_cold | 2.034 / 2.635 / 1.693 ns | 2.530 / 3.068 / 2.267 ns |
+| burst_off | 0.743 / 1.213 / 0.541 ns | 0.743 / 1.214 / 0.540 ns |
+| off_current | 6.52 / 6.55 / 6.67 uA | 6.42 / 6.48 / 6.55 uA |
+| isolated_240 | 0.136 / 0.342 / 0.274 codes | 0.068 / 0.341 / 0.137 codes |
+| density, follow at tt | 0.219%, 0.055% | 0.219%, 0.110% (last CI run, 1.8 V bit gates) |
+| power at tt | 69.58 mW | 64.91 mW |
+
+The eye bench at iref 120 and 240 gave rise, fall and jitter of 33.00, 80.47 and 5.35 ps and 39.17, 67.87 and 0.82 ps at tt, 30.62, 81.72 and 8.17 ps and 37.95, 68.53 and 3.38 ps at ss_cold, and 37.34, 82.67 and 1.91 ps and 45.29, 70.87 and 5.12 ps at ff_hot. At the four crossings the burst start was 1.785 ns (slow_cold_high), 2.315 ns (fast_hot_low), 2.653 ns (slow_fast_passives) and 1.664 ns (fast_slow_passives), against 2.216, 3.088, 3.260 and 2.086 ns with the committed bias, with off_ua at most 7.01 uA and no device of ld_bias or ld_predrv above VDD. Power rises by 4.7 mW, 0.8 mA from VDD for VBD and 1 mA from VDDL for VCAS. The bias has eight more transistors and one more capacitor. Two burst runs at ff_hot took 7.0 s and 7.5 s of ngspice CPU time against 6.3 s and 7.1 s, and a signoff eye run at tt and iref 120 took 28.9 s against 27.7 s.
+
+### 6.5 Failures met
+
+Attempt 1 took VBD to 6.4 mA with diode devices of twenty units in 3 um fingers, which met the 2 ns budget at tt and ff_hot but moved isolated_240 at ss_cold from 0.341 to 0.614 codes. The cause, found with the pattern deck and buffered outputs, is the offset that the soft VBD gave the monitor's own error (section 6.3). VBD went back to 2.4 mA, which holds the row at 0.342 codes. The same diode devices moved the one level by -0.67% at ss_cold and +0.46% at ff_hot, because their width puts them in another model bin than a single unit, so the kept diode repeats single units.
+
+The first cut of the extinction ratio read the light at instants computed from the pattern alone, so a record that ended inside the judged period still gave a figure. Its test case (a record cut at bit 150) failed, and the measurement now fails when the record ends before the judged period.
+
+## 7. Extinction ratio and the choice of PRE
+
+The eye bench prints eye.er_db, the ratio of the bench laser's light at the one and zero levels, taken at the centres of the last bits of the longest runs of ones and of zeros in the judged period, where the edge figures take the current's levels. At the specification's operating point for 240 uA (code 113, PRE 10) it gives 10.29 dB at tt, 10.46 dB at ss_cold and 9.87 dB at ff_hot, below the 10 dB that a GPON ONU transmitter must reach, because the pre-bias and its leakage grow faster than the one level at the fast corner. At 120 uA (code 58, PRE 7) it gives 11.74, 12.21 and 11.46 dB (`signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=120,240`).
+
+The loop holds the one level at 1 mA + I_ref / 24 whatever PRE is, so PRE was chosen from eye runs at the loop's code. At each corner the code is the lowest whose one level reaches 1 mA + I_ref / 24, from the DAC record of the datasheet, and the run is `signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=IREF --at code=CODE --at pre=PRE`. The one levels of these runs lie within 4% of the nominal ones. At ff_hot they lie below them (the table gives them), where the loop's higher one level would give a higher ratio than the table's. PRE = 5 + I_ref / 60 uA, rounded down, gives at least 10.66 dB at every corner, and one step more misses 10 dB at ff_hot at each point. Between the points the ratio only grows, because the one level rises with I_ref while PRE holds.
+
+| I_ref | PRE | Code tt / ss_cold / ff_hot | One level at ff_hot | ER tt | ER ss_cold | ER ff_hot | ER ff_hot, PRE + 1 |
+|---|---|---|---|---|---|---|---|
+| 60 uA | 6 | 30 / 32 / 28 | 3.52 mA | 12.52 dB | 13.94 dB | 11.71 dB | 8.29 dB |
+| 120 uA | 7 | 59 / 62 / 55 | 5.94 mA | 11.81 dB | 12.47 dB | 11.26 dB | 9.46 dB |
+| 180 uA | 8 | 88 / 92 / 83 | 8.37 mA | 11.55 dB | 12.00 dB | 11.03 dB | 9.80 dB |
+| 240 uA | 9 | 117 / 123 / 111 | 10.66 mA | 11.36 dB | 11.76 dB | 10.66 dB | 9.77 dB |
+
+The edges and jitter hold at the chosen PRE. Over these twelve runs the worst rise is 44.4 ps (240 uA, ff_hot), the worst fall 99.8 ps (60 uA, ff_hot) and the worst jitter 12.3 ps (60 uA, ss_cold), against 200, 200 and 60 ps. The eye rows themselves stay at the specification's operating points.

@@ -283,3 +283,69 @@ The late hold of section 4, which moved the set-point by 4% at ss_cold between p
 - model.settle_bursts is 6 at ff_hot, at its limit, from the 120 uA reference.
 
 With the planted fault hold_cap_tenfold and 16 density bursts, the sparse pattern climbed from code 53 to 69 without stepping down, and the bench stopped with no figure, which would leave the fault uncaught. The density runs take 32 bursts again, and on the patched cells `signoff sim CONFIG model --corner tt` gave model.settle_bursts 7, model.density_pct 18.2% and model.threshold_err_ua 14.7 uA, so all three model rows fail with the fault. The bench took 3.9 CPU minutes with it.
+
+## 15. Fast start and the end-of-life alarm
+
+The model carries the ports FAST, EOL_TH[6:0] and EOL of apc_ctrl, and its DAC now follows the code whenever BEN is high, as the bit gates of ld_core do, so the steps of the search reach the light inside the burst. With FAST low the code changes only in gaps, so nothing else moved: the committed model and RTL and the present ones, run on the same parameters (build/ctrl13/model_tt), gave the same codes and one levels burst for burst in the four settling runs (build/ctrl13/cmp). The laser's slope is a variable of the model (slope_w_a, 0.3 W/A), which model_tb.sv moves in equal steps from burst to burst to +slope_end in the last. model_tb.sv takes +fast, +first (the length of the first burst) and +eol_th, prints EOL after each burst, and now pulls RST_N low after 10 ps, because the model holds WCLK low in reset and the controller is reset only by that edge.
+
+### 15.1 Rows
+
+The model bench runs fast start from codes 0 and 127 at 60, 120 and 240 uA, with a first burst of 1,024 PRBS7 bits and three bursts of 128 after it. The settled code of normal mode at each reference is the mean code from the first step down to the end of the bench's settling run there. The two rows of the project are listed below.
+
+| Row | Figure | Definition | Limit |
+|---|---|---|---|
+| model_fast_settle | model.fast_settle_bursts | Bursts until the code comes within one of the settled code of normal mode and stays there, worst of the six runs | at most 2 |
+| model_fast_setpoint | model.fast_setpoint_codes | Mean code from that burst on against the settled code of normal mode, worst of the six runs | at most 1 code |
+
+The figures below are from `signoff sim signoff/rodapc.toml model --corner CORNER --out build/ctrl13/model_CORNER`, with the cells of the tree (ld_core extracted as built at 07:40, see section 15.3). The six fast-start runs took 33 s of the bench's 234 s at tt.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model.fast_settle_bursts | 1 | 1 | 1 |
+| model.fast_setpoint_codes | 0.00 | 0.00 | 0.10 |
+| Codes from 0 and from 127 at 60 uA (before the first burst and after each) | 64 27 26 27 26 | 64 27 28 27 28 | 64 25 26 25 26 |
+| The same at 120 uA | 64 57 58 57 58 | 64 59 60 59 60 | 64 57 56 57 56 |
+| The same at 240 uA | 64 119 120 119 120 | 64 125 124 125 124 | 64 117 116 117 116 |
+| Settled code of normal mode at 60, 120 and 240 uA | 26.5, 57.5, 119.5 | 27.5, 59.5, 124.5 | 25.5, 56.4, 116.4 |
+| model.settle_bursts (60, 120, 180, 240 uA) | 6 (5, 5, 6, 5) | 5 (5, 5, 5, 5) | 6 (5, 6, 5, 6) |
+| model.density_pct | 0 | 0 | 0 |
+| model.threshold_err_ua | 0.399 | 0.786 | 0.288 |
+| CPU time of the bench | 234 s | 239 s | 254 s |
+
+The search ends within one code of the settled code in its own burst at every reference and corner, and runs from 0 and from 127 are alike, because the search starts from 64 whatever was loaded. The model has no settling of the DAC after a code change beyond the laser pole, so it cannot show whether the three samples discarded after each step are enough. The closed-loop run of the transistors (section 15.4) shows it at tt.
+
+### 15.2 Records
+
+model/records.py has two more records, each run once at every corner by the recipe's own command (`python3 model/records.py RECORD build/ctrl13/model_CORNER/spec/model/CORNER/model.params build/model_records/CORNER`), because `make model-records` stopped on an old folder (section 15.3).
+
+The ageing record runs 400 PRBS7 bursts at 120 uA from four codes below the set-point, with EOL_TH at 100, while the laser's slope falls in equal steps from 0.3 W/A in the first burst to 0.15 W/A in the last. It writes the code, the one level and EOL of every burst (model_ageing.csv), and the burst after which the alarm's definition asserts EOL, computed from the codes by measure/model.py, beside the burst after which the model's EOL rose (model_ageing_alarm.csv). The record fails when the two differ. The results are listed below.
+
+| Corner | Code at bursts 0, 20 and 399 | First burst at code 100 | EOL, predicted and asserted | One level from burst 20 on | CPU time |
+|---|---|---|---|---|---|
+| tt | 54, 58, 120 | 319 | after burst 326, after burst 326 | 117.9 to 121.6 uA | 214 s |
+| ss_cold | 56, 61, 123 | 302 | after burst 309, after burst 309 | 118.0 to 121.5 uA | 217 s |
+| ff_hot | 52, 58, 116 | 330 | after burst 337, after burst 337 | 118.3 to 121.9 uA | 224 s |
+
+The loop follows the falling slope one step at a time and holds the one level within about a code of monitor current (1.9 uA) of the reference. At tt the code first reached 100 at burst 319, then dithered between 99 and 100 up to burst 322 without raising the alarm, and EOL rose after burst 326, the fourth of 323 to 326 (codes 100, 101, 100, 101).
+
+The fast record runs fast start from codes 0 and 127 at every reference from 60 to 240 uA in steps of 20 uA, with a first burst of 1,024 bits and five bursts of 128, and compares the codes with the lowest code whose one level reaches the reference (model_fast.csv). At every reference and corner, from either start, the code after the first burst and after every later one was within one of that code, and the runs from 0 and from 127 gave the same codes. The record took 130, 128 and 127 s of CPU at tt, ss_cold and ff_hot.
+
+### 15.3 Design failures of this pass
+
+The first run of the record targets (`make model-records` for the new records) stopped at the model bench, because build/signoff/model_tt held files that signoff had not written, and make went on with the old parameter file in it, since the recipe ignores the bench's status so that a missed row still leaves its parameters. The records were stopped and run again from the parameters of build/ctrl13/model_CORNER. The recipe now removes the old folder before it runs the bench.
+
+The bench's figures at tt differ from those of section 12 (model.settle_bursts 6 against 5, model.density_pct 0 against 1.643), and model.threshold_err_ua at ss_cold is 0.786 against 0.439. The unit currents and the transistors' thresholds moved, not the model: build/extracted/ld_core.merged.spice was rebuilt at 07:40, after the parameters of section 12 were made, and the model on the same parameters behaves as before (section 15).
+
+### 15.4 Closed loop on transistors
+
+`make apc-fast` runs the apc bench at tt with FAST high and a load of code 0 (APC_FAST_START=1, build/signoff/apc_fast), with a first burst of 1,024 PRBS7 bits and two bursts of 128. It was run once, and took 392 s of CPU. The results are listed below.
+
+| Figure | Value |
+|---|---|
+| Lowest code that reaches 120 uA, from the DAC's operating points | 59 (76.55 uA a code) |
+| Codes inside the search burst | 64 32 48 56 60 58 57 |
+| Bit of the burst at which each step showed | 150, 278, 421, 549, 669, 781 |
+| Codes before the first burst and after each | 64 57 58 57 |
+| EOL (EOL_TH 100) | low |
+
+The six steps took 32 down, then 16, 8 and 4 up, then 2 and 1 down, and the search ended at bit 781 of 1,024, within one code of where the loop then dithered (57 and 58). The loop sits one to two codes below the lowest code from the operating points, as apc.setpoint_pct shows in normal mode. A normal-mode run with the same extraction was not made, so the transistors' set-point in fast start is compared with the model's and not with a transistor run.
