@@ -553,12 +553,14 @@ runs that cover them.
      - burst_on at ss_cold was 4.42 ns with the extracted core.
      - Lesser
      - The bus switch to VBD was the limit at ss_cold, and the native
-       switch of E6 removed it. VBD is driven at 2.4 mA and VCAS at
-       2 mA. burst_on is now 2.03, 2.64 and 1.69 ns at tt, ss_cold and
-       ff_hot. A stiffer VBD reached 1.57 ns at ss_cold but moved
-       isolated_240 past its limit, because the soft VBD had cancelled
-       part of the monitor path's own error, so the stretch goal of 2 ns
-       stays open at tt and ss_cold.
+       switch of E6 removed it: burst_on is now 2.53, 3.07 and 2.27 ns
+       at tt, ss_cold and ff_hot. A stiffer VBD and VCAS reached 1.57 ns
+       at ss_cold, and a milder pair 2.03, 2.64 and 1.69 ns, but each
+       moved isolated_240 past or to the edge of its limit at ss_cold or
+       at the fast, hot, low-supply crossing, because the soft bias had
+       cancelled part of the monitor path's own error. The bias stays as
+       it was, and the stretch goal of 2 ns stays open.
      - burst bench at every corner (rows burst_on, burst_on_cold and the
        stretch row burst_on_stretch) and at the four crossings
-       (doc/notes/ld_bias.md section 6).
+       (doc/notes/ld_bias.md section 6), and mon240 at the four
+       crossings.

@@ -32,23 +32,20 @@ XP0      PREF  PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11
 * DAC and pre-bias gates
 * ------------------------------------------------------------------
 
-* 2.4 mA into thirty DAC units, 2% above 24:1 for the drain
-* difference of the PMOS mirror, in thirds below the bin's width. The
-* branch restores the unit gates at a burst start through about 60 ohm
-* at tt, against 88 ohm at 1.6 mA.
-* A stiffer VBD starts the burst sooner but lets the isolated_240 row
-* pass 0.5 codes at ss_cold, because the soft VBD's answer to the data
-* edges offsets part of the monitor's own error for an isolated one.
-XPD_0    VBD   PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=520 l=1 nf=65 ad=76.56 as=76.56 pd=547.14 ps=547.14
-XPD_1    VBD   PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=520 l=1 nf=65 ad=76.56 as=76.56 pd=547.14 ps=547.14
-XPD_2    VBD   PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=520 l=1 nf=65 ad=76.56 as=76.56 pd=547.14 ps=547.14
+* 1.6 mA into twenty DAC units, 2% above 16:1 for the drain
+* difference of the PMOS mirror, in two halves below the bin's width
+XPD1     VBD   PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=520 l=1 nf=65 ad=76.56 as=76.56 pd=547.14 ps=547.14
+XPD2     VBD   PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=520 l=1 nf=65 ad=76.56 as=76.56 pd=547.14 ps=547.14
 
 * The diode's drain TD is held near the tail node T (about 0.33 V)
 * by a series device, so the units copy it at the same drain voltage.
 * Its gate VGD sits one matched Vgs above the drop of 100 uA in a
 * res_high_po, the same kind of drop that sets T in ld_predrv. The
 * diode devices are copies of the DAC unit, two 3 um fingers each.
-XNS      VBD   VGD   TD  VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+XNS_0    VBD   VGD   TD  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNS_1    VBD   VGD   TD  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNS_2    VBD   VGD   TD  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNS_3    VBD   VGD   TD  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XND_0    TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XND_1    TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XND_2    TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
@@ -69,16 +66,6 @@ XND_16   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1
 XND_17   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XND_18   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XND_19   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XND_20   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XND_21   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XND_22   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XND_23   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XND_24   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XND_25   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XND_26   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XND_27   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XND_28   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XND_29   TD    VBD   VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * drain level, at the series device's current density
 XPG      VGD   PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.60 pd=66.32 ps=82.90
@@ -132,22 +119,16 @@ XRT      TREP  VSS   VSS sky130_fd_pr__res_high_po w=0.69 l=9 m=1
 XCG      VCG   VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1
 
 * The burst start drags VCAS down through about 3 pF of cascode
-* gate, and every data edge kicks it, so a native follower at 2 mA
+* gate, and every data edge kicks it, so a native follower at 1 mA
 * drives it and not the 100 uA replica. A kick left for nanoseconds
 * moves the pre-bias units under the laser cascode, which reads as a
-* pattern in the light. The follower keeps the current density of
-* the 1 mA one, so VCAS stays where it was.
-XFC      VDDL  VCG   VCAS VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+* pattern in the light.
+XFC      VDDL  VCG   VCAS VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VCAS sits near 2.0 V, above the rating of the 1.8 V sink, so a 5 V
 * cascode from VDD holds the sink's drain near 0.9 V.
-XKF      VCAS  VDD   FSNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=90.4 ps=113.6
-XNF      FSNK  IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=100
-
-* 14.4 pF against the data-edge kick. A faster follower alone still
-* leaves the end of an isolated one above the end of a run of seven,
-* and more capacitance also shrinks the dip at a burst start.
-XCC_0    VCAS  VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60 m=1
-XCC_1    VCAS  VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60 m=1
+XKF      VCAS  VDD   FSNK VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=45.2 ps=68.8
+XNF      FSNK  IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=50
+XCC      VCAS  VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60 m=1    ; 7.2 pF against the data-edge kick
 
 .ends ld_bias

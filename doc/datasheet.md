@@ -236,18 +236,18 @@ The counter steps one code a burst. At power-up CODE_IN should be loaded with CO
 
 ### 8.1 Choice of PRE
 
-The loop sets the one level and PRE sets the zero level, so the extinction ratio is chosen with PRE. For the bench laser of section 4, whose threshold does not move with temperature, PRE = 5 + IREF / 60 uA, rounded down, keeps the extinction ratio at or above 10 dB over the whole reference span at every corner. At 240 uA it gives PRE 9, one step below the specification's operating point, which gives 9.87 dB at ff_hot. For another laser, PRE should be chosen from its threshold at its hottest, so that the light of the zero level stays at or below a tenth of the light of the one level.
+The loop sets the one level and PRE sets the zero level, so the extinction ratio is chosen with PRE. For the bench laser of section 4, whose threshold does not move with temperature, PRE = 5 + IREF / 60 uA, rounded down, keeps the extinction ratio at or above 10 dB over the whole reference span at every corner. At 240 uA it gives PRE 9, one step below the specification's operating point, which gives 9.83 dB at ff_hot. For another laser, PRE should be chosen from its threshold at its hottest, so that the light of the zero level stays at or below a tenth of the light of the one level.
 
 The extinction ratio below is eye.er_db of the eye bench, the ratio of the light at the one and zero levels, at the lowest code whose one level reaches 1 mA + IREF / 24 at each corner, which is where the loop settles, and at the PRE of the rule. The last column is one PRE step higher, at the fast corner, where the ratio is lowest.
 
 | IREF | PRE | Pre-bias | tt | ss_cold | ff_hot | ff_hot at PRE + 1 |
 |---|---|---|---|---|---|---|
-| 60 uA | 6 | 1.2 mA | 12.5 dB | 13.9 dB | 11.7 dB | 8.3 dB |
-| 120 uA | 7 | 1.4 mA | 11.8 dB | 12.5 dB | 11.3 dB | 9.5 dB |
-| 180 uA | 8 | 1.6 mA | 11.5 dB | 12.0 dB | 11.0 dB | 9.8 dB |
+| 60 uA | 6 | 1.2 mA | 12.5 dB | 14.0 dB | 11.7 dB | 8.7 dB |
+| 120 uA | 7 | 1.4 mA | 11.8 dB | 12.5 dB | 11.2 dB | 9.6 dB |
+| 180 uA | 8 | 1.6 mA | 11.5 dB | 12.0 dB | 11.0 dB | 9.9 dB |
 | 240 uA | 9 | 1.8 mA | 11.4 dB | 11.8 dB | 10.7 dB | 9.8 dB |
 
-Between these points the ratio only rises, because the one level grows with IREF while PRE holds. At the PRE of the rule the laser-current edges stay within 45 ps (rise) and 100 ps (fall), and the eye-crossing jitter within 13 ps, at every corner. The runs are recorded in doc/notes/ld_bias.md section 7.
+Between these points the ratio only rises, because the one level grows with IREF while PRE holds. At the PRE of the rule the laser-current edges stay within 45 ps (rise) and 101 ps (fall), and the eye-crossing jitter within 12 ps, at every corner. The runs are recorded in doc/notes/ld_bias.md section 7.
 
 ### 8.2 End-of-life threshold
 

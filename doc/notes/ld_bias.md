@@ -2,7 +2,7 @@
 
 ## 1. Bias and predriver
 
-ld_bias mirrors the 20 uA IBIAS pin into every bias of the output stage. A 100 uA copy feeds a PMOS reference diode (PREF), and PMOS copies of it feed the DAC gate diode (VBD, 2.4 mA), the pre-bias diode (VBP, 0.8 mA), the predriver tail diode (VBN, 200 uA) and the level of the VBD diode's drain. VCAS, the gate of the 5 V cascodes of ld_core, comes from a native follower on VDDL whose gate is set by a replica of the output stack at 1/100 of the core current. ld_predrv is a two-stage resistor-loaded CML predriver whose second stage hangs from VH, a native follower set by a replica of switch and tail. The output stage as a whole is described in the notes of ld_core.
+ld_bias mirrors the 20 uA IBIAS pin into every bias of the output stage. A 100 uA copy feeds a PMOS reference diode (PREF), and PMOS copies of it feed the DAC gate diode (VBD, 1.6 mA), the pre-bias diode (VBP, 0.8 mA), the predriver tail diode (VBN, 200 uA) and the level of the VBD diode's drain. VCAS, the gate of the 5 V cascodes of ld_core, comes from a native follower on VDDL whose gate is set by a replica of the output stack at 1/100 of the core current. ld_predrv is a two-stage resistor-loaded CML predriver whose second stage hangs from VH, a native follower set by a replica of switch and tail. The output stage as a whole is described in the notes of ld_core.
 
 The devices whose matching sets a current are listed below with the way they are built.
 
@@ -10,7 +10,7 @@ The devices whose matching sets a current are listed below with the way they are
 |---|---|---|
 | IBIAS to PREF, 100 uA | XN0, XN1 | five repeated 6 um by 2 um units |
 | PMOS mirror from PREF | XP0, XPD, XPB, XPN, XPG | one multi-finger device per copy, 8 um fingers 1 um long |
-| VBD diode | XND, XNS | thirty repeated copies of the DAC unit (two 3 um fingers, 0.5 um long), one series device of six 8 um fingers |
+| VBD diode | XND, XNS | twenty repeated copies of the DAC unit (two 3 um fingers, 0.5 um long), four repeated series devices |
 | VBP diode | XNB | four repeated copies of the pre-bias unit |
 | VCAS sinks | XNC, XNF | m= (their matching is not judged) |
 
@@ -64,7 +64,7 @@ The foot of the replica is a res_high_po carrying 100 uA mirrored from IBIAS, so
 
 With the faster monitor front end, an isolated one at 240 uA read high against a run of seven, by 0.89 codes at tt and 1.16 codes at ff_hot, against the 0.5 codes of the isolated_240 row. The pattern record (`make pattern-record`, benches/pattern.sp) traced it to the output stage. The data edges kick the cascode gate VCAS through the 600 um cascodes, and VCAS, held by 0.8 pF and the native follower XFC at 0.5 mA, stood 34 mV higher at the end of the isolated one than at the end of the run of seven. The laser cascode's source, and with it the pre-bias units that hang on it, followed, so the laser current itself was 1.2 uA of photocurrent higher at tt (1.7 uA at ff_hot). VBD, which the units' gate-drain capacitance kicks in the same way, added about a tenth of that.
 
-Three changes were run (doc/notes/mon_fe.md section 3.9 has the mon bench's figures). XCC at 60 um square (7.2 pF) alone left 0.6 codes at ff_hot. XCC, XCD and XCB all at 60 um square met the row, but burst.on_ns at ss_cold rose from 4.20 ns to 5.14 ns, because the 127 unit gates that connect to VBD at a burst start then recharge a node about four times larger. XCC at 60 um square with XFC at 1 mA (XNF now 50 copies of the IBIAS device) is kept: the pattern record gives 0.04 uA at tt, -0.55 uA at ss_cold and 0.28 uA at ff_hot, and the burst bench 4.42 ns at ss_cold and 2.43 ns at ff_hot. The follower's extra 0.5 mA comes from VDDL. Section 6 later doubles both XCC and the follower's current.
+Three changes were run (doc/notes/mon_fe.md section 3.9 has the mon bench's figures). XCC at 60 um square (7.2 pF) alone left 0.6 codes at ff_hot. XCC, XCD and XCB all at 60 um square met the row, but burst.on_ns at ss_cold rose from 4.20 ns to 5.14 ns, because the 127 unit gates that connect to VBD at a burst start then recharge a node about four times larger. XCC at 60 um square with XFC at 1 mA (XNF now 50 copies of the IBIAS device) is kept: the pattern record gives 0.04 uA at tt, -0.55 uA at ss_cold and 0.28 uA at ff_hot, and the burst bench 4.42 ns at ss_cold and 2.43 ns at ff_hot. The follower's extra 0.5 mA comes from VDDL. Section 6 tried doubling both XCC and the follower's current, which was not kept (section 6.6).
 
 ## 6. Burst start
 
@@ -117,7 +117,7 @@ With the 1.8 V bit gates, VBD at 6.4 mA with multi-finger diode devices, VBP at 
 
 ### 6.4 Results
 
-The kept design holds the one level at the end of the burst within 0.02% of the committed one (12.410 mA at tt against 12.408 mA, 12.064 mA against 12.064 mA at ss_cold, 12.779 mA against 12.778 mA at ff_hot, the mean over the last 2 ns before BEN falls). No device of ld_bias or ld_predrv exceeds VDD (burst.rating_v is 1.80 V at tt, 1.62 V at ss_cold and 1.98 V at ff_hot, on devices with a terminal at VDD, XRS in ld_bias and XM1P in ld_predrv with TXP high), the creep of the current at ff_hot between 10 ns and 45 ns after BEN falls from 3.3% to 1.5%, and the rating probes of the burst bench are unchanged, because no net was added. The output resistances are 59, 54 and 71 ohm for VBD and 285, 258 and 321 ohm for VCAS at tt, ss_cold and ff_hot.
+This section gives the design that was kept first, before the crossings of section 6.6 returned the bias to its committed form. The kept design holds the one level at the end of the burst within 0.02% of the committed one (12.410 mA at tt against 12.408 mA, 12.064 mA against 12.064 mA at ss_cold, 12.779 mA against 12.778 mA at ff_hot, the mean over the last 2 ns before BEN falls). No device of ld_bias or ld_predrv exceeds VDD (burst.rating_v is 1.80 V at tt, 1.62 V at ss_cold and 1.98 V at ff_hot, on devices with a terminal at VDD, XRS in ld_bias and XM1P in ld_predrv with TXP high), the creep of the current at ff_hot between 10 ns and 45 ns after BEN falls from 3.3% to 1.5%, and the rating probes of the burst bench are unchanged, because no net was added. The output resistances are 59, 54 and 71 ohm for VBD and 285, 258 and 321 ohm for VCAS at tt, ss_cold and ff_hot.
 
 The start stays above 2 ns at ss_cold (2.635 ns) and tt (2.034 ns), and is 1.693 ns at ff_hot. It misses the budget of section 6.2 at tt by 0.034 ns, because VBD kept two thirds of its output resistance to hold isolated_240. The stretch row burst_on_stretch of 2 ns at every corner is therefore unmet at ss_cold and tt.
 
@@ -140,17 +140,30 @@ Attempt 1 took VBD to 6.4 mA with diode devices of twenty units in 3 um fingers,
 
 The first cut of the extinction ratio read the light at instants computed from the pattern alone, so a record that ended inside the judged period still gave a figure. Its test case (a record cut at bit 150) failed, and the measurement now fails when the record ends before the judged period.
 
+### 6.6 Isolated one at the fast, hot, low-supply crossing
+
+The kept design of section 6.4 was then run at the four crossings with the other cells of the transmitter (`signoff sim benches/crossings.toml eye burst mon mon240 --corner slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives -j 8`). The mon240 bench gave isolated_240 of 0.685 codes at fast_hot_low, against the row's 0.5, where the committed bias with the 5 V bit gates gives 0.412 (`signoff sim CONFIG mon240 --corner fast_hot_low` on a scratch configuration with that bias). Two halves of the change were run there to find the cause.
+
+| Bias | isolated_240 at fast_hot_low | Worst of tt, ss_cold and ff_hot | Worst of the other crossings | burst_on, tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| Section 6.4 (VBD 2.4 mA, VCAS 2 mA and 14.4 pF) | 0.685 | 0.342 (ss_cold) | 0.342 (slow_cold_high) | 2.034 / 2.635 / 1.693 ns |
+| VBD 2.4 mA, VCAS 1 mA and 7.2 pF | 0.342 | 0.479 (ss_cold) | 0.478 (slow_cold_high) | 2.108 / 2.680 / 1.837 ns |
+| VCAS 2 mA and 14.4 pF alone | 0.684 | not run | not run | not run |
+| Committed (VBD 1.6 mA, VCAS 1 mA and 7.2 pF) | 0.412 | 0.341 (ss_cold) | 0.410 (slow_cold_high) | 2.530 / 3.068 / 2.267 ns |
+
+The stronger VCAS alone moves the isolated one past the row at fast_hot_low, and VBD at 2.4 mA alone leaves ss_cold one step of the bisection (0.068 codes) below the limit. The committed bias keeps the widest margin on the row at every corner and crossing, so it stays, and the burst start is what the 5 V bit gates gave it (doc/notes/ld_core.md section 5). The stretch row burst_on_stretch of 2 ns is therefore missed at every corner. As section 6.3 found, the monitor path's own error for an isolated one must be removed before VBD and VCAS can be made stiffer.
+
 ## 7. Extinction ratio and the choice of PRE
 
-The eye bench prints eye.er_db, the ratio of the bench laser's light at the one and zero levels, taken at the centres of the last bits of the longest runs of ones and of zeros in the judged period, where the edge figures take the current's levels. At the specification's operating point for 240 uA (code 113, PRE 10) it gives 10.29 dB at tt, 10.46 dB at ss_cold and 9.87 dB at ff_hot, below the 10 dB that a GPON ONU transmitter must reach, because the pre-bias and its leakage grow faster than the one level at the fast corner. At 120 uA (code 58, PRE 7) it gives 11.74, 12.21 and 11.46 dB (`signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=120,240`).
+The eye bench prints eye.er_db, the ratio of the bench laser's light at the one and zero levels, taken at the centres of the last bits of the longest runs of ones and of zeros in the judged period, where the edge figures take the current's levels. At the specification's operating point for 240 uA (code 113, PRE 10) it gave 10.29 dB at tt, 10.46 dB at ss_cold and 9.87 dB at ff_hot with the bias of section 6.4 (9.83 dB at ff_hot with the committed bias), below the 10 dB that a GPON ONU transmitter must reach, because the pre-bias and its leakage grow faster than the one level at the fast corner. At 120 uA (code 58, PRE 7) it gives 11.74, 12.21 and 11.46 dB (`signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=120,240`).
 
 The loop holds the one level at 1 mA + I_ref / 24 whatever PRE is, so PRE was chosen from eye runs at the loop's code. At each corner the code is the lowest whose one level reaches 1 mA + I_ref / 24, from the DAC record of the datasheet, and the run is `signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=IREF --at code=CODE --at pre=PRE`. The one levels of these runs lie within 4% of the nominal ones. At ff_hot they lie below them (the table gives them), where the loop's higher one level would give a higher ratio than the table's. PRE = 5 + I_ref / 60 uA, rounded down, gives at least 10.66 dB at every corner, and one step more misses 10 dB at ff_hot at each point. Between the points the ratio only grows, because the one level rises with I_ref while PRE holds.
 
 | I_ref | PRE | Code tt / ss_cold / ff_hot | One level at ff_hot | ER tt | ER ss_cold | ER ff_hot | ER ff_hot, PRE + 1 |
 |---|---|---|---|---|---|---|---|
-| 60 uA | 6 | 30 / 32 / 28 | 3.52 mA | 12.52 dB | 13.94 dB | 11.71 dB | 8.29 dB |
-| 120 uA | 7 | 59 / 62 / 55 | 5.94 mA | 11.81 dB | 12.47 dB | 11.26 dB | 9.46 dB |
-| 180 uA | 8 | 88 / 92 / 83 | 8.37 mA | 11.55 dB | 12.00 dB | 11.03 dB | 9.80 dB |
-| 240 uA | 9 | 117 / 123 / 111 | 10.66 mA | 11.36 dB | 11.76 dB | 10.66 dB | 9.77 dB |
+| 60 uA | 6 | 30 / 32 / 28 | 3.52 mA | 12.52 dB | 13.95 dB | 11.68 dB | 8.67 dB |
+| 120 uA | 7 | 59 / 62 / 55 | 5.94 mA | 11.81 dB | 12.48 dB | 11.24 dB | 9.57 dB |
+| 180 uA | 8 | 88 / 92 / 83 | 8.37 mA | 11.55 dB | 12.00 dB | 11.02 dB | 9.87 dB |
+| 240 uA | 9 | 117 / 123 / 111 | 10.66 mA | 11.36 dB | 11.76 dB | 10.66 dB | 9.83 dB |
 
-The edges and jitter hold at the chosen PRE. Over these twelve runs the worst rise is 44.4 ps (240 uA, ff_hot), the worst fall 99.8 ps (60 uA, ff_hot) and the worst jitter 12.3 ps (60 uA, ss_cold), against 200, 200 and 60 ps. The eye rows themselves stay at the specification's operating points.
+The table was run again with the committed bias of section 6.6, and the figures above are from those runs, each in its own folder (`signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=IREF --at code=CODE --at pre=PRE --out build/lead/er/CORNER_IREF_PRE`). They lie within 0.4 dB of the first runs with the bias of section 6.4. The edges and jitter hold at the chosen PRE. Over the twelve runs the worst rise is 44.6 ps (240 uA, ff_hot), the worst fall 100.4 ps (60 uA, ff_hot) and the worst jitter 11.5 ps (60 uA, ss_cold), against 200, 200 and 60 ps. The eye rows themselves stay at the specification's operating points.
