@@ -337,13 +337,15 @@ def settled_code(codes, least=3):
 def fast_settle_bursts(codes, settled):
     """Bursts until the code comes within one of the settled code and stays.
 
-    codes holds the code before the first burst and after each burst.
+    codes holds the code before the first burst and after each burst. A
+    run that ends away from the settled code gives one burst more than
+    it ran, because it settles later than any burst it holds.
     """
     if len(codes) < 2:
         raise MeasureError("a fast start needs the code after one burst at least")
     near = [abs(code - settled) <= 1 for code in codes]
     if not near[-1]:
-        raise MeasureError(f"the code ends {codes[-1]}, not within one of {settled:.2f}")
+        return len(codes)
     burst = len(codes) - 1
     while burst > 1 and near[burst - 1]:
         burst -= 1
@@ -352,10 +354,11 @@ def fast_settle_bursts(codes, settled):
 
 def fast_setpoint_codes(codes, settle, settled):
     """Mean code from the settling burst on against the settled code of
-    normal mode, in codes."""
-    if not 1 <= settle < len(codes):
+    normal mode, in codes. A run that never settled is judged by its last
+    code."""
+    if not 1 <= settle <= len(codes):
         raise MeasureError(f"burst {settle} is outside a run of {len(codes) - 1} bursts")
-    return abs(float(numpy.mean(codes[settle:])) - settled)
+    return abs(float(numpy.mean(codes[min(settle, len(codes) - 1):])) - settled)
 
 
 def density_pct(sparse_ua, dense_ua):

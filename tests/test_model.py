@@ -238,9 +238,15 @@ def test_fast_start_settles_at_the_burst_that_stays_within_one():
     assert model.fast_settle_bursts([64, 52, 57, 56], 56.5) == 2
 
 
-def test_fast_start_that_ends_away_or_has_no_burst_fails():
-    with pytest.raises(MeasureError):
-        model.fast_settle_bursts([64, 57, 56, 54], 56.5)
+def test_fast_start_that_ends_away_settles_after_the_run():
+    # three bursts, the last two codes away from 56.5 in either direction
+    assert model.fast_settle_bursts([64, 57, 56, 54], 56.5) == 4
+    assert model.fast_settle_bursts([64, 57, 56, 59], 56.5) == 4
+    assert model.fast_setpoint_codes([64, 57, 56, 54], 4, 56.5) == pytest.approx(2.5)
+    assert model.fast_setpoint_codes([64, 57, 56, 59], 4, 56.5) == pytest.approx(2.5)
+
+
+def test_fast_start_with_no_burst_fails():
     with pytest.raises(MeasureError):
         model.fast_settle_bursts([64], 56.5)
 
@@ -249,7 +255,9 @@ def test_fast_setpoint_is_taken_from_the_settling_burst_on():
     assert model.fast_setpoint_codes([64, 54, 57, 56, 57], 2, 55.5) == pytest.approx(1.1666667)
     assert model.fast_setpoint_codes([64, 54, 57, 56, 57], 2, 57.5) == pytest.approx(0.8333333)
     with pytest.raises(MeasureError):
-        model.fast_setpoint_codes([64, 57, 56], 3, 56.5)
+        model.fast_setpoint_codes([64, 57, 56], 4, 56.5)
+    with pytest.raises(MeasureError):
+        model.fast_setpoint_codes([64, 57, 56], 0, 56.5)
 
 
 def test_alarm_burst_counts_from_the_burst_after_the_first_step_down():

@@ -46,18 +46,18 @@ The figure below shows the blocks and the signals between them.
 
 ## 2. Results
 
-The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.md), and every row that simulates it (eye, mon, burst, power and apc) uses its extracted netlist, with capacitance only and parallel fingers merged. Every other block is a schematic with estimated wire loads. The model rows come from the real-number model (model/rodapc_model.sv), whose parameters the model bench takes from the transistors at the same corner, and the ctrl and flow rows from the controller's logic. The figures at the corners where a row is judged were printed by the whole `signoff run signoff/rodapc.toml` of `.ci/run`, which ended SIGNOFF OPEN with only the rating row of the project left open. Limits are the specification's. The datasheet (doc/datasheet.md) gives pins, ratings, timing, application information and the recorded characteristics.
+The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.md), and every row that simulates it (eye, mon, burst, power and apc) uses its extracted netlist, with capacitance only and parallel fingers merged. Every other block is a schematic with estimated wire loads. The model rows come from the real-number model (model/rodapc_model.sv), whose parameters the model bench takes from the transistors at the same corner, and the ctrl and flow rows from the controller's logic. The figures at the corners where a row is judged were printed by the whole `signoff run signoff/rodapc.toml` of `.ci/run`, which ended SIGNOFF OPEN with every row met and only the stretch row burst_on_stretch missed. Limits are the specification's. The datasheet (doc/datasheet.md) gives pins, ratings, timing, application information and the recorded characteristics.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | rise, fall, jitter | eye.* | 200 ps, 200 ps, 60 ps | met | met | met | met |
 | density, latch, apc_settle, apc_setpoint, burst_on, burst_off, off_current, power | as named | the specification's | met | met | met | met |
 | spread | thr.threshold_ua | sigma/mean at most 0.02667 | 0.0173 | | | met |
-| model_settle | model.settle_bursts | at most 6 | 5 | 5 | 6 | met |
-| model_density | model.density_pct | at most 4% | 1.64 | 0 | 0 | met |
-| model_agreement | model.threshold_err_ua | at most 1.92 uA | 0.399 | 0.439 | 0.463 | met |
+| model_settle | model.settle_bursts | at most 6 | 6 | 5 | 6 | met |
+| model_density | model.density_pct | at most 4% | 0 | 0 | 0 | met |
+| model_agreement | model.threshold_err_ua | at most 1.92 uA | 0.399 | 0.786 | 0.288 | met |
 | ctrl_bench, ctrl_reset | ctrl.failures, ctrl.unknowns | 0 | 0, 0 | | | met |
-| flow_setup, flow_hold, flow_route | flow.setup_slack_ns, flow.hold_slack_ns, flow.route_violations | at least 0 ns, at least 0 ns, 0 | +0.261 ns, +0.109 ns, 0 | | | met |
+| flow_setup, flow_hold, flow_route | flow.setup_slack_ns, flow.hold_slack_ns, flow.route_violations | at least 0 ns, at least 0 ns, 0 | +0.054 ns, +0.107 ns, 0 | | | met |
 
 The ctrl and flow rows are judged once, at tt, because the testbench is logic in Icarus and the flow script times the kit's slow and fast standard-cell corners itself (doc/notes/ctrl.md and doc/notes/flow.md). Four planted faults are caught in the same run. Two are circuit faults: prebias_ungated (the pre-bias gates of ld_core tied on, in schematic and layout alike) is caught by off_current, and hold_cap_tenfold (the hold capacitors of mon_latch ten times too large) moves the model's figures and is caught by model_density. The logic fault code_without_reset is caught by ctrl_reset, and the layout fault array_drain_band, in the drawn core's configuration, is caught by LVS.
 
@@ -71,16 +71,18 @@ The project adds rows of its own for cases found in the reviews (doc/design_revi
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| follow | mon.follow_pct | at most 4% | 0.11 | 0.11 | 0.22 | met |
-| isolated_240 | mon240.isolated_240_codes | at most 0.5 codes | 0.068 | 0.205 | 0.068 | met |
+| follow | mon.follow_pct | at most 4% | 0.11 | 0.11 | 0.16 | met |
+| isolated_240 | mon240.isolated_240_codes | at most 0.5 codes | 0.068 | 0.341 | 0.137 | met |
 | booster_margin | stability.booster_pm_deg | at least 45 degrees | 81.8 | 87.2 | 84.8 | met |
 | hold_margin | stability.hold_pm_deg | at least 45 degrees | 180 | 180 | 149.6 | met |
 | clamp_bias_margin | stability.clamp_bias_pm_deg | at least 45 degrees | 96.1 | 95.7 | 100.2 | met |
 | kick_vx, kick_vr | stability.kick_vx_ns, stability.kick_vr_ns | at most 2 ns | 0.68, 0.59 | 0.68, 0.65 | 0.77, 0.59 | met |
 | recovery | stability.recovery_ns | at most 1.6 ns | 0.73 | 0.83 | 0.63 | met |
-| rating | burst.rating_v | at most 1.98 V | 1.86 | 1.71 | 2.03 | open |
+| rating | burst.rating_v | at most 1.98 V | 1.80 | 1.62 | 1.98 | met |
+| model_fast_settle, model_fast_setpoint | model.fast_settle_bursts, model.fast_setpoint_codes | at most 2, at most 1 code | 1, 0.00 | 1, 0.00 | 1, 0.10 | met |
+| burst_on_stretch | burst.on_ns | at most 2 ns (stretch) | 2.53 | 3.07 | 2.27 | missed |
 
-The monitor path is a native common gate held still by a one-transistor booster, with 100 uA of standing current in its matched loads, native followers on matched sinks, and a StrongARM with an NMOS input pair. Its threshold-sigma budget was written before it was simulated (doc/notes/mon_fe.md section 2), and the 30 samples of the spread row gave 2.09 uA against the budget's 2.17 uA. The hold is timed from the data edge that ends the strobed one, and a following one holds half a bit later at its settled level, so the hold comes 49 to 61 ps before the laser's falling edge at every corner and crossing (doc/notes/strobe_gen.md section 7). The device rating row is open at ff_hot, where the bit-gate logic of ld_core kicks about 50 mV above its 1.98 V rail for 40 ps at the BEN edges (doc/notes/ld_bias.md section 2). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md. Open items, with their best figures, are listed in signoff/pending.
+The monitor path is a native common gate held still by a one-transistor booster, with 100 uA of standing current in its matched loads, native followers on matched sinks, and a StrongARM with an NMOS input pair. Its threshold-sigma budget was written before it was simulated (doc/notes/mon_fe.md section 2), and the 30 samples of the spread row gave 2.09 uA against the budget's 2.17 uA. The hold is timed from the data edge that ends the strobed one, and a following one holds half a bit later at its settled level, so the hold comes 49 to 61 ps before the laser's falling edge at every corner and crossing (doc/notes/strobe_gen.md section 7). The bit gates of ld_core, whose outputs the BEN edges kick above VDD, are built from 5 V devices, so the device rating row holds at every corner, at VDD itself at ff_hot (doc/notes/ld_core.md section 5). The controller carries an end-of-life alarm and a fast-start search in the first burst after a reset or a load (doc/notes/apc_ctrl.md). The burst start is 2.27 to 3.07 ns, and the stretch goal of 2 ns is open, because a stiffer bias moved isolated_240 past its limit at a crossing (doc/notes/ld_bias.md section 6). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md. Open items, with their best figures, are listed in signoff/pending.
 
 In the closed-loop runs the bench finds the lowest code whose one level reaches the reference from operating points of the DAC, loads the counter four codes below it, and runs seven bursts with the controller acting. The per-row figures of the run are in build/signoff/rodapc/spec/table.md after `make test`. The figure below shows the run at tt. It is drawn by `make plots` from the waveforms of that run.
 

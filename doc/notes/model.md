@@ -336,6 +336,8 @@ The first run of the record targets (`make model-records` for the new records) s
 
 The bench's figures at tt differ from those of section 12 (model.settle_bursts 6 against 5, model.density_pct 0 against 1.643), and model.threshold_err_ua at ss_cold is 0.786 against 0.439. The unit currents and the transistors' thresholds moved, not the model: build/extracted/ld_core.merged.spice was rebuilt at 07:40, after the parameters of section 12 were made, and the model on the same parameters behaves as before (section 15).
 
+The CI run on the first commit of this pass failed the faults check: with hold_cap_tenfold planted, the fast start at ff_hot ended at code 119 against a settled code of 117, three bursts after the search, and model.fast_settle_bursts stopped the bench instead of giving a figure, so no model row went from pass to fail. A fast start that ends away from the settled code now gives one burst more than it ran, and model.fast_setpoint_codes then takes its last code, so both rows fail with a figure. tests/test_model.py checks both directions of such a run. On the patched cells `signoff sim CONFIG model --corner ff_hot` then gave model.settle_bursts 7, model.density_pct 17.19%, model.threshold_err_ua 10.52 uA, model.fast_settle_bursts 5 and model.fast_setpoint_codes 2, each past its limit.
+
 ### 15.4 Closed loop on transistors
 
 `make apc-fast` runs the apc bench at tt with FAST high and a load of code 0 (APC_FAST_START=1, build/signoff/apc_fast), with a first burst of 1,024 PRBS7 bits and two bursts of 128. It was run once, and took 392 s of CPU. The results are listed below.
