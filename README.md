@@ -46,7 +46,7 @@ The figure below shows the blocks and the signals between them.
 
 ## 2. Results
 
-The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.md), and every row that simulates it (eye, mon, burst, power and apc) uses its extracted netlist, with capacitance only and parallel fingers merged. Every other block is a schematic with estimated wire loads. The model rows come from the real-number model (model/rodapc_model.sv), whose parameters the model bench takes from the transistors at the same corner, and the ctrl and flow rows from the controller's logic. The figures at the corners where a row is judged were printed by the whole `signoff run signoff/rodapc.toml` of `.ci/run`, which ended SIGNOFF OPEN with every row met and only the stretch row burst_on_stretch missed. Limits are the specification's. The datasheet (doc/datasheet.md) gives pins, ratings, timing, application information and the recorded characteristics.
+The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.md), and every row that simulates it (eye, mon, burst, power and apc) uses its extracted netlist, with capacitance only and parallel fingers merged. Every other block is a schematic with estimated wire loads. The model rows come from the real-number model (model/rodapc_model.sv), whose parameters the model bench takes from the transistors at the same corner, and the ctrl and flow rows from the controller's logic. The figures at the corners where a row is judged were printed by the whole `signoff run signoff/rodapc.toml` of `.ci/run`, which ended SIGNOFF PASS with every row met. The stretch row burst_on_stretch, which gates nothing, is missed and listed in signoff/pending. Limits are the specification's. The datasheet (doc/datasheet.md) gives pins, ratings, timing, application information and the recorded characteristics.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -110,13 +110,13 @@ The records below are made outside CI, and their results are kept in the notes n
 | `make dac-record` | Laser current at every code, at tt, ss_cold and ff_hot | doc/datasheet.md section 6 |
 | `make noise-record` | Input-referred noise of the monitor path at 60, 120 and 240 uA, at tt | doc/datasheet.md section 6 |
 | `make pattern-record` | Light and VX at the ends of an isolated one and a run of seven at 240 uA, at tt, ss_cold and ff_hot | doc/notes/ld_bias.md section 5 |
-| `make model-records` | Model records at each corner: a GPON-length burst, settling from codes 0 and 127, set-point against mark density and against the reference | doc/notes/model.md sections 4 and 13 |
+| `make model-records` | Model records at each corner: a GPON-length burst, settling from codes 0 and 127, set-point against mark density and against the reference, an ageing laser with the end-of-life alarm, and fast start | doc/notes/model.md sections 4, 13 and 15 |
 | `make apc-fast` | Closed loop at tt with FAST high from a load of code 0 | doc/notes/model.md section 15.4 |
 | `make ctrl-slips` | Each check of the controller testbench on a copy of the RTL with the slip it guards against | doc/notes/ctrl.md section 3 |
 | `make routed-cosim` | The flow afresh, then the controller testbench and the closed loop at tt with the routed netlist | doc/notes/flow.md section 5 |
 | `make layout-plot`, `make plots` | The figures of this page and of the datasheet | doc/datasheet.md |
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, with both configurations side by side) took 1,485 s of wall time on 8 cores, and 113.8 CPU-minutes (user plus system). The mon bench at ff_hot, which starts when the first model run ends, and the planted fault hold_cap_tenfold, whose three model runs share two jobs, set most of that time.
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, with both configurations side by side) took 1,067 s of wall time on 8 cores, and 85.5 CPU-minutes (user plus system).
 
 ## 4. Repository
 

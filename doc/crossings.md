@@ -11,31 +11,33 @@ Each block's shortest bench was run once, outside CI, at the four crossings of p
 | slow_fast_passives | ss | 1.62 V | 3.0 V | -20 C | low |
 | fast_slow_passives | ff | 1.98 V | 3.6 V | 85 C | high |
 
-The output stage was run with ld_core extracted, and every other block as a schematic with its wire estimates. The benches are eye (ld_predrv, ld_bias and ld_core), burst (the same three at the burst edges), core (the drawn core alone), latch (mon_latch and strobe_gen), thr (mon_fe with the latch) and mon (the whole monitor path behind two output stages).
+The output stage was run with ld_core extracted, and every other block as a schematic with its wire estimates. The benches are eye (ld_predrv, ld_bias and ld_core), burst (the same three at the burst edges), core (the drawn core alone), latch (mon_latch and strobe_gen), thr (mon_fe with the latch), and mon and mon240 (the whole monitor path behind the output stage at 120 uA and at 240 uA).
 
 ## 2. Output stage
 
-The eye and burst benches gave the figures below (`signoff sim benches/crossings.toml eye burst mon --corner CROSSINGS -j 4`, with VCAS of ld_bias held by 7.2 pF and a 1 mA follower). Every edge and jitter figure holds its row. The tail node at iref 240 falls below the DAC units' knee of about 0.22 V at slow_cold_high, fast_hot_low and slow_fast_passives, and the last is kept as the row tail_passive of benches/crossings.toml, which is open.
+The eye and burst benches gave the figures below (`signoff sim benches/crossings.toml eye burst mon mon240 --corner CROSSINGS -j 6`, with the bit gates of ld_core built from 5 V devices and the core drawn again). Every edge and jitter figure holds its row. The tail node at iref 240 falls below the DAC units' knee of about 0.22 V at slow_cold_high, fast_hot_low and slow_fast_passives, and the last is kept as the row tail_passive of benches/crossings.toml, which is open. The extinction ratio er_db is taken at the specification's operating points (PRE 7 at 120 uA and PRE 10 at 240 uA), and at 240 uA it falls to 9.99 dB at fast_hot_low, which the choice of PRE in the datasheet's application section avoids.
 
-| Crossing | iref | rise_ps | fall_ps | dj_ps | tail_v | vh_v | gate_edge_ps |
-|---|---|---|---|---|---|---|---|
-| slow_cold_high | 120 | 27.7 | 78.2 | 12.8 | 0.250 | 1.427 | 64.3 |
-| slow_cold_high | 240 | 32.4 | 64.6 | 6.0 | 0.166 | 1.427 | 67.1 |
-| fast_hot_low | 120 | 43.0 | 86.7 | 4.3 | 0.268 | 1.300 | 61.6 |
-| fast_hot_low | 240 | 51.7 | 76.0 | 9.9 | 0.198 | 1.300 | 62.9 |
-| slow_fast_passives | 120 | 36.8 | 80.3 | 1.8 | 0.178 | 1.256 | 63.1 |
-| slow_fast_passives | 240 | 45.8 | 68.7 | 5.3 | 0.125 | 1.256 | 64.1 |
-| fast_slow_passives | 120 | 31.6 | 84.6 | 9.1 | 0.357 | 1.492 | 65.9 |
-| fast_slow_passives | 240 | 36.7 | 70.7 | 1.2 | 0.263 | 1.491 | 69.3 |
+| Crossing | iref | rise_ps | fall_ps | dj_ps | tail_v | vh_v | gate_edge_ps | er_db |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 120 | 28.1 | 78.0 | 13.0 | 0.250 | 1.427 | 64.3 | 11.61 |
+| slow_cold_high | 240 | 32.5 | 64.6 | 6.1 | 0.166 | 1.427 | 67.0 | 10.29 |
+| fast_hot_low | 120 | 43.0 | 87.1 | 4.1 | 0.270 | 1.300 | 61.4 | 11.98 |
+| fast_hot_low | 240 | 51.7 | 76.0 | 9.8 | 0.199 | 1.300 | 62.9 | 9.99 |
+| slow_fast_passives | 120 | 36.4 | 80.5 | 1.3 | 0.178 | 1.256 | 63.0 | 12.53 |
+| slow_fast_passives | 240 | 45.3 | 68.8 | 4.5 | 0.125 | 1.256 | 64.1 | 10.34 |
+| fast_slow_passives | 120 | 32.1 | 85.2 | 9.6 | 0.361 | 1.491 | 65.8 | 11.24 |
+| fast_slow_passives | 240 | 37.0 | 70.9 | 0.9 | 0.264 | 1.491 | 69.3 | 10.15 |
 
-The burst bench in the same run gave the figures below. Burst timing and the off current hold their rows at every crossing. The device rating passes 1.98 V wherever VDD is 1.98 V, for the reason given in doc/notes/ld_bias.md section 2.3, and that row is open.
+The burst bench in the same run gave the figures below. Burst timing, the off current and the device rating hold their rows at every crossing. Where VDD is 1.98 V the rating figure is VDD itself, on the gate of the predriver's input device.
 
 | Crossing | on_ns | off_ns | off_ua | rating_v |
 |---|---|---|---|---|
-| slow_cold_high | 2.297 | 0.298 | 5.752 | 2.045 |
-| fast_hot_low | 2.850 | 0.329 | 6.551 | 1.674 |
-| slow_fast_passives | 4.458 | 0.472 | 6.010 | 1.706 |
-| fast_slow_passives | 2.343 | 0.235 | 6.432 | 2.030 |
+| slow_cold_high | 2.216 | 0.661 | 5.944 | 1.980 |
+| fast_hot_low | 3.088 | 0.825 | 6.898 | 1.620 |
+| slow_fast_passives | 3.260 | 1.248 | 6.512 | 1.620 |
+| fast_slow_passives | 2.086 | 0.530 | 6.633 | 1.980 |
+
+Before the bit gates were built from 5 V devices, rating_v was 2.045 and 2.030 V at slow_cold_high and fast_slow_passives, and on_ns was 4.458 ns at slow_fast_passives. A stiffer bias of the output stage that brought the burst start near 2 ns moved isolated_240 to 0.685 codes at fast_hot_low and was not kept (doc/notes/ld_bias.md section 6.6).
 
 The core bench of the drawn core (`signoff sim benches/core_crossings.toml core --corner NAME`) gave core.edge_ps of 65.5, 78.3, 65.7 and 73.5 ps in the order of the table of section 1, against 200 ps.
 
@@ -63,13 +65,13 @@ The stability bench of the same run gave the figures below, the worst over the p
 
 ## 5. Monitor path
 
-The mon bench of the same run gave the figures below, with TRACK and DEC loaded as the top level loads them. Every row holds at every crossing. The bisection closes to 0.068 codes at 240 uA, so isolated_240 reads in steps of that size, and at three crossings it sits one step below its limit of 0.5 codes.
+The mon and mon240 benches of the same run gave the figures below, with TRACK and DEC loaded as the top level loads them. Every row holds at every crossing. The bisection closes to 0.068 codes at 240 uA, so isolated_240 reads in steps of that size.
 
 | Crossing | density_pct | follow_pct | isolated_240_codes | iso_ua | run7_ua | vx_zeros_v |
 |---|---|---|---|---|---|---|
-| slow_cold_high | 0.44 | 0.11 | 0.479 | 119.39 | 119.92 | 1.473 |
-| fast_hot_low | 0.16 | 0.11 | 0.479 | 121.04 | 120.84 | 1.140 |
-| slow_fast_passives | 0.27 | 0.27 | 0.478 | 119.92 | 119.59 | 1.197 |
-| fast_slow_passives | 0.27 | 0.16 | 0.068 | 119.92 | 120.25 | 1.397 |
+| slow_cold_high | 0.44 | 0.11 | 0.410 | 119.39 | 119.92 | 1.473 |
+| fast_hot_low | 0.16 | 0.11 | 0.412 | 121.03 | 120.84 | 1.140 |
+| slow_fast_passives | 0.16 | 0.22 | 0.206 | 119.72 | 119.92 | 1.197 |
+| fast_slow_passives | 0.27 | 0.16 | 0.068 | 119.92 | 120.25 | 1.396 |
 
 Before the hold was timed from the data edge, the bench failed at slow_fast_passives because the hold came late there, and isolated_240 read 0.684 codes at slow_cold_high (design review, E9).

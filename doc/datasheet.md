@@ -88,39 +88,40 @@ The figures below were printed by the CI run recorded in the README (bash .ci/ru
 
 | Row | Condition | Minimum | Typical | Maximum | Limit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| apc_settle | whole transmitter on transistors, counter preset four codes low, bursts until the code first steps down | 4 | 4 | 4 | at most 6 | schematic with the extracted core | met |
-| apc_setpoint | whole transmitter on transistors, settled one-level monitor current against the 120 uA reference | -1.051 | -1.051 | -0.146 | at least -8 %, at most 8 % | schematic with the extracted core | met |
-| model_settle | model, worst over the reference span, from four codes low | 5 | 5 | 6 | at most 6 | model, parameters from the transistors | met |
-| model_density | model, settled set-point at mark density 1/8 against 7/8 | 0 | 1.643 | 1.643 | at most 4 % | model, parameters from the transistors | met |
-| model_agreement | model threshold against transistors, isolated ones and runs of seven at 120 uA | 0.399 | 0.399 | 0.463 | at most 1.92 uA | model, parameters from the transistors | met |
-| density | equivalent monitor current at the latch threshold, isolated ones against runs of seven, 120 uA reference | 0.164625 | 0.219153 | 0.219153 | at most 4 % | schematic with the extracted core | met |
-| density_stretch | isolated ones against runs of seven at typical | 0.219153 | 0.219153 | 0.219153 | at most 2 % | schematic with the extracted core | stretch, met |
+| apc_settle | whole transmitter on transistors, counter preset four codes low, bursts until the code first steps down | 5 | 5 | 5 | at most 6 | schematic with the extracted core | met |
+| apc_setpoint | whole transmitter on transistors, settled one-level monitor current against the 120 uA reference | -0.075 | 0.427 | 0.538 | at least -8 %, at most 8 % | schematic with the extracted core | met |
+| model_settle | model, worst over the reference span, from four codes low | 5 | 6 | 6 | at most 6 | model, parameters from the transistors | met |
+| model_density | model, settled set-point at mark density 1/8 against 7/8 | 0 | 0 | 0 | at most 4 % | model, parameters from the transistors | met |
+| model_agreement | model threshold against transistors, isolated ones and runs of seven at 120 uA | 0.288 | 0.399 | 0.786 | at most 1.92 uA | model, parameters from the transistors | met |
+| density | equivalent monitor current at the latch threshold, isolated ones against runs of seven, 120 uA reference | 0.21815 | 0.219477 | 0.383493 | at most 4 % | schematic with the extracted core | met |
+| density_stretch | isolated ones against runs of seven at typical | 0.219477 | 0.219477 | 0.219477 | at most 2 % | schematic with the extracted core | stretch, met |
 | latch | strobe to settled SR output with 2 mV overdrive, either polarity | 0.54423 | 0.65603 | 1.06239 | at most 1.6 ns | schematic | met |
 | spread (sigma/mean of 30 samples) | set-point spread at a 120 uA reference; 3 sigma of 8% is sigma/mean of 0.02667 | 0.017303 |  | 0.017303 | at most 0.026666 | schematic | met |
 | ctrl_bench | self-checking testbench around the model | 0 | 0 | 0 | at most 0 | logic | met |
 | ctrl_reset | outputs that are unknown after reset | 0 | 0 | 0 | at most 0 | logic | met |
-| flow_setup | worst setup slack at slow and fast corners, 5% derate | 0.2611 | 0.2611 | 0.2611 | at least 0 ns | logic | met |
-| flow_hold | worst hold slack at slow and fast corners, 5% derate | 0.1086 | 0.1086 | 0.1086 | at least 0 ns | logic | met |
+| flow_setup | worst setup slack at slow and fast corners, 5% derate | 0.0542 | 0.0542 | 0.0542 | at least 0 ns | logic | met |
+| flow_hold | worst hold slack at slow and fast corners, 5% derate | 0.1066 | 0.1066 | 0.1066 | at least 0 ns | logic | met |
 | flow_route | violations left by the detailed router | 0 | 0 | 0 | at most 0 | logic | met |
-| rise (iref=120) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 31.29 | 32.93 | 37.21 | at most 200 ps | schematic with the extracted core | met |
-| rise (iref=240) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 39.22 | 39.32 | 45.13 | at most 200 ps | schematic with the extracted core | met |
-| fall (iref=120) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 80.75 | 80.75 | 82.1 | at most 200 ps | schematic with the extracted core | met |
-| fall (iref=240) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 67.65 | 67.65 | 70.07 | at most 200 ps | schematic with the extracted core | met |
-| jitter (iref=120) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 1.19 | 4.78 | 8.98 | at most 60 ps | schematic with the extracted core | met |
-| jitter (iref=240) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 1.25 | 1.25 | 5.46 | at most 60 ps | schematic with the extracted core | met |
-| rise_stretch (iref=120) | 20-80% laser-current rise at typical, extracted output core | 32.93 | 32.93 | 32.93 | at most 150 ps | schematic with the extracted core | stretch, met |
-| rise_stretch (iref=240) | 20-80% laser-current rise at typical, extracted output core | 39.32 | 39.32 | 39.32 | at most 150 ps | schematic with the extracted core | stretch, met |
-| fall_stretch (iref=120) | 20-80% laser-current fall at typical, extracted output core | 80.75 | 80.75 | 80.75 | at most 150 ps | schematic with the extracted core | stretch, met |
-| fall_stretch (iref=240) | 20-80% laser-current fall at typical, extracted output core | 67.65 | 67.65 | 67.65 | at most 150 ps | schematic with the extracted core | stretch, met |
-| burst_on | burst-enable rise to laser current within 10% of its one level | 2.432 |  | 2.432 | at most 5 ns | schematic with the extracted core | met |
-| burst_off | burst-enable fall to laser current below 10% of its one level | 0.242 |  | 0.242 | at most 5 ns | schematic with the extracted core | met |
-| off_current | laser current between bursts | 6.349 |  | 6.349 | at most 50 uA | schematic with the extracted core | met |
-| power | both supplies, full-scale code with 3 mA pre-bias, PRBS7 | 64.9102 | 64.9102 | 64.9102 | at most 115 mW | schematic with the extracted core | met |
-| isolated_240 | isolated one against a run of seven at a 240 uA reference, in codes of 1.92 uA | 0.068351 | 0.0684641 | 0.204596 | at most 0.5 | schematic with the extracted core | met |
-| follow | a one followed by a one against a run of seven at a 120 uA reference, so a late hold shows | 0.109551 | 0.109551 | 0.21819 | at most 4 % | schematic with the extracted core | met |
-| rating | highest voltage between two terminals of any 1.8 V device of ld_bias, ld_predrv and ld_core, from before BEN rises to 20 ns after it falls | 1.706 | 1.86 | 2.03 | at most 1.98 V | schematic with the extracted core | open |
-| burst_on_cold | burst-enable rise to laser current within 10% of its one level, slow cold | 4.421 |  | 4.421 | at most 5 ns | schematic with the extracted core | stretch, met |
-| burst_off_cold | burst-enable fall to laser current below 10% of its one level, slow cold | 0.454 |  | 0.454 | at most 5 ns | schematic with the extracted core | stretch, met |
+| rise (iref=120) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 30.81 | 33.23 | 37.4 | at most 200 ps | schematic with the extracted core | met |
+| rise (iref=240) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 38.16 | 39.4 | 45.37 | at most 200 ps | schematic with the extracted core | met |
+| fall (iref=120) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 80.72 | 80.72 | 82.69 | at most 200 ps | schematic with the extracted core | met |
+| fall (iref=240) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 67.77 | 67.77 | 70.43 | at most 200 ps | schematic with the extracted core | met |
+| jitter (iref=120) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 1.5 | 4.86 | 7.62 | at most 60 ps | schematic with the extracted core | met |
+| jitter (iref=240) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 1.22 | 1.22 | 5.31 | at most 60 ps | schematic with the extracted core | met |
+| rise_stretch (iref=120) | 20-80% laser-current rise at typical, extracted output core | 33.23 | 33.23 | 33.23 | at most 150 ps | schematic with the extracted core | stretch, met |
+| rise_stretch (iref=240) | 20-80% laser-current rise at typical, extracted output core | 39.4 | 39.4 | 39.4 | at most 150 ps | schematic with the extracted core | stretch, met |
+| fall_stretch (iref=120) | 20-80% laser-current fall at typical, extracted output core | 80.72 | 80.72 | 80.72 | at most 150 ps | schematic with the extracted core | stretch, met |
+| fall_stretch (iref=240) | 20-80% laser-current fall at typical, extracted output core | 67.77 | 67.77 | 67.77 | at most 150 ps | schematic with the extracted core | stretch, met |
+| burst_on | burst-enable rise to laser current within 10% of its one level | 2.267 |  | 2.267 | at most 5 ns | schematic with the extracted core | met |
+| burst_off | burst-enable fall to laser current below 10% of its one level | 0.54 |  | 0.54 | at most 5 ns | schematic with the extracted core | met |
+| off_current | laser current between bursts | 6.552 |  | 6.552 | at most 50 uA | schematic with the extracted core | met |
+| power | both supplies, full-scale code with 3 mA pre-bias, PRBS7 | 64.909 | 64.909 | 64.909 | at most 115 mW | schematic with the extracted core | met |
+| isolated_240 | isolated one against a run of seven at a 240 uA reference, in codes of 1.92 uA | 0.0684395 | 0.0684395 | 0.341302 | at most 0.5 | schematic with the extracted core | met |
+| follow | a one followed by a one against a run of seven at a 120 uA reference, so a late hold shows | 0.109295 | 0.109763 | 0.163574 | at most 4 % | schematic with the extracted core | met |
+| rating | highest voltage between two terminals of any 1.8 V device of ld_bias, ld_predrv and ld_core, from before BEN rises to 20 ns after it falls | 1.62 | 1.8 | 1.98 | at most 1.98 V | schematic with the extracted core | met |
+| burst_on_cold | burst-enable rise to laser current within 10% of its one level, slow cold | 3.068 |  | 3.068 | at most 5 ns | schematic with the extracted core | stretch, met |
+| burst_off_cold | burst-enable fall to laser current below 10% of its one level, slow cold | 1.214 |  | 1.214 | at most 5 ns | schematic with the extracted core | stretch, met |
+| burst_on_stretch | burst-enable rise to laser current within 10% of its one level, stretch goal of 2 ns at every corner | 2.267 | 2.53 | 3.068 | at most 2 ns | schematic with the extracted core | stretch, missed |
 | booster_margin (iph=0) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 81.797 | 81.797 | 87.8962 | at least 45 deg | schematic | met |
 | booster_margin (iph=10u) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 82.1916 | 82.1916 | 87.1677 | at least 45 deg | schematic | met |
 | booster_margin (iph=300u) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 150.708 | 180 | 180 | at least 45 deg | schematic | met |
@@ -137,7 +138,9 @@ The figures below were printed by the CI run recorded in the README (bash .ci/ru
 | kick_vr (iph=10u) | the same kick, at VR | 0.587613 | 0.588557 | 0.652507 | at most 2 ns | schematic | met |
 | kick_vr (iph=300u) | the same kick, at VR | 0.287657 | 0.325762 | 0.354803 | at most 2 ns | schematic | met |
 | recovery (iph=10u) | a 300 uA one of one bit from the zero level, time until MON is within 1 mV and VX within 1 uA of their levels | 0.629484 | 0.734948 | 0.83424 | at most 1.6 ns | schematic | met |
-| edge | worse of the 20-80% laser-current rise and fall, PRBS7, code 127 with PRE 15, extracted ld_core driven by the predriver and bias | 63.56 | 63.56 | 66.28 | at most 200 ps | extracted core | met |
+| model_fast_settle | model, fast start from codes 0 and 127 at 60, 120 and 240 uA with a first burst of 1,024 bits, bursts until the code stays within one of the settled code of normal mode | 1 | 1 | 1 | at most 2 | model, parameters from the transistors | met |
+| model_fast_setpoint | model, settled code after fast start against the settled code of normal mode, worst of the same six runs | 0 | 0 | 0.1 | at most 1 codes | model, parameters from the transistors | met |
+| edge | worse of the 20-80% laser-current rise and fall, PRBS7, code 127 with PRE 15, extracted ld_core driven by the predriver and bias | 63.57 | 63.57 | 66.39 | at most 200 ps | extracted core | met |
 <!-- characteristics end -->
 
 The rows named isolated_240, follow and rating are the project's own, added where the design reviews found a case that the specification's rows do not reach. A stretch row gates nothing.
@@ -270,10 +273,11 @@ ld_core is drawn by layout/ld_core.py, a klayout.db script, and is 119.7 um by 2
 
 ## 10. Limitations
 
-The item below is open, with its best figure, and is listed in signoff/pending.
+The items below are open, with their best figures, and are listed in signoff/pending.
 
 | Item | Best figure | Record |
 |---|---|---|
 | Tail node at the slow-transistor, fast-passive crossing | 0.125 V against a knee of about 0.22 V | doc/notes/ld_bias.md section 4 |
+| Burst start within the stretch goal of 2 ns (burst_on_stretch) | 2.27 ns at ff_hot and 3.07 ns at ss_cold | doc/notes/ld_bias.md section 6 |
 
-The tail node of the output stage falls below the DAC units' knee at the crossing of slow transistors with fast passives at a 240 uA reference, because the foot of the VH replica is a resistor. The edge, jitter and monitor rows still hold there (doc/crossings.md).
+The burst start meets its limit of 5 ns at every corner and crossing, but a bias stiff enough for 2 ns moves the isolated one of the monitor past its row at the fast, hot, low-supply crossing. The tail node of the output stage falls below the DAC units' knee at the crossing of slow transistors with fast passives at a 240 uA reference, because the foot of the VH replica is a resistor. The edge, jitter and monitor rows still hold there (doc/crossings.md).
