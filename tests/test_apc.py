@@ -97,35 +97,23 @@ def test_flag_between_rails_or_outside_the_record_fails():
         apc.flags(time, [numpy.zeros_like(time)], 11e-9, VDD)
 
 
-def bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "benches" / "apc.py"
-    spec = importlib.util.spec_from_file_location("apc_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def test_input_fault_is_read_from_the_environment(monkeypatch):
-    module = bench()
+def test_input_fault_is_read_from_the_environment(monkeypatch, apc_bench):
     monkeypatch.delenv("APC_INPUT_FAULT", raising=False)
-    assert module.input_fault() is None
+    assert apc_bench.input_fault() is None
     monkeypatch.setenv("APC_INPUT_FAULT", "mon_open")
-    assert module.input_fault() == "mon_open"
+    assert apc_bench.input_fault() == "mon_open"
     monkeypatch.setenv("APC_INPUT_FAULT", "mon-open")
     with pytest.raises(MeasureError):
-        module.input_fault()
+        apc_bench.input_fault()
 
 
-def test_fault_decks_cut_only_their_own_input():
-    module = bench()
+def test_fault_decks_cut_only_their_own_input(apc_bench):
     env = {"header": "h", "netlist": "n", "vdd": "1.8", "vddl": "3.3", "dir": "."}
-    normal = module.loop_deck(env, 53)
+    normal = apc_bench.loop_deck(env, 53)
     assert "Iibias   0 ibias 20u" in normal and "xlaser   vddl out mon li pd laser" in normal
-    opened = module.loop_deck(env, 53, "mon_open")
+    opened = apc_bench.loop_deck(env, 53, "mon_open")
     assert "xlaser   vddl out vddl li pd laser" in opened and "Iibias" in opened
-    absent = module.loop_deck(env, 53, "ibias_absent")
+    absent = apc_bench.loop_deck(env, 53, "ibias_absent")
     assert "Iibias" not in absent and "xlaser   vddl out mon li pd laser" in absent
 
 
