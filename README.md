@@ -116,7 +116,7 @@ The records below are made outside CI, and their results are kept in the notes n
 | `make routed-cosim` | The flow afresh, then the controller testbench and the closed loop at tt with the routed netlist | doc/notes/flow.md section 5 |
 | `make layout-plot`, `make plots` | The figures of this page and of the datasheet | doc/datasheet.md |
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, with both configurations side by side) took 1,067 s of wall time on 8 cores, and 85.5 CPU-minutes (user plus system).
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, with both configurations side by side) took 1,042 s of wall time on 8 cores (17 min 22 s), and 83.9 CPU-minutes of user plus system time, against a budget of 30 minutes and 150 CPU-minutes.
 
 ## 4. Repository
 
