@@ -105,13 +105,13 @@ test: setup all
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-.PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent apc-fast spread-record dac-record \
-        noise-record pattern-record
+.PHONY: crossings stopped-clock apc-mon-open apc-ibias-absent apc-fast apc-240 spread-record \
+        dac-record noise-record pattern-record
 
 # Each block's shortest bench at the four crossings of the ranges. The
 # thr bench runs only with samples, so two are drawn where a row has samples.
 crossings: rtl layout
-	signoff sim benches/crossings.toml eye burst mon mon240 latch thr stability --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml eye burst mon mon240 latch thr stability reach --corner $(CROSSINGS) \
 		--samples 2 --out build/signoff/crossings
 	signoff sim benches/core_crossings.toml core --corner $(CROSSINGS) \
 		--out build/signoff/core_crossings
@@ -164,5 +164,16 @@ apc-fast: rtl layout
 		--out build/signoff/apc_fast
 	test $$(grep -cE '^(search_steps|search_code|final_code|eol) = [0-9]+$$' \
 		build/signoff/apc_fast/spec/apc/tt/command.log) -eq 4
+
+# Closed loop at 240 uA with PRE 9 at the two crossings with the least
+# reach of full scale. The code must settle below 127 with SAT_HI and EOL
+# low at the end of each run.
+apc-240: rtl layout
+	APC_REFERENCE_UA=240 signoff sim benches/crossings.toml apc \
+		--corner fast_hot_low,slow_fast_passives --samples 0 -j 2 --out build/signoff/apc_240
+	for corner in fast_hot_low slow_fast_passives; do \
+		test $$(grep -cE '^(sat_hi|eol) = 0$$' build/signoff/apc_240/spec/apc/$$corner/command.log) -eq 2 \
+			|| exit 1; \
+	done
 
 include model/model.mk flow/flow.mk

@@ -42,6 +42,14 @@ FAULT_PRESET = 123
 # set-point at every corner
 EOL_THRESHOLD = 100
 
+# The recorded runs at the top of the reference span outside CI, chosen
+# by APC_REFERENCE_UA=240, take PRE from the application rule
+# 5 + I_ref / 60 uA. Their end-of-life threshold is 127, above the
+# set-point code at every corner, so that only a saturated code raises EOL.
+HIGH_REFERENCE = 240e-6
+HIGH_PRE_CODE = 9
+HIGH_EOL_THRESHOLD = 127
+
 # Fast start, chosen by APC_FAST_START=1 outside CI: a load of code 0 with
 # FAST high, a first burst of 1,024 bits for the search, then two bursts
 # of the loop.
@@ -71,6 +79,16 @@ def input_fault():
     if fault and fault not in FAULTS:
         raise MeasureError(f"APC_INPUT_FAULT={fault} is none of {', '.join(FAULTS)}")
     return fault or None
+
+
+def operating_point():
+    """I_ref (A), PRE and EOL_TH of this run."""
+    value = os.environ.get("APC_REFERENCE_UA", "")
+    if value in ("", "120"):
+        return REFERENCE, PRE_CODE, EOL_THRESHOLD
+    if value == "240":
+        return HIGH_REFERENCE, HIGH_PRE_CODE, HIGH_EOL_THRESHOLD
+    raise MeasureError(f"APC_REFERENCE_UA={value} is neither 120 nor 240")
 
 
 def fast_start():
@@ -174,7 +192,7 @@ def simulate(folder, name, text):
 # ------------------------------------------------------------------
 # DAC currents at this corner
 # ------------------------------------------------------------------
-def dac_deck(env, codes):
+def dac_deck(env, codes, pre=PRE_CODE):
     vdd = float(env["vdd"])
     runs = []
     for code in codes:
@@ -200,10 +218,10 @@ Rtxn     txn_s txn 100
 Vben     ben_s 0 {{vdd}}
 Rben     ben_s ben 100
 {bit_sources('code', 0, apc.CODE_BITS, vdd)}
-{bit_sources('pre', PRE_CODE, 4, vdd)}
+{bit_sources('pre', pre, 4, vdd)}
 
-xbias    ibias vbd vbp vcas vbn ibm vdd vddl 0                       ld_bias
-xpredrv  txp txn swp swn vbn vdd vddl 0                              ld_predrv
+xbias    ibias vbd vbp vcas vbn ibm vh vdd vddl 0                    ld_bias
+xpredrv  txp txn swp swn vbn vh vdd vddl 0                           ld_predrv
 xcore    out swp swn code0 code1 code2 code3 code4 code5 code6
 +        pre0 pre1 pre2 pre3 ben vbd vbp vcas vdd vddl 0             ld_core
 xlaser   vddl out mon li pd laser
@@ -215,8 +233,8 @@ xlaser   vddl out mon li pd laser
 """
 
 
-def laser_currents(env, folder, codes):
-    log = simulate(folder, "dac", dac_deck(env, codes))
+def laser_currents(env, folder, codes, pre=PRE_CODE):
+    log = simulate(folder, "dac", dac_deck(env, codes, pre))
     found = {int(code): float(value)
              for code, value in re.findall(r"laser_current (\d+) (\S+)", log)}
     if sorted(found) != sorted(codes):
@@ -224,20 +242,20 @@ def laser_currents(env, folder, codes):
     return found
 
 
-def lowest_code(env, folder):
+def lowest_code(env, folder, reference=REFERENCE, pre=PRE_CODE):
     """Lowest code whose one-level monitor current reaches the reference.
 
     The DAC is not linear enough for its full-scale step alone to give the
     code, so the codes around that estimate are simulated one by one.
     """
-    target = THRESHOLD + REFERENCE / MONITOR_GAIN
-    ends = laser_currents(env, folder, [0, 127])
+    target = THRESHOLD + reference / MONITOR_GAIN
+    ends = laser_currents(env, folder, [0, 127], pre)
     step = (ends[127] - ends[0]) / 127
     if step <= 0:
         raise MeasureError("the DAC current does not grow with the code")
     estimate = math.ceil((target - ends[0]) / step)
     window = range(max(estimate - SEARCH_CODES, 1), min(estimate + SEARCH_CODES, 126) + 1)
-    near = laser_currents(env, folder, list(window))
+    near = laser_currents(env, folder, list(window), pre)
     reaching = [code for code in window if near[code] >= target]
     if not reaching or reaching[0] == window[0]:
         raise MeasureError(f"the lowest code is not bracketed near {estimate}: {near}")
@@ -247,8 +265,11 @@ def lowest_code(env, folder):
 # ------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------
-def loop_deck(env, preset, fault=None, fast_bursts=None):
-    """The closed-loop deck; fast_bursts names the fast-start run's stimulus file."""
+def loop_deck(env, preset, fault=None, fast_bursts=None,
+              point=(REFERENCE, PRE_CODE, EOL_THRESHOLD)):
+    """The closed-loop deck; fast_bursts names the fast-start run's stimulus
+    file, and point holds I_ref, PRE and EOL_TH."""
+    reference, pre, eol_threshold = point
     vdd = float(env["vdd"])
     bias = "" if fault == "ibias_absent" else "Iibias   0 ibias 20u"
     # An open MON pin leaves the photodiode shorted across VDDL.
@@ -279,7 +300,7 @@ def loop_deck(env, preset, fault=None, fast_bursts=None):
 Vdd      vdd   0 {{vdd}}
 Vddl     vddl  0 {{vddl}}
 {bias}
-Iiref    0 iref  {REFERENCE:g}
+Iiref    0 iref  {reference:g}
 Vrst     rst_s 0 pwl(0 0 1.45n 0 1.55n {{vdd}})
 Rrst     rst_s rst_n 100
 Vload    load_s 0 pwl(0 0 20n 0 20.1n {{vdd}} 40n {{vdd}} 40.1n 0)
@@ -289,8 +310,8 @@ Rapc     apc_s apc_en 100
 Vfast    fast_s 0 dc {vdd if fast_bursts else 0:g}
 Rfast    fast_s fast 100
 {bit_sources('code_in', preset, apc.CODE_BITS, vdd)}
-{bit_sources('eol_th', EOL_THRESHOLD, apc.CODE_BITS, vdd)}
-{bit_sources('pre', PRE_CODE, 4, vdd)}
+{bit_sources('eol_th', eol_threshold, apc.CODE_BITS, vdd)}
+{bit_sources('pre', pre, 4, vdd)}
 
 xdata    txd_p txd_n burst_data
 xenable  ben burst_enable
@@ -319,6 +340,8 @@ wrdata apc.txt {codes} v(pd) v(sat_hi) v(sat_lo) v(eol)
 def main():
     env = environment()
     fault = input_fault()
+    point = operating_point()
+    reference, pre, _ = point
     folder = pathlib.Path(env["dir"])
     (folder / ".spiceinit").write_text(SPICEINIT)
     program = controller()
@@ -333,7 +356,7 @@ def main():
     if fault:
         preset = FAULT_PRESET
     else:
-        lowest, step = lowest_code(env, folder)
+        lowest, step = lowest_code(env, folder, reference, pre)
         preset = FAST_PRESET if fast else lowest - PRESET_BELOW
         print(f"lsb_ua = {step * 1e6:.3f}")
         print(f"lowest_code = {lowest}")
@@ -343,7 +366,7 @@ def main():
     else:
         bursts = None
         data, enable = stimulus.bursts(stimulus.BURSTS)
-    simulate(folder, "loop", loop_deck(env, preset, fault, bursts))
+    simulate(folder, "loop", loop_deck(env, preset, fault, bursts, point))
     vdd = float(env["vdd"])
     names = [f"v(code{bit})" for bit in range(apc.CODE_BITS)]
     table = read(folder / "apc.txt", names + ["v(pd)", "v(sat_hi)", "v(sat_lo)", "v(eol)"])
@@ -375,10 +398,14 @@ def main():
         return
 
     settled, setpoint, history = apc.analyse(
-        table["time"], levels, table["v(pd)"], data, enable, vdd, REFERENCE)
+        table["time"], levels, table["v(pd)"], data, enable, vdd, reference)
+    end = table["time"][-1]
+    saturated, alarm = apc.flags(table["time"], [table["v(sat_hi)"], table["v(eol)"]], end, vdd)
     print("codes: " + " ".join(str(code) for code in history))
     print(f"settle_bursts = {settled}")
     print(f"setpoint_pct = {setpoint:.3f}")
+    print(f"sat_hi = {saturated}")
+    print(f"eol = {alarm}")
 
 
 if __name__ == "__main__":

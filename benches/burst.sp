@@ -65,8 +65,8 @@ RTXN txns txn 100
 * output stage and laser
 * ------------------------------------------------------------------
 
-XB ibias vbd vbp vcas vbn ibm vdd vddl 0 ld_bias
-XP txp txn swp swn vbn vdd vddl 0 ld_predrv
+XB ibias vbd vbp vcas vbn ibm vh vdd vddl 0 ld_bias
+XP txp txn swp swn vbn vh vdd vddl 0 ld_predrv
 XC out swp swn code0 code1 code2 code3 code4 code5 code6
 +  pre0 pre1 pre2 pre3 ben vbd vbp vcas vdd vddl 0 ld_core
 XLASER vddl out mon li pd laser gain=1
@@ -85,6 +85,7 @@ CWVBD vbd  0 50f
 CWVBP vbp  0 50f
 CWVCS vcas 0 50f
 CWVBN vbn  0 30f
+CWVH  vh   0 20f
 
 * ------------------------------------------------------------------
 * transient
@@ -94,7 +95,7 @@ CWVBN vbn  0 30f
 
 .control
 * rating probes, written by python3 -m measure.burst --write
-set rating_probes = ( v(ibias) v(ibm) v(swn) v(swp) v(txn) v(txp) v(vbd) v(vbn) v(vbp) v(vdd) v(xb.arep) v(xb.fsnk) v(xb.pref) v(xb.rg) v(xb.sink) v(xb.td) v(xb.trep) v(xb.vgd) v(xc.a) v(xc.b) v(xc.gd0) v(xc.gd1) v(xc.gd2) v(xc.gd3) v(xc.gd4) v(xc.gd5) v(xc.gd6) v(xc.gp0) v(xc.gp1) v(xc.gp2) v(xc.gp3) v(xc.t) v(xp.c1) v(xp.c2) v(xp.hrep) v(xp.rsnk) v(xp.s1n) v(xp.s1p) v(xp.trep) )
+set rating_probes = ( v(ibias) v(ibm) v(swn) v(swp) v(txn) v(txp) v(vbd) v(vbn) v(vbp) v(vdd) v(vh) v(xb.arep) v(xb.fsnk) v(xb.pref) v(xb.sink) v(xb.td) v(xb.trep) v(xc.a) v(xc.b) v(xc.gd0) v(xc.gd1) v(xc.gd2) v(xc.gd3) v(xc.gd4) v(xc.gd5) v(xc.gd6) v(xc.gp0) v(xc.gp1) v(xc.gp2) v(xc.gp3) v(xc.t) v(xp.c1) v(xp.c2) v(xp.hrep) v(xp.rsnk) v(xp.s1n) v(xp.s1p) v(xp.trep) )
 * end of rating probes
 save v(ben) v(li) $rating_probes
 run

@@ -36,8 +36,8 @@ XDATA txp txn prbs7_data
 * output stage and laser
 * ------------------------------------------------------------------
 
-XB ibias vbd vbp vcas vbn ibm vdd vddl 0 ld_bias
-XP txp txn swp swn vbn vdd vddl 0 ld_predrv
+XB ibias vbd vbp vcas vbn ibm vh vdd vddl 0 ld_bias
+XP txp txn swp swn vbn vh vdd vddl 0 ld_predrv
 XC out swp swn code0 code1 code2 code3 code4 code5 code6
 +  pre0 pre1 pre2 pre3 ben vbd vbp vcas vdd vddl 0 ld_core
 XLASER vddl out mon li pd laser gain=1
@@ -56,6 +56,7 @@ CWVBD vbd  0 50f
 CWVBP vbp  0 50f
 CWVCS vcas 0 50f
 CWVBN vbn  0 30f
+CWVH  vh   0 20f
 
 * ------------------------------------------------------------------
 * transient

@@ -65,8 +65,8 @@ XDATA txp txn prbs7_data
 * output stage and laser
 * ------------------------------------------------------------------
 
-XB ibias vbd vbp vcas vbn ibm vdd vddl 0 ld_bias
-XP txp txn swp swn vbn vdd vddl 0 ld_predrv
+XB ibias vbd vbp vcas vbn ibm vh vdd vddl 0 ld_bias
+XP txp txn swp swn vbn vh vdd vddl 0 ld_predrv
 XC out swp swn code0 code1 code2 code3 code4 code5 code6
 +  pre0 pre1 pre2 pre3 ben vbd vbp vcas vdd vddl 0 ld_core
 XLASER vddl out mon li pd laser gain=1
@@ -85,6 +85,7 @@ CWVBD vbd  0 50f
 CWVBP vbp  0 50f
 CWVCS vcas 0 50f
 CWVBN vbn  0 30f
+CWVH  vh   0 20f
 
 * ------------------------------------------------------------------
 * transient
@@ -96,7 +97,7 @@ CWVBN vbn  0 30f
 .tran 1p 209.4n 0 10p
 
 .control
-save v(li) v(xlaser.light) v(swp) v(swn) v(xp.vh) v(xc.t) v(xc.a)
+save v(li) v(xlaser.light) v(swp) v(swn) v(vh) v(xc.t) v(xc.a)
 run
 
 set wr_singlescale
@@ -107,7 +108,7 @@ wrdata eye.txt v(li) v(xlaser.light)
 let tnow   = time
 let lione  = v(li) gt 0.5 * (vecmax(v(li)) + vecmin(v(li)))
 let valid  = lione * (tnow gt 10n)
-let vh_on  = v(xp.vh) * valid + 9 * (1 - valid)
+let vh_on  = v(vh) * valid + 9 * (1 - valid)
 let t_on   = v(xc.t)  * valid + 9 * (1 - valid)
 let a_on   = v(xc.a)  * valid + 9 * (1 - valid)
 let vh_v      = vecmin(vh_on)

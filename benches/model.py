@@ -93,8 +93,9 @@ def clock_edge(index):
 # ------------------------------------------------------------------
 def monitor_bias(name=""):
     """ld_bias sinks 20 uA from IBM, as in the transmitter."""
-    return f"""Ibias{name}   vdd   ibias{name} 20u
-Xbias{name}   ibias{name} vbd{name} vbp{name} vcas{name} vbn{name} ibm{name} vdd vddl 0 ld_bias
+    return f"""* VH tied to VDD, because only IBM of this ld_bias is used
+Ibias{name}   vdd   ibias{name} 20u
+Xbias{name}   ibias{name} vbd{name} vbp{name} vcas{name} vbn{name} ibm{name} vdd vdd vddl 0 ld_bias
 Cibm{name}    ibm{name} 0 20f"""
 
 

@@ -100,8 +100,8 @@ def output_stage(stage):
     return f"""* code {code}, pre-bias {pre}
 {bit_sources(stage, code, pre)}
 Ibias_{stage}  vdd  ibias_{stage}  20u
-Xbias_{stage}  ibias_{stage} vbd_{stage} vbp_{stage} vcas_{stage} vbn_{stage} ibm_{stage} vdd vddl 0 ld_bias
-Xpredrv_{stage}  txp txn swp_{stage} swn_{stage} vbn_{stage} vdd vddl 0 ld_predrv
+Xbias_{stage}  ibias_{stage} vbd_{stage} vbp_{stage} vcas_{stage} vbn_{stage} ibm_{stage} vh_{stage} vdd vddl 0 ld_bias
+Xpredrv_{stage}  txp txn swp_{stage} swn_{stage} vbn_{stage} vh_{stage} vdd vddl 0 ld_predrv
 Xcore_{stage}  out_{stage} swp_{stage} swn_{stage} {codes}
 +  {pres} ben vbd_{stage} vbp_{stage} vcas_{stage} vdd vddl 0 ld_core
 Xlaser_{stage}  vddl out_{stage} vddl li_{stage} pd_{stage} laser gain=1
@@ -115,6 +115,7 @@ Cvbd_{stage}  vbd_{stage}   0  50f
 Cvbp_{stage}  vbp_{stage}   0  50f
 Cvcas_{stage} vcas_{stage}  0  50f
 Cvbn_{stage}  vbn_{stage}   0  30f
+Cvh_{stage}   vh_{stage}    0  20f
 """
 
 
@@ -124,7 +125,7 @@ G{copy}       vddl  mon{copy}   pd_{stage} 0 {{g{copy}}}
 C{copy}       mon{copy}   vddl  0.3p
 Iref{copy}    vdd   iref{copy}  {reference}
 Ibias{copy}   vdd   ibias{copy} 20u
-Xbias{copy}   ibias{copy} vbd{copy} vbp{copy} vcas{copy} vbn{copy} ibm{copy} vdd vddl 0 ld_bias
+Xbias{copy}   ibias{copy} vbd{copy} vbp{copy} vcas{copy} vbn{copy} ibm{copy} vdd vdd vddl 0 ld_bias
 Xfront{copy}  mon{copy} iref{copy} ibm{copy} vx{copy} vr{copy} vdd 0 mon_fe
 Xlatch{copy}  vx{copy} vr{copy} track{copy} dec{copy} vdd 0 mon_latch
 Xstrobe{copy} clk txp txn arm rst_{group} track{copy} wclk{copy} fired{copy} vdd 0 strobe_gen
@@ -359,8 +360,9 @@ Rben    bens    ben     100
 * ------------------------------------------------------------------
 * Each copy has its own photodiode, a gain on its laser's photocurrent
 * with the photodiode's 0.3 pF, its own reference, its own ld_bias for
-* the 20 uA sink on IBM as in the transmitter, and its own strobe_gen,
-* so that TRACK carries one latch.
+* the 20 uA sink on IBM as in the transmitter (its VH tied to VDD,
+* because only IBM is used), and its own strobe_gen, so that TRACK
+* carries one latch.
 .param {gains}
 
 {copies}

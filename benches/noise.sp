@@ -25,7 +25,9 @@ Ibias   vdd     ibias   20u
 * ------------------------------------------------------------------
 * Monitor path, track switches closed
 * ------------------------------------------------------------------
-Xbias   ibias vbd vbp vcas vbn ibm vdd vddl 0 ld_bias
+* No predriver drives VH here, so the gate of the VBD diode's series
+* device is tied to VDD. Only IBM of this ld_bias is used.
+Xbias   ibias vbd vbp vcas vbn ibm vdd vdd vddl 0 ld_bias
 Xfront  mon iref ibm vx vr vdd 0 mon_fe
 Xlatch  vx vr track dec vdd 0 mon_latch
 

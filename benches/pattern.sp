@@ -48,8 +48,8 @@ Rpre2_2  pre2s_2  pre2_2  100
 Vpre3_2  pre3s_2  0  {vdd}
 Rpre3_2  pre3s_2  pre3_2  100
 Ibias_2  vdd  ibias_2  20u
-Xbias_2  ibias_2 vbd_2 vbp_2 vcas_2 vbn_2 ibm_2 vdd vddl 0 ld_bias
-Xpredrv_2  txp txn swp_2 swn_2 vbn_2 vdd vddl 0 ld_predrv
+Xbias_2  ibias_2 vbd_2 vbp_2 vcas_2 vbn_2 ibm_2 vh_2 vdd vddl 0 ld_bias
+Xpredrv_2  txp txn swp_2 swn_2 vbn_2 vh_2 vdd vddl 0 ld_predrv
 Xcore_2  out_2 swp_2 swn_2 code0_2 code1_2 code2_2 code3_2 code4_2 code5_2 code6_2
 +  pre0_2 pre1_2 pre2_2 pre3_2 ben vbd_2 vbp_2 vcas_2 vdd vddl 0 ld_core
 Xlaser_2  vddl out_2 vddl li_2 pd_2 laser gain=1
@@ -63,6 +63,7 @@ Cvbd_2  vbd_2   0  50f
 Cvbp_2  vbp_2   0  50f
 Cvcas_2 vcas_2  0  50f
 Cvbn_2  vbn_2   0  30f
+Cvh_2   vh_2    0  20f
 
 * monitor copy, its one level set to the reference by the gain g
 .param g=1
@@ -70,7 +71,9 @@ Gm      vddl    mon     pd_2 0 {g}
 Cm      mon     vddl    0.3p
 Iref    vdd     iref    240u
 Ibias   vdd     ibias   20u
-Xbias   ibias vbdm vbpm vcasm vbnm ibm vdd vddl 0 ld_bias
+* No predriver drives VH here, so the gate of the VBD diode's series
+* device is tied to VDD. Only IBM of this ld_bias is used.
+Xbias   ibias vbdm vbpm vcasm vbnm ibm vdd vdd vddl 0 ld_bias
 Xfront  mon iref ibm vx vr vdd 0 mon_fe
 Xlatch  vx vr track dec vdd 0 mon_latch
 Vtrack  tracks  0       {vdd}

@@ -31,7 +31,9 @@ Ione    vddl    mon     pwl(0 0 2n 0 2.06n {one} 2.864n {one} 2.924n 0)
 * ------------------------------------------------------------------
 * Monitor path, track switches closed
 * ------------------------------------------------------------------
-Xbias   ibias vbd vbp vcas vbn ibm vdd vddl 0 ld_bias
+* No predriver drives VH here, so the gate of the VBD diode's series
+* device is tied to VDD. Only IBM of this ld_bias is used.
+Xbias   ibias vbd vbp vcas vbn ibm vdd vdd vddl 0 ld_bias
 Xfront  mon iref ibm vx vr vdd 0 mon_fe
 Xlatch  vx vr track dec vdd 0 mon_latch
 

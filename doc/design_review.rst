@@ -564,3 +564,26 @@ runs that cover them.
        stretch row burst_on_stretch) and at the four crossings
        (doc/notes/ld_bias.md section 6), and mon240 at the four
        crossings.
+
+8. Reach of full scale
+======================
+
+One case found against the landed output stage is listed below with its
+fix (doc/notes/ld_bias.md section 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - Code 127 at PRE 9 fell short of 240 uA at two crossings and in 10
+       of 30 ss_cold samples.
+     - Blocks 240 uA
+     - VBD diode's drain follows T through a switch copy on VH; longer
+       IBIAS units.
+     - reach bench (reach_240, reach_240_mismatch).

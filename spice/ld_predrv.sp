@@ -2,7 +2,7 @@
 * ld_predrv.sp  two-stage CML predriver of the switch pair
 * ------------------------------------------------------------------
 
-.subckt ld_predrv TXD_P TXD_N SWP SWN VBN VDD VDDL VSS
+.subckt ld_predrv TXD_P TXD_N SWP SWN VBN VH VDD VDDL VSS
 
 * ------------------------------------------------------------------
 * stage 1, 2 mA into 300 ohm
@@ -43,6 +43,8 @@ XT2  C2  VBN VSS VSS sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=22 ad=31.9 as=31.9 p
 * about 0.8 V from a 1.62 V supply. Its gate comes from a replica
 * of switch and follower over the tail drop, so VH follows the
 * switch threshold and not VDD, to keep the off switch off at ff_hot.
+* VH also leaves the block for the gate of the switch copy that holds
+* the VBD diode's drain in ld_bias.
 XFH  VDD VHG VH VSS sky130_fd_pr__nfet_03v3_nvt w=200 l=0.5 nf=20 ad=29 as=29 pd=220 ps=220
 XCH  VH  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 

@@ -13,8 +13,8 @@
 * ------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------
-Xbias     IBIAS VBD VBP VCAS VBN IBM VDD VDDL VSS                       ld_bias
-Xpredrv   TXD_P TXD_N SWP SWN VBN VDD VDDL VSS                          ld_predrv
+Xbias     IBIAS VBD VBP VCAS VBN IBM VH VDD VDDL VSS                    ld_bias
+Xpredrv   TXD_P TXD_N SWP SWN VBN VH VDD VDDL VSS                       ld_predrv
 Xcore     OUT SWP SWN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 +         PRE0 PRE1 PRE2 PRE3 BEN VBD VBP VCAS VDD VDDL VSS             ld_core
 
@@ -41,6 +41,7 @@ Cw_vbd    VBD    VSS  40f
 Cw_vbp    VBP    VSS  30f
 Cw_vcas   VCAS   VSS  30f
 Cw_vbn    VBN    VSS  20f
+Cw_vh     VH     VSS  20f
 Cw_ibm    IBM    VSS  20f
 Cw_track  TRACK  VSS  10f
 Cw_dec    DEC    VSS  15f

@@ -107,6 +107,26 @@ def test_input_fault_is_read_from_the_environment(monkeypatch, apc_bench):
         apc_bench.input_fault()
 
 
+def test_reference_is_read_from_the_environment(monkeypatch, apc_bench):
+    monkeypatch.delenv("APC_REFERENCE_UA", raising=False)
+    assert apc_bench.operating_point() == (120e-6, 7, 100)
+    monkeypatch.setenv("APC_REFERENCE_UA", "240")
+    assert apc_bench.operating_point() == (240e-6, 9, 127)
+    monkeypatch.setenv("APC_REFERENCE_UA", "240u")
+    with pytest.raises(MeasureError):
+        apc_bench.operating_point()
+
+
+def test_deck_of_the_high_reference_sets_its_pins(apc_bench):
+    env = {"header": "h", "netlist": "n", "vdd": "1.8", "vddl": "3.3", "dir": "."}
+    deck = apc_bench.loop_deck(env, 114, point=(240e-6, 9, 127))
+    assert "Iiref    0 iref  0.00024" in deck
+    pre = [line.split()[4] for line in deck.splitlines() if line.startswith("Vpre")]
+    assert pre == ["1.8", "0", "0", "1.8"]
+    threshold = [line.split()[4] for line in deck.splitlines() if line.startswith("Veol_th")]
+    assert threshold == ["1.8"] * 7
+
+
 def test_fault_decks_cut_only_their_own_input(apc_bench):
     env = {"header": "h", "netlist": "n", "vdd": "1.8", "vddl": "3.3", "dir": "."}
     normal = apc_bench.loop_deck(env, 53)

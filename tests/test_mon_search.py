@@ -22,7 +22,7 @@ STAND_INS = """
 R1 d s 10k
 .ends
 
-.subckt ld_bias IBIAS VBD VBP VCAS VBN IBM VDD VDDL VSS
+.subckt ld_bias IBIAS VBD VBP VCAS VBN IBM VH VDD VDDL VSS
 Rbias IBIAS VSS 10k
 Rvbd  VBD   VSS 10k
 Rvbp  VBP   VSS 10k
@@ -31,7 +31,8 @@ Rvbn  VBN   VSS 10k
 Ribm  IBM   VSS 10k
 .ends
 
-.subckt ld_predrv TXD_P TXD_N SWP SWN VBN VDD VDDL VSS
+.subckt ld_predrv TXD_P TXD_N SWP SWN VBN VH VDD VDDL VSS
+Rvh  VH  VSS 10k
 Bswp SWP VSS V = V(TXD_P)
 Bswn SWN VSS V = V(TXD_N)
 .ends

@@ -66,7 +66,7 @@ def test_a_cell_that_cannot_be_cut_fails(broken):
 # loop has a gain of 0.5 and the hold loop no gain at all.
 STAND_INS = """* stand-in blocks
 .param vdd=1.8 vddl=3.3
-.subckt ld_bias IBIAS VBD VBP VCAS VBN IBM VDD VDDL VSS
+.subckt ld_bias IBIAS VBD VBP VCAS VBN IBM VH VDD VDDL VSS
 Rbias IBIAS VSS 10k
 Rmon  IBM   VSS 10k
 .ends

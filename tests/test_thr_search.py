@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 STAND_INS = """
 .param vdd=1.8 vddl=3.3
 
-.subckt ld_bias IBIAS VBD VBP VCAS VBN IBM VDD VDDL VSS
+.subckt ld_bias IBIAS VBD VBP VCAS VBN IBM VH VDD VDDL VSS
 Rbias IBIAS VSS 10k
 Rmon  IBM   VSS 10k
 .ends

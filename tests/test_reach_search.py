@@ -1,0 +1,142 @@
+# ------------------------------------------------------------------
+# test_reach_search.py  full-scale reach search of the reach bench
+# ------------------------------------------------------------------
+"""Run benches/reach.sp around stand-in blocks whose reach is known."""
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The laser model gives 0.08 * 0.3 A/W of (I - 1 mA) as photocurrent.
+MONITOR_GAIN = 0.024
+
+STAND_INS = """
+.param vdd=1.8 vddl=3.3
+
+.subckt ld_bias IBIAS VBD VBP VCAS VBN IBM VH VDD VDDL VSS
+Rbias IBIAS VSS 10k
+Rvbd  VBD   VSS 10k
+Rvbp  VBP   VSS 10k
+Rvcas VCAS  VSS 10k
+Rvbn  VBN   VSS 10k
+Ribm  IBM   VSS 10k
+.ends
+
+.subckt ld_predrv TXD_P TXD_N SWP SWN VBN VH VDD VDDL VSS
+Bswp SWP VSS V = V(TXD_P)
+Bswn SWN VSS V = V(TXD_N)
+Vvh  VH  VSS {vh}
+.ends
+
+* The laser current is the modulation plus 0.2 mA a PRE step, so the
+* one level shows which PRE the bench applies.
+.subckt ld_core OUT SWP SWN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
++ PRE0 PRE1 PRE2 PRE3 BEN VBD VBP VCAS VDD VDDL VSS
+Bsink OUT VSS I = {modulation} + 0.2m * (V(PRE0) + 2 * V(PRE1) + 4 * V(PRE2) + 8 * V(PRE3)) / V(VDD)
+.ends
+
+* VX - VR = 2 kohm (I_mon - threshold)
+.subckt mon_fe MON IREF IBM VX VR VDD VSS
+Vsense MON   VSS  0.5
+Rref   IREF  VSS  1k
+Bvx    VX    VSS  V = 1 + 2k * (i(Vsense) - {threshold})
+Bvr    VR    VSS  V = 1
+.ends
+
+.subckt mon_latch VX VR TRACK DEC VDD VSS
+Bdec DEC VSS V = {sign} * (V(VX) - V(VR)) > 0 ? V(VDD) : 0
+.ends
+
+.subckt strobe_gen CLK TXD_P TXD_N ARM RST_N TRACK WCLK FIRED VDD VSS
+Vtrack TRACK VSS pulse({vdd} {vdd-strobe} 2n 50p 50p 1.6n 5n)
+Rwclk WCLK  VSS  10k
+Rfire FIRED VSS  10k
+.ends
+"""
+
+
+def search(tmp_path, modulation="10m", threshold="240u", sign=1, strobe="{vdd}", vh="1.3",
+           reference=None):
+    (tmp_path / ".spiceinit").write_text(
+        f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    bench = (ROOT / "benches" / "reach.sp").read_text()
+    title, body = bench.split("\n", 1)
+    parameters = (f".param modulation={modulation} threshold={threshold} sign={sign} "
+                  f"strobe={strobe} vh={vh}\n")
+    if reference:
+        # as signoff's --at iref=..., which repeats the parameter after the deck's own
+        body = body.replace("\n.end\n", f"\n.param iref={reference}\n.end\n")
+    deck = title + "\n" + parameters + STAND_INS + body
+    (tmp_path / "reach.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "reach.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300)
+    return run.returncode, run.stdout + run.stderr
+
+
+def figure(output, name):
+    for line in output.splitlines():
+        if line.startswith(f"{name} = "):
+            return float(line.split("=")[1])
+    return None
+
+
+def expected_margin(modulation, pre, threshold):
+    monitor = MONITOR_GAIN * (modulation + 0.2e-3 * pre - 1e-3)
+    return 100 * (monitor / threshold - 1)
+
+
+@pytest.mark.parametrize("threshold", [250e-6, 240e-6, 222e-6])
+def test_finds_a_known_reach(tmp_path, threshold):
+    code, output = search(tmp_path, threshold=f"{threshold * 1e6:g}u")
+    assert code == 0, output
+    known = expected_margin(10e-3, 9, threshold)
+    assert figure(output, "margin_pct") == pytest.approx(known, abs=0.15)
+    assert figure(output, "monitor_ua") == pytest.approx(
+        1e6 * MONITOR_GAIN * (10e-3 + 1.8e-3 - 1e-3), rel=1e-4)
+
+
+@pytest.mark.parametrize("reference, pre", [("240u", 9), ("180u", 8), ("60u", 6)])
+def test_pre_follows_the_application_rule(tmp_path, reference, pre):
+    # One PRE step moves the reach by about 2%, against 0.15% of tolerance.
+    threshold = MONITOR_GAIN * (10e-3 + 0.2e-3 * pre - 1e-3) / 1.05
+    code, output = search(tmp_path, threshold=f"{threshold * 1e6:.4f}u", reference=reference)
+    assert code == 0, output
+    assert figure(output, "margin_pct") == pytest.approx(
+        expected_margin(10e-3, pre, threshold), abs=0.15)
+
+
+def test_inverted_decision_fails(tmp_path):
+    code, output = search(tmp_path, sign=-1)
+    assert code != 0
+    assert figure(output, "margin_pct") is None
+
+
+@pytest.mark.parametrize("threshold", ["200u", "300u"])
+def test_reach_outside_the_bracket_fails(tmp_path, threshold):
+    code, output = search(tmp_path, threshold=threshold)
+    assert code != 0
+    assert "outside the bracket" in output
+    assert figure(output, "margin_pct") is None
+
+
+def test_missing_strobe_fails(tmp_path):
+    code, output = search(tmp_path, strobe="0")
+    assert code != 0
+    assert figure(output, "margin_pct") is None
+
+
+def test_no_one_level_fails(tmp_path):
+    code, output = search(tmp_path, modulation="-1.5m")
+    assert code != 0
+    assert figure(output, "margin_pct") is None
+
+
+@pytest.mark.parametrize("vh", ["-0.05", "1.85"])
+def test_node_outside_the_rails_fails(tmp_path, vh):
+    code, output = search(tmp_path, vh=vh)
+    assert code != 0
+    assert "lies outside the rails" in output
+    assert figure(output, "margin_pct") is None

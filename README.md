@@ -37,7 +37,7 @@ The figure below shows the blocks and the signals between them.
 |---|---|---|
 | ld_predrv | spice/ld_predrv.sp | Two-stage CML predriver, high level from a native follower |
 | ld_core | spice/ld_core.sp, layout/ld_core.py | Cascoded switch pair, 127-unit DAC, pre-bias sink, dummy load, gate switches; drawn and extracted |
-| ld_bias | spice/ld_bias.sp | Mirrors IBIAS into VBD, VBP, VCAS, VBN and the monitor bias |
+| ld_bias | spice/ld_bias.sp | Mirrors IBIAS into VBD, VBP, VCAS, VBN and the monitor bias, with the VBD diode under a copy of the switch gated from VH |
 | mon_fe | spice/mon_fe.sp | Native common gate held by a one-transistor booster, reference subtraction, 2.5 kohm load and clamp |
 | mon_latch | spice/mon_latch.sp | Native followers on matched sinks, track-and-hold, StrongARM latch and SR output |
 | strobe_gen | spice/strobe_gen.sp | Word counter, strobe enable, hold from the data edge, word clock |
@@ -78,11 +78,13 @@ The project adds rows of its own for cases found in the reviews (doc/design_revi
 | clamp_bias_margin | stability.clamp_bias_pm_deg | at least 45 degrees | 96.1 | 95.7 | 100.2 | met |
 | kick_vx, kick_vr | stability.kick_vx_ns, stability.kick_vr_ns | at most 2 ns | 0.68, 0.59 | 0.68, 0.65 | 0.77, 0.59 | met |
 | recovery | stability.recovery_ns | at most 1.6 ns | 0.73 | 0.83 | 0.63 | met |
+| reach_240 | reach.margin_pct | at least 1.6% | 8.52 | 9.56 | 8.01 | met |
+| reach_240_mismatch | reach.margin_pct, lowest of 30 samples | at least 1.6% | | 6.13 | | met |
 | rating | burst.rating_v | at most 1.98 V | 1.80 | 1.62 | 1.98 | met |
 | model_fast_settle, model_fast_setpoint | model.fast_settle_bursts, model.fast_setpoint_codes | at most 2, at most 1 code | 1, 0.00 | 1, 0.00 | 1, 0.10 | met |
-| burst_on_stretch | burst.on_ns | at most 2 ns (stretch) | 2.53 | 3.07 | 2.27 | missed |
+| burst_on_stretch | burst.on_ns | at most 2 ns (stretch) | 2.62 | 3.20 | 2.29 | missed |
 
-The monitor path is a native common gate held still by a one-transistor booster, with 100 uA of standing current in its matched loads, native followers on matched sinks, and a StrongARM with an NMOS input pair. Its threshold-sigma budget was written before it was simulated (doc/notes/mon_fe.md section 2), and the 30 samples of the spread row gave 2.09 uA against the budget's 2.17 uA. The hold is timed from the data edge that ends the strobed one, and a following one holds half a bit later at its settled level, so the hold comes 49 to 61 ps before the laser's falling edge at every corner and crossing (doc/notes/strobe_gen.md section 7). The bit gates of ld_core, whose outputs the BEN edges kick above VDD, are built from 5 V devices, so the device rating row holds at every corner, at VDD itself at ff_hot (doc/notes/ld_core.md section 5). The controller carries an end-of-life alarm and a fast-start search in the first burst after a reset or a load (doc/notes/apc_ctrl.md). The burst start is 2.27 to 3.07 ns, and the stretch goal of 2 ns is open, because a stiffer bias moved isolated_240 past its limit at a crossing (doc/notes/ld_bias.md section 6). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md. Open items, with their best figures, are listed in signoff/pending.
+The monitor path is a native common gate held still by a one-transistor booster, with 100 uA of standing current in its matched loads, native followers on matched sinks, and a StrongARM with an NMOS input pair. Its threshold-sigma budget was written before it was simulated (doc/notes/mon_fe.md section 2), and the 30 samples of the spread row gave 2.09 uA against the budget's 2.17 uA. The hold is timed from the data edge that ends the strobed one, and a following one holds half a bit later at its settled level, so the hold comes 49 to 61 ps before the laser's falling edge at every corner and crossing (doc/notes/strobe_gen.md section 7). The reach rows hold the monitor current of code 127, with PRE 9 from the application rule, above the latch threshold at a 240 uA reference, with one ld_bias feeding the DAC and the monitor bias as in the transmitter. The drain of the VBD diode follows the tail node of the switch pair through a copy of the switch gated from VH, so full scale lies within 1.8% of 10.19 mA at every corner and crossing and code 127 reaches at least 4.8% above the threshold at 240 uA (doc/notes/ld_bias.md section 8). The bit gates of ld_core, whose outputs the BEN edges kick above VDD, are built from 5 V devices, so the device rating row holds at every corner, at VDD itself at ff_hot (doc/notes/ld_core.md section 5). The controller carries an end-of-life alarm and a fast-start search in the first burst after a reset or a load (doc/notes/apc_ctrl.md). The burst start is 2.29 to 3.20 ns, and the stretch goal of 2 ns is open, because a stiffer bias moved isolated_240 past its limit at a crossing (doc/notes/ld_bias.md section 6). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md. Open items, with their best figures, are listed in signoff/pending.
 
 In the closed-loop runs the bench finds the lowest code whose one level reaches the reference from operating points of the DAC, loads the counter four codes below it, and runs seven bursts with the controller acting. The per-row figures of the run are in build/signoff/rodapc/spec/table.md after `make test`. The figure below shows the run at tt. It is drawn by `make plots` from the waveforms of that run.
 
@@ -112,6 +114,7 @@ The records below are made outside CI, and their results are kept in the notes n
 | `make pattern-record` | Light and VX at the ends of an isolated one and a run of seven at 240 uA, at tt, ss_cold and ff_hot | doc/notes/ld_bias.md section 5 |
 | `make model-records` | Model records at each corner: a GPON-length burst, settling from codes 0 and 127, set-point against mark density and against the reference, an ageing laser with the end-of-life alarm, and fast start | doc/notes/model.md sections 4, 13 and 15 |
 | `make apc-fast` | Closed loop at tt with FAST high from a load of code 0 | doc/notes/model.md section 15.4 |
+| `make apc-240` | Closed loop at 240 uA with PRE 9 at the fast, hot, low-supply and the slow-transistor, fast-passive crossings | doc/notes/ld_bias.md section 8.5 |
 | `make ctrl-slips` | Each check of the controller testbench on a copy of the RTL with the slip it guards against | doc/notes/ctrl.md section 3 |
 | `make routed-cosim` | The flow afresh, then the controller testbench and the closed loop at tt with the routed netlist | doc/notes/flow.md section 5 |
 | `make layout-plot`, `make plots` | The figures of this page and of the datasheet | doc/datasheet.md |

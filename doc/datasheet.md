@@ -176,13 +176,13 @@ The DAC transfer below is the laser current at every code with PRE 7, from opera
 
 | Corner | Current at code 0 | Step | INL | DNL |
 |---|---|---|---|---|
-| tt | 1.373 mA | 79.38 uA | 1.52 LSB | 0.057 LSB |
-| ss_cold | 1.321 mA | 76.03 uA | 1.78 LSB | 0.074 LSB |
-| ff_hot | 1.420 mA | 83.28 uA | 1.64 LSB | 0.067 LSB |
+| tt | 1.348 mA | 79.31 uA | 2.81 LSB | 0.121 LSB |
+| ss_cold | 1.325 mA | 80.51 uA | 2.83 LSB | 0.126 LSB |
+| ff_hot | 1.362 mA | 78.68 uA | 2.43 LSB | 0.124 LSB |
 
 ![DAC transfer](dac_transfer.png)
 
-The loop does not need a linear DAC, because it only steps the code by one and a DNL well under one LSB keeps every step positive.
+The units copy the VBD diode at the tail node's voltage at full scale, and the tail node rises as the code falls, so the low codes give up to 8% more than the mean step. The loop does not need a linear DAC, because it only steps the code by one and a DNL well under one LSB keeps every step positive.
 
 The input-referred noise of the monitor path at the latch threshold is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The front end, the followers and the track switches are taken from .noise in their tracking state (TRACK high, photocurrent equal to IREF), with the output noise of the held pair integrated from 1 kHz to 100 GHz and referred to the input through the low-frequency transimpedance. The StrongARM's own noise is added by hand as 2kTγVov/(CΔV), with about 0.5 V of overdrive on the nfet_01v8 input pair, 10 fF on its integrating nodes and 0.5 V of swing before regeneration, which gives 0.91 mV. The figures below are from `make noise-record` at tt. The transimpedance is that of the 2.5 kohm load seen through the followers.
 
@@ -239,16 +239,16 @@ The counter steps one code a burst. At power-up CODE_IN should be loaded with CO
 
 ### 8.1 Choice of PRE
 
-The loop sets the one level and PRE sets the zero level, so the extinction ratio is chosen with PRE. For the bench laser of section 4, whose threshold does not move with temperature, PRE = 5 + IREF / 60 uA, rounded down, keeps the extinction ratio at or above 10 dB over the whole reference span at every corner. At 240 uA it gives PRE 9, one step below the specification's operating point, which gives 9.83 dB at ff_hot. For another laser, PRE should be chosen from its threshold at its hottest, so that the light of the zero level stays at or below a tenth of the light of the one level.
+The loop sets the one level and PRE sets the zero level, so the extinction ratio is chosen with PRE. For the bench laser of section 4, whose threshold does not move with temperature, PRE = 5 + IREF / 60 uA, rounded down, keeps the extinction ratio at or above 10 dB over the whole reference span at every corner. At 240 uA it gives PRE 9, one step below the specification's operating point, which gives 9.87 dB at ff_hot. For another laser, PRE should be chosen from its threshold at its hottest, so that the light of the zero level stays at or below a tenth of the light of the one level.
 
 The extinction ratio below is eye.er_db of the eye bench, the ratio of the light at the one and zero levels, at the lowest code whose one level reaches 1 mA + IREF / 24 at each corner, which is where the loop settles, and at the PRE of the rule. The last column is one PRE step higher, at the fast corner, where the ratio is lowest.
 
 | IREF | PRE | Pre-bias | tt | ss_cold | ff_hot | ff_hot at PRE + 1 |
 |---|---|---|---|---|---|---|
-| 60 uA | 6 | 1.2 mA | 12.5 dB | 14.0 dB | 11.7 dB | 8.7 dB |
-| 120 uA | 7 | 1.4 mA | 11.8 dB | 12.5 dB | 11.2 dB | 9.6 dB |
-| 180 uA | 8 | 1.6 mA | 11.5 dB | 12.0 dB | 11.0 dB | 9.9 dB |
-| 240 uA | 9 | 1.8 mA | 11.4 dB | 11.8 dB | 10.7 dB | 9.8 dB |
+| 60 uA | 6 | 1.2 mA | 12.1 dB | 12.7 dB | 11.8 dB | 8.5 dB |
+| 120 uA | 7 | 1.4 mA | 11.6 dB | 11.9 dB | 11.4 dB | 9.6 dB |
+| 180 uA | 8 | 1.6 mA | 11.5 dB | 11.7 dB | 11.1 dB | 9.9 dB |
+| 240 uA | 9 | 1.8 mA | 11.4 dB | 11.6 dB | 10.8 dB | 9.9 dB |
 
 Between these points the ratio only rises, because the one level grows with IREF while PRE holds. At the PRE of the rule the laser-current edges stay within 45 ps (rise) and 101 ps (fall), and the eye-crossing jitter within 12 ps, at every corner. The runs are recorded in doc/notes/ld_bias.md section 7.
 
@@ -258,12 +258,12 @@ As the laser ages its slope efficiency falls, and the loop raises the modulation
 
 | I_ref | tt | ss_cold | ff_hot | EOL_TH for 1.5 times |
 |---|---|---|---|---|
-| 60 uA | 26.5 | 27.5 | 25.5 | 42 |
-| 120 uA | 57.5 | 59.5 | 56.4 | 90 |
-| 180 uA | 88.4 | 92.5 | 86.5 | beyond 127 |
-| 240 uA | 119.5 | 124.5 | 116.4 | beyond 127 |
+| 60 uA | 25.5 | 25.5 | 26.4 | 40 |
+| 120 uA | 55.5 | 54.5 | 56.5 | 85 |
+| 180 uA | 85.5 | 84.4 | 87.5 | beyond 127 |
+| 240 uA | 115.5 | 114.5 | 118.4 | beyond 127 |
 
-The highest code comes at ss_cold, where the DAC's unit current is smallest. The laser model of section 4 does not change with temperature, so a real laser's own loss of slope when hot must be added from its data. Where 1.5 times the code of a new laser passes 127, as at 180 and 240 uA, the DAC runs out of range before that point, and EOL then asserts on the fourth burst at code 127 (SAT_HI). A lower reference, or a lower factor, keeps the alarm ahead of saturation. The record of an ageing laser in the model (doc/notes/model.md section 15.2) shows the code climbing and EOL asserting at the burst that the alarm's definition gives.
+The highest code comes at ff_hot, where the DAC's unit current is smallest, and at 240 uA it lies about nine codes below 127 (the reach rows of section 5 give the margin of code 127 over the monitor threshold at every corner). The laser model of section 4 does not change with temperature, so a real laser's own loss of slope when hot must be added from its data. Where 1.5 times the code of a new laser passes 127, as at 180 and 240 uA, the DAC runs out of range before that point, and EOL then asserts on the fourth burst at code 127 (SAT_HI). A lower reference, or a lower factor, keeps the alarm ahead of saturation. The record of an ageing laser in the model (doc/notes/model.md section 15.2) shows the code climbing and EOL asserting at the burst that the alarm's definition gives.
 
 ## 9. Layout of the output core
 
@@ -277,7 +277,7 @@ The items below are open, with their best figures, and are listed in signoff/pen
 
 | Item | Best figure | Record |
 |---|---|---|
-| Tail node at the slow-transistor, fast-passive crossing | 0.125 V against a knee of about 0.22 V | doc/notes/ld_bias.md section 4 |
-| Burst start within the stretch goal of 2 ns (burst_on_stretch) | 2.27 ns at ff_hot and 3.07 ns at ss_cold | doc/notes/ld_bias.md section 6 |
+| Tail node at the slow-transistor, fast-passive crossing | 0.116 V against a knee of about 0.22 V | doc/notes/ld_bias.md section 4 |
+| Burst start within the stretch goal of 2 ns (burst_on_stretch) | 2.29 ns at ff_hot and 3.20 ns at ss_cold | doc/notes/ld_bias.md section 6 |
 
-The burst start meets its limit of 5 ns at every corner and crossing, but a bias stiff enough for 2 ns moves the isolated one of the monitor past its row at the fast, hot, low-supply crossing. The tail node of the output stage falls below the DAC units' knee at the crossing of slow transistors with fast passives at a 240 uA reference, because the foot of the VH replica is a resistor. The edge, jitter and monitor rows still hold there (doc/crossings.md).
+The burst start meets its limit of 5 ns at every corner and crossing, but a bias stiff enough for 2 ns moves the isolated one of the monitor past its row at the fast, hot, low-supply crossing. The tail node of the output stage falls below the DAC units' knee at the crossing of slow transistors with fast passives at a 240 uA reference, because the foot of the VH replica is a resistor and the switch pair runs in triode at full scale. The drain of the VBD diode follows the tail node, so full scale holds there (10.32 mA), and code 127 with PRE 9 reaches 7.1% above the monitor threshold at 240 uA. The edge, jitter and monitor rows also hold there (doc/crossings.md). The least reach of code 127 at 240 uA is 4.8% above the threshold, at the fast, hot, low-supply crossing, about two sigma of mismatch above the two codes that keep the settled code below 127.

@@ -2,17 +2,18 @@
 
 ## 1. Bias and predriver
 
-ld_bias mirrors the 20 uA IBIAS pin into every bias of the output stage. A 100 uA copy feeds a PMOS reference diode (PREF), and PMOS copies of it feed the DAC gate diode (VBD, 1.6 mA), the pre-bias diode (VBP, 0.8 mA), the predriver tail diode (VBN, 200 uA) and the level of the VBD diode's drain. VCAS, the gate of the 5 V cascodes of ld_core, comes from a native follower on VDDL whose gate is set by a replica of the output stack at 1/100 of the core current. ld_predrv is a two-stage resistor-loaded CML predriver whose second stage hangs from VH, a native follower set by a replica of switch and tail. The output stage as a whole is described in the notes of ld_core.
+ld_bias mirrors the 20 uA IBIAS pin into every bias of the output stage. A 100 uA copy feeds a PMOS reference diode (PREF), and PMOS copies of it feed the DAC gate diode (VBD, 1.6 mA), the pre-bias diode (VBP, 0.8 mA) and the predriver tail diode (VBN, 200 uA). The drain of the VBD diode sits one switch gate-source voltage below the switch gates' high level VH, which ld_predrv brings to ld_bias, so it follows the tail node of ld_core (section 8). VCAS, the gate of the 5 V cascodes of ld_core, comes from a native follower on VDDL whose gate is set by a replica of the output stack at 1/100 of the core current. ld_predrv is a two-stage resistor-loaded CML predriver whose second stage hangs from VH, a native follower set by a replica of switch and tail. The output stage as a whole is described in the notes of ld_core.
 
 The devices whose matching sets a current are listed below with the way they are built.
 
 | Group | Devices | Built as |
 |---|---|---|
-| IBIAS to PREF, 100 uA | XN0, XN1 | five repeated 6 um by 2 um units |
-| PMOS mirror from PREF | XP0, XPD, XPB, XPN, XPG | one multi-finger device per copy, 8 um fingers 1 um long |
-| VBD diode | XND, XNS | twenty repeated copies of the DAC unit (two 3 um fingers, 0.5 um long), four repeated series devices |
+| IBIAS to PREF, 100 uA | XN0, XN1 | five repeated 24 um by 8 um units |
+| PMOS mirror from PREF | XP0, XPD, XPB, XPN | one multi-finger device per copy, 8 um fingers 1 um long |
+| VBD diode | XND, XNS | twenty repeated copies of the DAC unit (two 3 um fingers, 0.5 um long) under one copy of the switch (three 5 um fingers, 0.15 um long) gated from VH |
 | VBP diode | XNB | four repeated copies of the pre-bias unit |
-| VCAS sinks | XNC, XNF | m= (their matching is not judged) |
+| Monitor bias | XNM | one IBIAS unit |
+| VCAS sinks | XNC, XNF | five IBIAS units with m=, and one device of five VBN copies (their matching is not judged) |
 
 ## 2. Device ratings
 
@@ -42,15 +43,15 @@ The bit gates of ld_core are now built from 5 V devices (doc/notes/ld_core.md se
 
 ## 3. Multiplicity
 
-The kit's models scale threshold mismatch by the mult parameter, which m= on an instance does not set, so copies made with m= shared one draw at the sigma of a single copy. Every mirror that sets the DAC, pre-bias or predriver current now uses repeated instances or nf (section 1 lists them). ngspice selects the model bin from the total width of a device and not from its fingers, so a multi-finger device is used only where its total width lies in the bin of the unit it copies. For the PMOS mirror (8 um units, bin 7 to 1010 um at 1 um length) it does, and the copy ratios of nf and m= devices agree within 0.06% at tt, ss and ff in an operating point of the two. The NMOS units of 6 um would move from the 5 to 7 um bin, so they are repeated. The burst bench at tt took 38 s of CPU time with the multi-finger PMOS copies and 35 s with m=, while repeating every PMOS unit instead took 92 s, so the PMOS copies are not repeated.
+The kit's models scale threshold mismatch by the mult parameter, which m= on an instance does not set, so copies made with m= shared one draw at the sigma of a single copy. Every mirror that sets the DAC, pre-bias or predriver current now uses repeated instances or nf (section 1 lists them). ngspice selects the model bin from the width of one finger, so a multi-finger device copies a unit only where its fingers are the unit's width. An operating point of nfet_01v8 at 0.15 um length gave the same current per um for 16 fingers of 10 um as for one 10 um device, and 1.4% less for 5 um fingers. The PMOS copies use the reference's 8 um finger, and the copy ratios of nf and m= devices agree within 0.06% at tt, ss and ff in an operating point of the two. The NMOS units are repeated, because each repeated unit keeps a mismatch draw of its own. The burst bench at tt took 38 s of CPU time with the multi-finger PMOS copies and 35 s with m=, while repeating every PMOS unit instead took 92 s, so the PMOS copies are not repeated.
 
 While this was done, the DAC unit of ld_core became two 3 um fingers. The VBD diode, still made of single 6 um devices, then copied the units 9% low at tt (full scale 9.21 mA against 10.13 mA, operating point with code 127 and PRE 0). The diode devices now copy the new unit, and full scale is 10.13 mA at tt, 9.63 mA at ss_cold and 10.69 mA at ff_hot. The diode must follow any later change of the unit.
 
 ## 4. Tail node at the passive crossing
 
-At the crossing of slow transistors with fast passives (ss, 1.62 V, 3.0 V, -20 C, resistors and capacitors low) the eye bench at iref 240 gave tail_v of 0.131 V, against the DAC units' knee of about 0.22 V, with rise_ps 35.6, fall_ps 63.3 and dj_ps 4.8 (`signoff sim benches/crossings.toml eye --corner slow_fast_passives`, the iref 240 point; the iref 120 point was not run). The same bench at ss_cold gave 0.142 V at iref 240 and 0.203 V at iref 120.
+At the crossing of slow transistors with fast passives (ss, 1.62 V, 3.0 V, -20 C, resistors and capacitors low) the eye bench at iref 240 gives tail_v of 0.116 V, against the DAC units' knee of about 0.22 V, with rise_ps 46.5, fall_ps 68.0 and dj_ps 3.0 (`make crossings`, doc/crossings.md section 2). The same bench at ss_cold gives 0.140 V at iref 240 and 0.209 V at iref 120. Since the VBD diode's drain follows the tail node (section 8), the DC current holds there, and what remains is the dip at each edge.
 
-Operating points at code 113 and PRE 10 with data at one locate the cause. The static tail node T is listed below with the foot of the VH replica (TREP).
+Operating points at code 113 and PRE 10 with data at one, made before the change of section 8, locate the cause. The static tail node T is listed below with the foot of the VH replica (TREP).
 
 | Corner | TREP | T |
 |---|---|---|
@@ -58,7 +59,7 @@ Operating points at code 113 and PRE 10 with data at one locate the cause. The s
 | ss_cold | 0.337 V | 0.282 V |
 | slow_fast_passives | 0.255 V | 0.213 V |
 
-The foot of the replica is a res_high_po carrying 100 uA mirrored from IBIAS, so T follows the resistor corner (24% lower with low resistors at the same transistors and temperature), while the knee follows the transistors. At each switching instant T dips a further 0.08 to 0.14 V for about 40 ps. A foot that tracks the knee (a device gated like the units, in triode, under a shorter resistor) would take most of the resistor spread out. ld_predrv has no VBD port, so it must be gated from VBN, and keeping the dip above the knee at both ss_cold and this crossing needs a static T near 0.30 V at both, which costs the cascode at full scale and ss_cold about 50 mV of its margin. One such foot was tried on a copy of ld_predrv: an nfet_01v8 of 4.3 um by 0.5 um gated from VBN, under a res_high_po of 4 um in place of the 7 um one. Operating points put the static T at 0.282 V at the crossing and 0.333 V at ss_cold (0.251 V and 0.287 V with a 2 um resistor, and 0.391 V at tt and 0.503 V at ff_hot, where the foot rises with temperature). The eye bench at the crossing, iref 240, then gave tail_v of 0.199 V, still below the knee, with dj_ps up from 4.8 to 12.2 (rise_ps 34.0, fall_ps 59.7). The change was not kept, and the case stays open with 0.131 V.
+The foot of the replica is a res_high_po carrying 100 uA mirrored from IBIAS, so T follows the resistor corner (24% lower with low resistors at the same transistors and temperature), while the knee follows the transistors. At each switching instant T dips a further 0.08 to 0.14 V for about 40 ps. A foot that tracks the knee (a device gated like the units, in triode, under a shorter resistor) would take most of the resistor spread out. ld_predrv has no VBD port, so it must be gated from VBN, and keeping the dip above the knee at both ss_cold and this crossing needs a static T near 0.30 V at both, which costs the cascode at full scale and ss_cold about 50 mV of its margin. One such foot was tried on a copy of ld_predrv: an nfet_01v8 of 4.3 um by 0.5 um gated from VBN, under a res_high_po of 4 um in place of the 7 um one. Operating points put the static T at 0.282 V at the crossing and 0.333 V at ss_cold (0.251 V and 0.287 V with a 2 um resistor, and 0.391 V at tt and 0.503 V at ff_hot, where the foot rises with temperature). The eye bench at the crossing, iref 240, then gave tail_v of 0.199 V, still below the knee, with dj_ps up from 4.8 to 12.2 (rise_ps 34.0, fall_ps 59.7). The change was not kept, and the case stays open, now at 0.116 V.
 
 ## 5. Holding VCAS against the data edges
 
@@ -113,7 +114,7 @@ Attempt 1 met the budget but failed isolated_240 at ss_cold. The pattern deck wi
 
 Two further changes were tried on attempt 1 at ss_cold. Decoupling VBD and VBP with 3.2 pF each slowed the start to 2.277 ns and 0.2 pF each gave 2.194 ns, so the 0.8 pF ones stay. Making VBP 3.2 mA gave 2.158 ns, VBD 9.6 mA with it 2.097 ns and VCAS at 3 mA on top 2.086 ns, so nothing in ld_bias brings ss_cold under 2 ns. A native follower from VDD onto VBD, its gate held on a 1.8 pF capacitor and biased by a native diode at 12.5 uA, gave 2.823 ns at ss_cold and 2.233 ns at tt (four times the diode's width) or 2.744 ns and 2.136 ns (eight times), but moved the one level at tt by +1.2% and +2.3%, most likely because the follower's drain sits about 0.6 V above the diode's, so it copies the diode's current high. It was not kept.
 
-With the 1.8 V bit gates, VBD at 6.4 mA with multi-finger diode devices, VBP at 1.6 mA and VCAS at 2 mA and 7.2 pF gave 3.272 ns at ss_cold, 1.373 ns at tt and 1.219 ns at ff_hot. Multi-finger diode devices of twenty units fall in the model bin of the merged units in the extracted core, while the single units of the committed diode share the bin of one unit. They moved the one level by -0.67% at ss_cold and +0.46% at ff_hot, so the kept design repeats single units.
+With the 1.8 V bit gates, VBD at 6.4 mA with multi-finger diode devices, VBP at 1.6 mA and VCAS at 2 mA and 7.2 pF gave 3.272 ns at ss_cold, 1.373 ns at tt and 1.219 ns at ff_hot. These multi-finger diode devices moved the one level by -0.67% at ss_cold and +0.46% at ff_hot, and the cause was not isolated, so the kept design repeats single units.
 
 ### 6.4 Results
 
@@ -136,7 +137,7 @@ The eye bench at iref 120 and 240 gave rise, fall and jitter of 33.00, 80.47 and
 
 ### 6.5 Failures met
 
-Attempt 1 took VBD to 6.4 mA with diode devices of twenty units in 3 um fingers, which met the 2 ns budget at tt and ff_hot but moved isolated_240 at ss_cold from 0.341 to 0.614 codes. The cause, found with the pattern deck and buffered outputs, is the offset that the soft VBD gave the monitor's own error (section 6.3). VBD went back to 2.4 mA, which holds the row at 0.342 codes. The same diode devices moved the one level by -0.67% at ss_cold and +0.46% at ff_hot, because their width puts them in another model bin than a single unit, so the kept diode repeats single units.
+Attempt 1 took VBD to 6.4 mA with diode devices of twenty units in 3 um fingers, which met the 2 ns budget at tt and ff_hot but moved isolated_240 at ss_cold from 0.341 to 0.614 codes. The cause, found with the pattern deck and buffered outputs, is the offset that the soft VBD gave the monitor's own error (section 6.3). VBD went back to 2.4 mA, which holds the row at 0.342 codes. The same diode devices moved the one level by -0.67% at ss_cold and +0.46% at ff_hot, so the kept diode repeats single units.
 
 The first cut of the extinction ratio read the light at instants computed from the pattern alone, so a record that ended inside the judged period still gave a figure. Its test case (a record cut at bit 150) failed, and the measurement now fails when the record ends before the judged period.
 
@@ -155,15 +156,107 @@ The stronger VCAS alone moves the isolated one past the row at fast_hot_low, and
 
 ## 7. Extinction ratio and the choice of PRE
 
-The eye bench prints eye.er_db, the ratio of the bench laser's light at the one and zero levels, taken at the centres of the last bits of the longest runs of ones and of zeros in the judged period, where the edge figures take the current's levels. At the specification's operating point for 240 uA (code 113, PRE 10) it gave 10.29 dB at tt, 10.46 dB at ss_cold and 9.87 dB at ff_hot with the bias of section 6.4 (9.83 dB at ff_hot with the committed bias), below the 10 dB that a GPON ONU transmitter must reach, because the pre-bias and its leakage grow faster than the one level at the fast corner. At 120 uA (code 58, PRE 7) it gives 11.74, 12.21 and 11.46 dB (`signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=120,240`).
+The eye bench prints eye.er_db, the ratio of the bench laser's light at the one and zero levels, taken at the centres of the last bits of the longest runs of ones and of zeros in the judged period, where the edge figures take the current's levels. At the specification's operating point for 240 uA (code 113, PRE 10) it gives 10.35 dB at tt, 10.55 dB at ss_cold and 9.87 dB at ff_hot with the bias of section 8, below the 10 dB that a GPON ONU transmitter must reach at ff_hot, because the pre-bias and its leakage grow faster than the one level at the fast corner. At 120 uA (code 58, PRE 7) it gives 11.72, 12.06 and 11.43 dB (`signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=120,240`).
 
-The loop holds the one level at 1 mA + I_ref / 24 whatever PRE is, so PRE was chosen from eye runs at the loop's code. At each corner the code is the lowest whose one level reaches 1 mA + I_ref / 24, from the DAC record of the datasheet, and the run is `signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=IREF --at code=CODE --at pre=PRE`. The one levels of these runs lie within 4% of the nominal ones. At ff_hot they lie below them (the table gives them), where the loop's higher one level would give a higher ratio than the table's. PRE = 5 + I_ref / 60 uA, rounded down, gives at least 10.66 dB at every corner, and one step more misses 10 dB at ff_hot at each point. Between the points the ratio only grows, because the one level rises with I_ref while PRE holds.
+The loop holds the one level at 1 mA + I_ref / 24 whatever PRE is, so PRE was chosen from eye runs at the loop's code. At each corner the code is the lowest whose one level reaches 1 mA + I_ref / 24, from the DAC record of the datasheet, and the run is `signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=IREF --at code=CODE --at pre=PRE`. The one levels of these runs lie within 1.5% above the nominal ones (the table gives them at ff_hot). PRE = 5 + I_ref / 60 uA, rounded down, gives at least 10.77 dB at every corner, and one step more misses 10 dB at ff_hot at each point. Between the points the ratio only grows, because the one level rises with I_ref while PRE holds.
 
 | I_ref | PRE | Code tt / ss_cold / ff_hot | One level at ff_hot | ER tt | ER ss_cold | ER ff_hot | ER ff_hot, PRE + 1 |
 |---|---|---|---|---|---|---|---|
-| 60 uA | 6 | 30 / 32 / 28 | 3.52 mA | 12.52 dB | 13.95 dB | 11.68 dB | 8.67 dB |
-| 120 uA | 7 | 59 / 62 / 55 | 5.94 mA | 11.81 dB | 12.48 dB | 11.24 dB | 9.57 dB |
-| 180 uA | 8 | 88 / 92 / 83 | 8.37 mA | 11.55 dB | 12.00 dB | 11.02 dB | 9.87 dB |
-| 240 uA | 9 | 117 / 123 / 111 | 10.66 mA | 11.36 dB | 11.76 dB | 10.66 dB | 9.83 dB |
+| 60 uA | 6 | 28 / 28 / 29 | 3.55 mA | 12.06 dB | 12.67 dB | 11.83 dB | 8.53 dB |
+| 120 uA | 7 | 57 / 56 / 57 | 6.01 mA | 11.65 dB | 11.92 dB | 11.36 dB | 9.55 dB |
+| 180 uA | 8 | 86 / 85 / 86 | 8.51 mA | 11.48 dB | 11.68 dB | 11.12 dB | 9.90 dB |
+| 240 uA | 9 | 116 / 115 / 117 | 11.04 mA | 11.37 dB | 11.56 dB | 10.77 dB | 9.89 dB |
 
-The table was run again with the committed bias of section 6.6, and the figures above are from those runs, each in its own folder (`signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=IREF --at code=CODE --at pre=PRE --out build/lead/er/CORNER_IREF_PRE`). They lie within 0.4 dB of the first runs with the bias of section 6.4. The edges and jitter hold at the chosen PRE. Over the twelve runs the worst rise is 44.6 ps (240 uA, ff_hot), the worst fall 100.4 ps (60 uA, ff_hot) and the worst jitter 11.5 ps (60 uA, ss_cold), against 200, 200 and 60 ps. The eye rows themselves stay at the specification's operating points.
+The figures above are from runs with the bias of section 8, each in its own folder (`signoff sim signoff/rodapc.toml eye --corner CORNER --at iref=IREF --at code=CODE --at pre=PRE --out build/signoff/er/CORNER_IREF_PRE`), at codes taken from the DAC record of that bias with the pre-bias steps added. The one level at ff_hot is estimated the same way. The edges and jitter hold at the chosen PRE. Over the twelve runs the worst rise is 44.8 ps (240 uA, ff_hot), the worst fall 100.6 ps (60 uA, ff_hot) and the worst jitter 12.3 ps (60 uA, ss_cold), against 200, 200 and 60 ps. The eye rows themselves stay at the specification's operating points.
+
+## 8. Reach of full scale at 240 uA
+
+### 8.1 Failure
+
+At a 240 uA reference the loop settles where the one level is 11.0 mA, and with PRE 9 from the application rule (section 7) that needs about 9.2 mA of modulation. The reach bench (benches/reach.sp) sets code 127 and PRE 9 with data held at one and BEN high, and bisects the photodiode's responsivity until the latch, strobed by strobe_gen, splits its decisions. Its figure reach.margin_pct is the monitor current of that one level over the latch threshold, in percent, and one ld_bias feeds both the DAC and the monitor bias, as in the transmitter, so a mismatch sample draws both. The rows reach_240 (every corner, and through benches/crossings.toml every crossing) and reach_240_mismatch (30 samples at ss_cold) ask for at least 1.6%, two codes at 240 uA, so that code 126 still reaches the threshold and the settled code stays below 127. A part whose code 127 does not reach its threshold climbs to 127 and stays there, where SAT_HI is raised and EOL asserts on the fourth burst.
+
+With the bias of section 6.6 the bench gave the figures below (`signoff sim benches/crossings.toml reach --corner CORNER --samples 0` on a scratch configuration of the committed schematics). The 30 samples at ss_cold gave a mean of 1.07%, a sigma of 2.29% and a lowest sample of -4.21%, and 10 samples lay below zero.
+
+| Corner | One level, code 127 and PRE 9 | Monitor current | Threshold | reach.margin_pct |
+|---|---|---|---|---|
+| tt | 11.40 mA | 249.6 uA | 238.2 uA | 4.79 |
+| ss_cold | 11.06 mA | 241.5 uA | 238.6 uA | 1.19 |
+| ff_hot | 11.76 mA | 258.2 uA | 238.0 uA | 8.52 |
+| fast_hot_low | 10.83 mA | 235.9 uA | 238.3 uA | -1.00 |
+| slow_fast_passives | 10.14 mA | 219.3 uA | 238.6 uA | -8.07 |
+| slow_cold_high | 11.71 mA | 257.1 uA | 238.9 uA | 7.63 |
+| fast_slow_passives | 12.04 mA | 265.1 uA | 237.9 uA | 11.43 |
+
+### 8.2 Cause
+
+Operating points of ld_bias, ld_predrv, the extracted ld_core, the laser and mon_fe at code 127 and PRE 9 split the shortfall into three causes.
+
+The units copy the VBD diode only where their drain, the tail node T, sits at the diode's drain TD. TD was set by 100 uA in a res_high_po of its own, while T is VH less the gate-source voltage of the on switch, and the switch runs in triode at full scale because the cascode gate puts node A only 0.13 V above T. T lay 74 mV below TD at tt, 89 mV at ss_cold and 112 mV at slow_fast_passives, where the low resistors of the VH replica pull T down further, and 3 mV above it at fast_slow_passives. Below the knee every millivolt of T costs about 0.1% of the unit current, so full scale ran from 9.4 mA to 10.7 mA over the corners and crossings.
+
+The 100 uA copy of IBIAS lost 3.7% at ss_cold and 1.2% at tt, because its drain, the PMOS reference diode's gate, sits at 0.34 V at ss_cold against 0.81 V on the 2 um long input diode.
+
+The mismatch of the one level at code 127 had a sigma of 2.0% at ss_cold. Of it the IBIAS copy gave 1.33% (one 6 um by 2 um input device against five), the PMOS mirror 0.77% and the units against the diode 0.67%.
+
+### 8.3 Budget
+
+The budget of the reach's mismatch at ss_cold is written from the kit's coefficients, with gm/Id from an operating point at ss_cold and the slope of T against A from the operating points of the samples. Each line is one device group and gives the sigma of its threshold difference and the share of the one level's current it moves.
+
+| Group | Devices | Area | Threshold sigma | gm/Id | Current sigma |
+|---|---|---|---|---|---|
+| IBIAS diode against its 100 uA copy | XN0, XN1 (nfet_01v8, 3.4 mV um) | 192 um2, 5 x 192 um2 | 0.27 mV | 9.4 /V | 0.25% |
+| PMOS reference against the VBD copy | XP0, XPD (pfet_01v8, 5.9 mV um) | 64 um2, 1032 um2 | 0.76 mV | 9.8 /V | 0.75% |
+| VBD diode against the 127 units | XND, units (nfet_01v8, 3.4 mV um) | 20 x 3 um2, 127 x 3 um2 | 0.47 mV | 7.8 /V | 0.37% |
+| Switch copy against the switch, TD against T | XNS, XSP (nfet_01v8, 3.4 mV um) | 2.25 um2, 24 um2 | 2.4 mV | 0.1 %/mV of T | 0.24% |
+| Cascode replica, through A and the switch in triode to T | XPC, XPR (5 V PMOS, 12 mV um), XRF (native, 8.2 mV um), XRC, XRS, XFC, XRT (res_high_po) | | 23 mV on A, 0.29 of it on T | 0.1 %/mV of T | 0.67% |
+| Pre-bias at PRE 9, 15% of the one level | XNB, pre-bias units, XPB | 30 um2, 67.5 um2, 512 um2 | 0.79 mV | 9.3 /V | 0.11% |
+| One level at code 127 | | | | | 1.13% |
+| Monitor current at code 127, 1.09 times the one level's share | | | | | 1.24% |
+| Latch threshold at 240 uA (spread record, section 6 of the datasheet) | mon_fe, mon_latch | | | | 0.93% |
+| Reach | | | | | 1.55% |
+
+Thirty samples at ss_cold of the operating point (scratch copies of ld_bias with zero-volt sources in the 100 uA and VBD branches) gave 0.31% for the IBIAS copy, 0.77% for the PMOS mirror and 1.22% for the units against the diode, and 1.34% for the monitor current at code 127 against 1.24%. The units' term is the one over its budget of 0.80% (the diode, the switch copy and the cascode replica together). Its regression on T - TD accounts for 0.76%, with T - TD following A at 0.29 mV a millivolt and A's sigma at 20.9 mV against 23 mV budgeted, and the rest was not split further. The reach bench's 30 samples gave a sigma of 1.80% against 1.55%.
+
+### 8.4 Attempts
+
+Each attempt was run on scratch copies of the schematics, with the reach bench at every corner and crossing and the mon240 and pattern benches where the output stage's dynamics moved.
+
+Attempt 1 held TD with a copy of the switch gated from VH (two 10 um fingers at 1.26 times the switch's density), made the IBIAS units 24 um by 8 um, set the VBD copy 0.8% lower to centre full scale at tt, and widened the VCAS follower XFC to two 10 um devices, which put VCAS at its replica's level and node A at 0.67 V at tt, so the switch left triode. Full scale lay within 1.3% of 10.18 mA at every corner and crossing, reach.margin_pct was 8.0% to 11.4%, and the 30 samples at ss_cold gave 5.51% at the lowest. But isolated_240 rose to 0.410 codes at tt and ff_hot and to 0.684 codes at slow_cold_high and fast_slow_passives, against 0.5. The pattern record (benches/pattern.sp) put the light at the end of an isolated one 0.39 uA of photocurrent above the run of seven at tt, where it had been 0.03 uA below, with VBD 0.30 mV higher at the end of the isolated one.
+
+Scratch variants of attempt 1 at slow_cold_high and tt located the pattern. The figures below are the pattern record's photocurrent and VX differences between the ends of the isolated one and the run of seven, and node A from an operating point at code 113 and PRE 10 at tt.
+
+| Variant | A at tt | Photocurrent, slow_cold_high / tt | VX, slow_cold_high / tt |
+|---|---|---|---|
+| Committed | 0.385 V | 0.48 / -0.03 uA | 2.32 / -0.45 mV |
+| Attempt 1 | 0.652 V | 0.70 / 0.39 uA | 3.70 / 1.85 mV |
+| Attempt 1, one 10 um XFC | | 0.64 / 0.21 uA | 3.38 / 0.91 mV |
+| Attempt 1, TD from its resistor | | 0.78 / 0.47 uA | 4.04 / 2.07 mV |
+| Attempt 1, 6 um by 2 um IBIAS units | | 0.70 / 0.40 uA | 3.76 / 1.93 mV |
+| Attempt 1, one XFC and TD from its resistor | | 0.72 / 0.26 uA | 3.68 / 1.04 mV |
+| The same, 6 um by 2 um IBIAS units (the committed circuit) | | 0.48 / -0.03 uA | 2.31 / -0.45 mV |
+| Attempt 1, cascode replica resistor 7 um | 0.573 V | 0.70 / 0.39 uA | 3.70 / 1.84 mV |
+| Attempt 1, cascode replica resistor 5 um | 0.494 V | 0.65 / 0.32 uA | 3.45 / 1.49 mV |
+| One XFC at 1 mA from VBN, switch copy of two 10 um fingers | 0.406 V | 0.44 / 0.01 uA | 2.25 / -0.12 mV |
+
+The pattern follows node A. The 24 um by 8 um IBIAS diode had lowered the 6 um by 2 um XNF sink from 0.98 mA to 0.81 mA, and the weaker follower raised VCAS and A just as the wider follower did. With the switch in triode, T is held to A through the on switch and most likely dips less at each data edge, so less of the dip reaches VBD through the units' gate-drain capacitance. The committed level of A keeps the output stage's own pattern where the monitor path was tuned against it (section 6.6).
+
+Attempt 2 kept A where it was, with XFC a single 10 um device and its 1 mA sink XNF made from five copies of the VBN diode. The switch copy of two 10 um fingers then left TD 10 to 68 mV above T at code 127 and PRE 0, because the real switch runs in triode, and the monitor current at code 127 and PRE 9 fell to 240.1 uA at fast_hot_low and 239.1 uA at slow_fast_passives, about the threshold. A 5 V copy of the cascode gated from VCAS above the switch copy put TD within 37 mV of T, but brought the VCAS kicks into VBD (0.59 uA of photocurrent difference at slow_cold_high). Three 5 um fingers of the switch copy, at 1.7 times the switch's density, put TD within 28 mV of T at code 127 and PRE 9 at every corner and crossing, with the pattern at the committed level, and were kept.
+
+### 8.5 Results
+
+The kept design gave the figures below (`signoff sim benches/crossings.toml reach --corner CORNER --samples 0`, and operating points at code 127 and PRE 9). Full scale with PRE 0 lay between 10.02 mA (fast_hot_low) and 10.34 mA (slow_cold_high), against 9.4 mA to 10.7 mA before, and 10.19 mA at tt.
+
+| Corner | One level | T | TD | Monitor current | Threshold | reach.margin_pct |
+|---|---|---|---|---|---|---|
+| tt | 11.77 mA | 0.250 V | 0.252 V | 258.4 uA | 238.1 uA | 8.52 |
+| ss_cold | 11.90 mA | 0.230 V | 0.202 V | 261.6 uA | 238.8 uA | 9.56 |
+| ff_hot | 11.70 mA | 0.267 V | 0.284 V | 256.7 uA | 237.7 uA | 8.01 |
+| fast_hot_low | 11.41 mA | 0.212 V | 0.223 V | 249.8 uA | 238.4 uA | 4.79 |
+| slow_fast_passives | 11.66 mA | 0.143 V | 0.140 V | 255.9 uA | 238.9 uA | 7.12 |
+| slow_cold_high | 11.99 mA | 0.284 V | 0.273 V | 263.7 uA | 238.9 uA | 10.35 |
+| fast_slow_passives | 11.96 mA | 0.375 V | 0.362 V | 263.0 uA | 237.8 uA | 10.62 |
+
+The 30 samples at ss_cold gave a mean of 9.66%, a sigma of 1.80% and a lowest sample of 6.13%. fast_hot_low keeps the least reach, 4.79%, or about two sigma above the row's 1.6%. T itself still falls below the units' knee at slow_fast_passives (section 4), but TD falls with it, so the current holds.
+
+The closed loop at 240 uA with PRE 9 and EOL_TH 127 (`make apc-240`, the whole transmitter with the controller in co-simulation, bursts of 128 PRBS7 bits, the counter loaded four codes below the lowest code that reaches the reference) stepped down after 4 bursts at fast_hot_low and after 3 at slow_fast_passives, and settled between codes 118 and 119 and between 111 and 112, at -0.57% and -1.52% of the reference, with SAT_HI and EOL low.
+
+The rows that see the output stage were run again with the kept design at tt, ss_cold and ff_hot (`signoff sim signoff/rodapc.toml BENCH --corner CORNER`). The eye bench gave rise, fall and jitter of at most 44.8, 83.4 and 8.2 ps, and er_db of 11.72 and 10.35 dB at tt (iref 120 and 240) and 9.87 dB at ff_hot and iref 240. The burst bench gave burst_on of 2.615, 3.201 and 2.288 ns, burst_off of 0.742, 1.217 and 0.539 ns, off_ua at most 6.56 uA and rating_v of VDD. density and follow were at most 0.219% and 0.164%, power 65.9 mW at tt, every stability row within its limit, the model rows within theirs (model_settle 6 at ss_cold, model_agreement at most 0.589 uA), apc.settle_bursts 4 and apc.setpoint_pct -1.01% at tt, and core.edge_ps at most 66.7 ps. isolated_240 was 0.068, 0.068 and 0.136 codes at tt, ss_cold and ff_hot, and 0.342, 0.410, 0.342 and 0.068 codes at slow_cold_high, fast_hot_low, slow_fast_passives and fast_slow_passives. The DAC record (`make dac-record`) gives a larger INL than before, because T, and with it the units' current, rises as the code falls while TD follows full scale.

@@ -2,30 +2,33 @@
 
 ## 1. Headroom of the stack
 
-The DAC current flows from OUT through the laser cascode (node A), the switch pair (tail node T) and the DAC units. The pre-bias units also sink from node A, so the laser cascode carries the pre-bias during zeros and never turns off inside a burst. T is set by VH less the gate-source voltage of the on switch. VH comes from a replica in ld_predrv (native follower, switch at 1/100 and a res_high_po tail fed with 100 uA mirrored from VBN), so T at full scale sits near the replica's tail drop of about 0.34 V. A is set by VCAS, which a second replica in ld_bias places about 0.26 V above T.
+The DAC current flows from OUT through the laser cascode (node A), the switch pair (tail node T) and the DAC units. The pre-bias units also sink from node A, so the laser cascode carries the pre-bias during zeros and never turns off inside a burst. VH comes from a replica in ld_predrv (native follower, switch at 1/100 and a res_high_po tail fed with 100 uA mirrored from VBN), which would put T near the replica's tail drop of about 0.34 V. A is set by VCAS, and at full scale it sits only 0.13 to 0.16 V above T, so the switch pair runs in triode and T settles 0.23 to 0.26 V above VSS. The drain of the VBD diode follows T through a copy of the switch gated from VH (doc/notes/ld_bias.md section 8), so the units copy the diode wherever T settles.
 
-The static operating points at full scale with 3 mA pre-bias and data at one are listed below (schematic, operating point of the three blocks with the laser model).
+The static operating points at full scale with 3 mA pre-bias and data at one are listed below (schematic, operating point of the three blocks with the laser model, `signoff sim CONFIG BENCH --schematic` on a scratch bench).
 
 | Node | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VH | 1.36 V | 1.33 V | 1.39 V |
-| T | 0.31 V | 0.26 V | 0.34 V |
-| A | 0.56 V | 0.53 V | 0.61 V |
-| OUT | 1.15 V | 0.88 V | 1.42 V |
-| Switch Vds against its Vdsat | 0.24 / 0.18 V | 0.26 / 0.16 V | 0.26 / 0.20 V |
-| Cascode Vds against its Vdsat | 0.59 / 0.26 V | 0.35 / 0.24 V | 0.80 / 0.30 V |
+| VH | 1.36 V | 1.34 V | 1.39 V |
+| T | 0.24 V | 0.23 V | 0.26 V |
+| A | 0.37 V | 0.39 V | 0.39 V |
+| OUT | 1.16 V | 0.85 V | 1.46 V |
+| Switch Vds against its Vdsat | 0.13 / 0.20 V | 0.16 / 0.17 V | 0.13 / 0.24 V |
+| Cascode Vds against its Vdsat | 0.78 / 0.25 V | 0.46 / 0.23 V | 1.07 / 0.28 V |
+| Laser current | 12.80 mA | 12.87 mA | 12.78 mA |
 
 Between bursts at ff_hot (VDDL 3.6 V, OUT at 2.8 V) the highest node on a 1.8 V device is B at 1.78 V, with A at 1.62 V and T at 1.12 V, all below 1.98 V.
 
 ## 2. DAC current
 
-The DAC current was taken from operating points of the three blocks (switch pair total, PRE 0, data at one). The results are listed below.
+The DAC current was taken from operating points of the three blocks with the extracted core, as the laser current at code 127 less that at code 0, with data at one. Full scale is given with PRE 0, and the mean step and code 1 come from the DAC record with PRE 7 (`make dac-record`). The results are listed below.
 
-| Corner | Full scale | Full scale / 127 | Code 1 |
+| Corner | Full scale | Mean step | Code 1 |
 |---|---|---|---|
-| tt | 10.13 mA | 79.7 uA | 85.1 uA |
-| ss_cold | 9.62 mA | 75.7 uA | 81.0 uA |
-| ff_hot | 10.74 mA | 84.5 uA | 90.7 uA |
+| tt | 10.19 mA | 79.3 uA | 85.6 uA |
+| ss_cold | 10.31 mA | 80.5 uA | 86.6 uA |
+| ff_hot | 10.14 mA | 78.7 uA | 83.2 uA |
+
+At the four crossings full scale lies between 10.02 mA (fast_hot_low) and 10.34 mA (slow_cold_high).
 
 ## 3. Failures met and fixed
 
@@ -55,7 +58,7 @@ The eye bench at ss_cold, iref 120, gave fall_ps of 104 ps and dj_ps of 61 ps. T
 
 ### 3.7 DAC full scale over corners
 
-Full scale was 12% low at ss_cold and 9% high at ff_hot. Operating points split the ss_cold error into three mirror errors: the 100 uA copy of IBIAS lost 4.4% because its drain sat at 0.38 V against 0.90 V on the input diode, the PMOS mirror to VBD lost 2.4%, and the units lost 5.6% against the VBD diode, whose drain sat at 0.87 V while T was at 0.18 V. The IBIAS mirrors are now 2 um long and the PMOS mirrors 1 um long. The VBD diode has a series device whose gate is one matched Vgs above the drop of 100 uA in a res_high_po, so the diode's drain sits near T, and the VBD branch went from 148 to 130 PMOS units. Full scale is now 5% low at ss_cold and 6% high at ff_hot.
+Full scale was 12% low at ss_cold and 9% high at ff_hot. Operating points split the ss_cold error into three mirror errors: the 100 uA copy of IBIAS lost 4.4% because its drain sat at 0.38 V against 0.90 V on the input diode, the PMOS mirror to VBD lost 2.4%, and the units lost 5.6% against the VBD diode, whose drain sat at 0.87 V while T was at 0.18 V. The IBIAS mirrors were made 2 um long and the PMOS mirrors 1 um long. The VBD diode was given a series device whose gate sat one matched Vgs above the drop of 100 uA in a res_high_po, so that the diode's drain sat near T (a copy of the switch gated from VH replaced it, doc/notes/ld_bias.md section 8), and the VBD branch went from 148 to 130 PMOS units. Full scale was then 5% low at ss_cold and 6% high at ff_hot. The IBIAS units are now 24 um by 8 um, and full scale lies within 1.8% of 10.19 mA at every corner and crossing (doc/notes/ld_bias.md section 8).
 
 ### 3.8 Duty-cycle distortion
 
@@ -67,11 +70,9 @@ A 1.8 pF MIM capacitor on T lifted the lowest tail voltage from 0.13 V to 0.17 V
 
 ## 4. Known shortfalls
 
-T dips at every switching instant, when the gate drives cross near 1.0 V and both switches conduct little. The dip is about 40 ps long and reaches 0.22 V (iref 120) and 0.15 V (iref 240) at ss_cold. It does not show in the crossing times.
+T dips at every switching instant, when the gate drives cross near 1.0 V and both switches conduct little. The dip is about 40 ps long and reaches 0.21 V (iref 120) and 0.14 V (iref 240) at ss_cold (eye.tail_v). It does not show in the crossing times.
 
-The DAC is not linear within a few percent. Code 1 gives 6.7% more than the mean unit at full scale (tt), because T moves from 0.67 V at code 1 to 0.32 V at full scale and the 0.5 um units follow their drain voltage. Longer or cascoded units would cut this, at the cost of gate charge at the burst start or of headroom.
-
-Full scale is still 5% low at ss_cold and 6% high at ff_hot. The rest comes from T and the diode's drain moving apart over corners (T is 0.06 V above it at ff_hot) and from the reference mirrors. The APC loop takes up the difference with the code.
+The DAC is not linear within a few percent. Code 1 gives 8% more than the mean step (tt), and the DAC record gives an INL of 2.4 to 2.8 LSB against the line through codes 0 and 127, because T rises as the code falls while the diode's drain follows T at full scale, and the 0.5 um units follow their drain voltage. Longer or cascoded units would cut this, at the cost of gate charge at the burst start or of headroom. The loop needs only positive steps, and the DNL is at most 0.13 LSB.
 
 During zeros at full scale at ff_hot the off laser switch still carries about 0.08 mA into the laser, because the predriver swing of 0.7 V leaves it near threshold. The zero level absorbs it.
 
