@@ -25,6 +25,14 @@ CONFIGS = [
     ("ld_core", ROOT / "signoff" / "ld_core.toml"),
 ]
 
+# Conditions stated in place of a locked row's own words, where those
+# words describe another measurement than the bench makes. The off time
+# ends where the current leaves the band within 10% of its one level, as
+# specification section 2.4 defines burst.off_ns.
+CONDITIONS = {
+    "burst_off": "burst-enable fall until the laser current leaves the band within 10% of its one level",
+}
+
 # benches whose deck holds the drawn core in place of its schematic
 WITH_CORE = {"eye", "mon", "mon240", "burst", "power", "apc"}
 LOGIC = {"ctrl", "flow"}
@@ -94,12 +102,16 @@ def figures(path):
     return found
 
 
+def condition(row):
+    return CONDITIONS.get(row["name"], row["about"])
+
+
 def lines(config, rows, found):
     out = []
     for row in rows:
         keys = sorted(key for key in found if key[0] == row["name"])
         if not keys:
-            out.append(f"| {row['name']} | {row['about']} | | | | {limit(row)} | "
+            out.append(f"| {row['name']} | {condition(row)} | | | | {limit(row)} | "
                        f"{source(config, row)} | no figure |")
             continue
         for key in keys:
@@ -112,7 +124,7 @@ def lines(config, rows, found):
                 status = "stretch, met" if met else "stretch, missed"
             else:
                 status = "met" if met else "open"
-            out.append(f"| {name} | {row['about']} | {low:g} | {typical} | {high:g} | "
+            out.append(f"| {name} | {condition(row)} | {low:g} | {typical} | {high:g} | "
                        f"{limit(row)} | {source(config, row)} | {status} |")
     return out
 

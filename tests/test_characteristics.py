@@ -46,6 +46,15 @@ def test_conditions_stay_apart(tmp_path):
     assert [(row[0], row[3]) for row in rows] == [("rise (iref=240u)", "130"), ("rise (iref=60u)", "110")]
 
 
+def test_burst_off_states_the_band_it_leaves(tmp_path):
+    lock = next(row for row in characteristics.load(ROOT / "signoff" / "rodapc.toml")
+                if row["name"] == "burst_off")
+    found = characteristics.figures(write(tmp_path, ["burst_off,ff_hot,0.54,ns,x", "rise,tt,120,ps,x"]))
+    lines = characteristics.lines("rodapc", [lock, ROW], found)
+    assert "leaves the band within 10% of its one level" in cells(lines[0])[1]
+    assert cells(lines[1])[1] == "rise time"
+
+
 def test_a_row_without_figure_says_so(tmp_path):
     found = characteristics.figures(write(tmp_path, []))
     assert cells(characteristics.lines("rodapc", [ROW], found)[0])[7] == "no figure"

@@ -28,7 +28,7 @@ The eye and burst benches gave the figures below. Every edge and jitter figure h
 | fast_slow_passives | 120 | 32.0 | 85.8 | 10.1 | 0.362 | 1.490 | 65.7 | 11.24 |
 | fast_slow_passives | 240 | 36.8 | 71.5 | 0.6 | 0.264 | 1.489 | 69.2 | 10.14 |
 
-The burst bench in the same run gave the figures below. Burst timing, the off current and the device rating hold their rows at every crossing. Where VDD is 1.98 V the rating figure is VDD itself, on the gate of the predriver's input device.
+The burst bench in the same run gave the figures below. on_ns runs from BEN rising until the laser current enters the band within 10% of its one level, and off_ns from BEN falling until the current leaves that band. Burst timing, the off current and the device rating hold their rows at every crossing. Where VDD is 1.98 V the rating figure is VDD itself, on the gate of the predriver's input device.
 
 | Crossing | on_ns | off_ns | off_ua | rating_v |
 |---|---|---|---|---|

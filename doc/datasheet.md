@@ -113,14 +113,14 @@ The figures below were printed by the CI run recorded in the README (bash .ci/ru
 | fall_stretch (iref=120) | 20-80% laser-current fall at typical, extracted output core | 80.72 | 80.72 | 80.72 | at most 150 ps | schematic with the extracted core | stretch, met |
 | fall_stretch (iref=240) | 20-80% laser-current fall at typical, extracted output core | 67.77 | 67.77 | 67.77 | at most 150 ps | schematic with the extracted core | stretch, met |
 | burst_on | burst-enable rise to laser current within 10% of its one level | 2.267 |  | 2.267 | at most 5 ns | schematic with the extracted core | met |
-| burst_off | burst-enable fall to laser current below 10% of its one level | 0.54 |  | 0.54 | at most 5 ns | schematic with the extracted core | met |
+| burst_off | burst-enable fall until the laser current leaves the band within 10% of its one level | 0.54 |  | 0.54 | at most 5 ns | schematic with the extracted core | met |
 | off_current | laser current between bursts | 6.552 |  | 6.552 | at most 50 uA | schematic with the extracted core | met |
 | power | both supplies, full-scale code with 3 mA pre-bias, PRBS7 | 64.909 | 64.909 | 64.909 | at most 115 mW | schematic with the extracted core | met |
 | isolated_240 | isolated one against a run of seven at a 240 uA reference, in codes of 1.92 uA | 0.0684395 | 0.0684395 | 0.341302 | at most 0.5 | schematic with the extracted core | met |
 | follow | a one followed by a one against a run of seven at a 120 uA reference, so a late hold shows | 0.109295 | 0.109763 | 0.163574 | at most 4 % | schematic with the extracted core | met |
 | rating | highest voltage between two terminals of any 1.8 V device of ld_bias, ld_predrv and ld_core, from before BEN rises to 20 ns after it falls | 1.62 | 1.8 | 1.98 | at most 1.98 V | schematic with the extracted core | met |
 | burst_on_cold | burst-enable rise to laser current within 10% of its one level, slow cold | 3.068 |  | 3.068 | at most 5 ns | schematic with the extracted core | stretch, met |
-| burst_off_cold | burst-enable fall to laser current below 10% of its one level, slow cold | 1.214 |  | 1.214 | at most 5 ns | schematic with the extracted core | stretch, met |
+| burst_off_cold | burst-enable fall until the laser current leaves the band within 10% of its one level, slow cold | 1.214 |  | 1.214 | at most 5 ns | schematic with the extracted core | stretch, met |
 | burst_on_stretch | burst-enable rise to laser current within 10% of its one level, stretch goal of 2 ns at every corner | 2.267 | 2.53 | 3.068 | at most 2 ns | schematic with the extracted core | stretch, missed |
 | booster_margin (iph=0) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 81.797 | 81.797 | 87.8962 | at least 45 deg | schematic | met |
 | booster_margin (iph=10u) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 82.1916 | 82.1916 | 87.1677 | at least 45 deg | schematic | met |
