@@ -167,8 +167,8 @@ The untrimmed spread is fixed in microamperes rather than in percent, so it grow
 
 | I_ref | Samples | Mean threshold | Sigma | Sigma / mean |
 |---|---|---|---|---|
-| 60 uA | 30 | 60.7 uA | 2.06 uA | 0.0339 |
-| 240 uA | 30 | 238.6 uA | 2.22 uA | 0.0093 |
+| 60 uA | 30 | 59.9 uA | 1.98 uA | 0.0330 |
+| 240 uA | 30 | 238.0 uA | 2.09 uA | 0.0088 |
 
 ![Spread against the reference](spread.png)
 

@@ -211,10 +211,10 @@ The budget of the reach's mismatch at ss_cold is written from the kit's coeffici
 | Pre-bias at PRE 9, 15% of the one level | XNB, pre-bias units, XPB | 30 um2, 67.5 um2, 512 um2 | 0.79 mV | 9.3 /V | 0.11% |
 | One level at code 127 | | | | | 1.13% |
 | Monitor current at code 127, 1.09 times the one level's share | | | | | 1.24% |
-| Latch threshold at 240 uA (spread record, section 6 of the datasheet) | mon_fe, mon_latch | | | | 0.93% |
-| Reach | | | | | 1.55% |
+| Latch threshold at 240 uA (spread record, section 6 of the datasheet) | mon_fe, mon_latch | | | | 0.88% |
+| Reach | | | | | 1.52% |
 
-Thirty samples at ss_cold of the operating point (scratch copies of ld_bias with zero-volt sources in the 100 uA and VBD branches) gave 0.31% for the IBIAS copy, 0.77% for the PMOS mirror and 1.22% for the units against the diode, and 1.34% for the monitor current at code 127 against 1.24%. The units' term is the one over its budget of 0.80% (the diode, the switch copy and the cascode replica together). Its regression on T - TD accounts for 0.76%, with T - TD following A at 0.29 mV a millivolt and A's sigma at 20.9 mV against 23 mV budgeted, and the rest was not split further. The reach bench's 30 samples gave a sigma of 1.80% against 1.55%.
+Thirty samples at ss_cold of the operating point (scratch copies of ld_bias with zero-volt sources in the 100 uA and VBD branches) gave 0.31% for the IBIAS copy, 0.77% for the PMOS mirror and 1.22% for the units against the diode, and 1.34% for the monitor current at code 127 against 1.24%. The units' term is the one over its budget of 0.80% (the diode, the switch copy and the cascode replica together). Its regression on T - TD accounts for 0.76%, with T - TD following A at 0.29 mV a millivolt and A's sigma at 20.9 mV against 23 mV budgeted, and the rest was not split further. The reach bench's 30 samples gave a sigma of 1.80% against 1.52%.
 
 ### 8.4 Attempts
 
