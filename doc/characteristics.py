@@ -34,7 +34,7 @@ CONDITIONS = {
 }
 
 # benches whose deck holds the drawn core in place of its schematic
-WITH_CORE = {"eye", "mon", "mon240", "burst", "power", "apc"}
+WITH_CORE = {"eye", "mon", "mon240", "burst", "power", "apc", "reach"}
 LOGIC = {"ctrl", "flow"}
 
 
@@ -97,6 +97,9 @@ def figures(path):
                 value = float(record["value"])
             except (KeyError, ValueError, AttributeError) as error:
                 raise CharacteristicsError(f"{path}: unreadable line {record}") from error
+            # Mismatch samples of a row judged sample by sample share one line.
+            if len(condition) == 2 and condition[0] == "sample":
+                corner, condition = f"{corner} {condition[0]} {condition[1]}", ["samples"]
             key = (record["row"], " ".join(condition))
             found.setdefault(key, {})[corner] = value
     return found
@@ -118,7 +121,10 @@ def lines(config, rows, found):
             values = found[key]
             low, high = min(values.values()), max(values.values())
             typical = f"{values['tt']:g}" if "tt" in values else ""
-            name = row["name"] + (f" ({key[1]})" if key[1] else "")
+            if key[1] == "samples":
+                name = f"{row['name']} ({len(values)} samples)"
+            else:
+                name = row["name"] + (f" ({key[1]})" if key[1] else "")
             met = all(within(row, value) for value in values.values())
             if row.get("stretch"):
                 status = "stretch, met" if met else "stretch, missed"

@@ -30,14 +30,14 @@ XP0      PREF  PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11
 * DAC and pre-bias gates
 * ------------------------------------------------------------------
 
-* 1.6 mA into twenty DAC units, 1% above 16:1 for the drain
+* 1.6 mA into twenty DAC units, 0.8% above 16:1 for the drain
 * difference of the PMOS mirror, which centres full scale at tt
 XPD1     VBD   PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=520 l=1 nf=65 ad=76.56 as=76.56 pd=547.14 ps=547.14
 XPD2     VBD   PREF  VDD VDD sky130_fd_pr__pfet_01v8 w=512 l=1 nf=64 ad=74.24 as=76.56 pd=530.56 ps=547.14
 
 * The diode's drain TD follows the tail node T of ld_core, so the units
-* copy the diode at its own drain voltage at every corner, also where T
-* falls to the units' knee. XNS is a copy of the switch (0.15 um long)
+* copy the diode at the diode's drain voltage at every corner, also where
+* T falls to the units' knee. XNS is a copy of the switch (0.15 um long)
 * with its gate on the switch gates' high level VH, so TD sits one
 * switch gate-source voltage below VH, as T does. Its three 5 um
 * fingers carry 1.7 times the switch's density at full scale, which puts

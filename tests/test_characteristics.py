@@ -55,6 +55,17 @@ def test_burst_off_states_the_band_it_leaves(tmp_path):
     assert cells(lines[1])[1] == "rise time"
 
 
+def test_mismatch_samples_share_one_line(tmp_path):
+    row = {"name": "reach", "figure": "reach.margin_pct", "min": 1.6, "unit": "%", "about": "reach"}
+    records = ["reach,ss_cold sample 2,6.1,%,x", "reach,ss_cold sample 1,9.5,%,x",
+               "reach,ss_cold sample 3,1.2,%,x"]
+    lines = characteristics.lines("rodapc", [row], characteristics.figures(write(tmp_path, records)))
+    assert len(lines) == 1
+    assert cells(lines[0])[0] == "reach (3 samples)"
+    assert cells(lines[0])[2:5] == ["1.2", "", "9.5"]
+    assert cells(lines[0])[7] == "open"
+
+
 def test_a_row_without_figure_says_so(tmp_path):
     found = characteristics.figures(write(tmp_path, []))
     assert cells(characteristics.lines("rodapc", [ROW], found)[0])[7] == "no figure"

@@ -52,10 +52,10 @@ The output core ld_core is drawn by layout/ld_core.py (doc/notes/ld_core_layout.
 |---|---|---|---|---|---|---|
 | rise, fall, jitter | eye.* | 200 ps, 200 ps, 60 ps | met | met | met | met |
 | density, latch, apc_settle, apc_setpoint, burst_on, burst_off, off_current, power | as named | the specification's | met | met | met | met |
-| spread | thr.threshold_ua | sigma/mean at most 0.02667 | 0.0173 | | | met |
-| model_settle | model.settle_bursts | at most 6 | 6 | 5 | 6 | met |
+| spread | thr.threshold_ua | sigma/mean at most 0.02667 | 0.0166 | | | met |
+| model_settle | model.settle_bursts | at most 6 | 5 | 6 | 6 | met |
 | model_density | model.density_pct | at most 4% | 0 | 0 | 0 | met |
-| model_agreement | model.threshold_err_ua | at most 1.92 uA | 0.399 | 0.786 | 0.288 | met |
+| model_agreement | model.threshold_err_ua | at most 1.92 uA | 0.389 | 0.589 | 0.289 | met |
 | ctrl_bench, ctrl_reset | ctrl.failures, ctrl.unknowns | 0 | 0, 0 | | | met |
 | flow_setup, flow_hold, flow_route | flow.setup_slack_ns, flow.hold_slack_ns, flow.route_violations | at least 0 ns, at least 0 ns, 0 | +0.054 ns, +0.107 ns, 0 | | | met |
 
@@ -71,20 +71,20 @@ The project adds rows of its own for cases found in the reviews (doc/design_revi
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| follow | mon.follow_pct | at most 4% | 0.11 | 0.11 | 0.16 | met |
-| isolated_240 | mon240.isolated_240_codes | at most 0.5 codes | 0.068 | 0.341 | 0.137 | met |
-| booster_margin | stability.booster_pm_deg | at least 45 degrees | 81.8 | 87.2 | 84.8 | met |
-| hold_margin | stability.hold_pm_deg | at least 45 degrees | 180 | 180 | 149.6 | met |
-| clamp_bias_margin | stability.clamp_bias_pm_deg | at least 45 degrees | 96.1 | 95.7 | 100.2 | met |
+| follow | mon.follow_pct | at most 4% | 0.11 | 0.16 | 0.11 | met |
+| isolated_240 | mon240.isolated_240_codes | at most 0.5 codes | 0.068 | 0.068 | 0.136 | met |
+| booster_margin | stability.booster_pm_deg | at least 45 degrees | 81.7 | 86.6 | 84.8 | met |
+| hold_margin | stability.hold_pm_deg | at least 45 degrees | 180 | 180 | 149.8 | met |
+| clamp_bias_margin | stability.clamp_bias_pm_deg | at least 45 degrees | 96.1 | 95.6 | 100.2 | met |
 | kick_vx, kick_vr | stability.kick_vx_ns, stability.kick_vr_ns | at most 2 ns | 0.68, 0.59 | 0.68, 0.65 | 0.77, 0.59 | met |
-| recovery | stability.recovery_ns | at most 1.6 ns | 0.73 | 0.83 | 0.63 | met |
+| recovery | stability.recovery_ns | at most 1.6 ns | 0.73 | 0.82 | 0.63 | met |
 | reach_240 | reach.margin_pct | at least 1.6% | 8.52 | 9.56 | 8.01 | met |
 | reach_240_mismatch | reach.margin_pct, lowest of 30 samples | at least 1.6% | | 6.13 | | met |
 | rating | burst.rating_v | at most 1.98 V | 1.80 | 1.62 | 1.98 | met |
 | model_fast_settle, model_fast_setpoint | model.fast_settle_bursts, model.fast_setpoint_codes | at most 2, at most 1 code | 1, 0.00 | 1, 0.00 | 1, 0.10 | met |
 | burst_on_stretch | burst.on_ns | at most 2 ns (stretch) | 2.62 | 3.20 | 2.29 | missed |
 
-The monitor path is a native common gate held still by a one-transistor booster, with 100 uA of standing current in its matched loads, native followers on matched sinks, and a StrongARM with an NMOS input pair. Its threshold-sigma budget was written before it was simulated (doc/notes/mon_fe.md section 2), and the 30 samples of the spread row gave 2.09 uA against the budget's 2.17 uA. The hold is timed from the data edge that ends the strobed one, and a following one holds half a bit later at its settled level, so the hold comes 49 to 61 ps before the laser's falling edge at every corner and crossing (doc/notes/strobe_gen.md section 7). The reach rows hold the monitor current of code 127, with PRE 9 from the application rule, above the latch threshold at a 240 uA reference, with one ld_bias feeding the DAC and the monitor bias as in the transmitter. The drain of the VBD diode follows the tail node of the switch pair through a copy of the switch gated from VH, so full scale lies within 1.8% of 10.19 mA at every corner and crossing and code 127 reaches at least 4.8% above the threshold at 240 uA (doc/notes/ld_bias.md section 8). The bit gates of ld_core, whose outputs the BEN edges kick above VDD, are built from 5 V devices, so the device rating row holds at every corner, at VDD itself at ff_hot (doc/notes/ld_core.md section 5). The controller carries an end-of-life alarm and a fast-start search in the first burst after a reset or a load (doc/notes/apc_ctrl.md). The burst start is 2.29 to 3.20 ns, and the stretch goal of 2 ns is open, because a stiffer bias moved isolated_240 past its limit at a crossing (doc/notes/ld_bias.md section 6). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md. Open items, with their best figures, are listed in signoff/pending.
+The monitor path is a native common gate held still by a one-transistor booster, with 100 uA of standing current in its matched loads, native followers on matched sinks, and a StrongARM with an NMOS input pair. Its threshold-sigma budget was written before it was simulated (doc/notes/mon_fe.md section 2), and the 30 samples of the spread row gave 1.99 uA against the budget's 2.17 uA. The hold is timed from the data edge that ends the strobed one, and a following one holds half a bit later at its settled level, so the hold comes 49 to 61 ps before the laser's falling edge at every corner and crossing (doc/notes/strobe_gen.md section 7). The reach rows hold the monitor current of code 127, with PRE 9 from the application rule, above the latch threshold at a 240 uA reference, with one ld_bias feeding the DAC and the monitor bias as in the transmitter. The drain of the VBD diode follows the tail node of the switch pair through a copy of the switch gated from VH, so full scale lies within 1.8% of 10.19 mA at every corner and crossing and code 127 reaches at least 4.8% above the threshold at 240 uA (doc/notes/ld_bias.md section 8). The bit gates of ld_core, whose outputs the BEN edges kick above VDD, are built from 5 V devices, so the device rating row holds at every corner, at VDD itself at ff_hot (doc/notes/ld_core.md section 5). The controller carries an end-of-life alarm and a fast-start search in the first burst after a reset or a load (doc/notes/apc_ctrl.md). The burst start is 2.29 to 3.20 ns, and the stretch goal of 2 ns is open, because a stiffer bias moved isolated_240 past its limit at a crossing (doc/notes/ld_bias.md section 6). The crossings of the supply, temperature and passive ranges are recorded in doc/crossings.md. Open items, with their best figures, are listed in signoff/pending.
 
 In the closed-loop runs the bench finds the lowest code whose one level reaches the reference from operating points of the DAC, loads the counter four codes below it, and runs seven bursts with the controller acting. The per-row figures of the run are in build/signoff/rodapc/spec/table.md after `make test`. The figure below shows the run at tt. It is drawn by `make plots` from the waveforms of that run.
 
@@ -119,7 +119,7 @@ The records below are made outside CI, and their results are kept in the notes n
 | `make routed-cosim` | The flow afresh, then the controller testbench and the closed loop at tt with the routed netlist | doc/notes/flow.md section 5 |
 | `make layout-plot`, `make plots` | The figures of this page and of the datasheet | doc/datasheet.md |
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, with both configurations side by side) took 1,042 s of wall time on 8 cores (17 min 22 s), and 83.9 CPU-minutes of user plus system time, against a budget of 30 minutes and 150 CPU-minutes.
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, with both configurations side by side) took 3,228 s of wall time on 8 cores (53 min 48 s), and 290.6 CPU-minutes of user plus system time, against a budget of 30 minutes and 150 CPU-minutes. Both are over the budget, and the item ci_time is listed in signoff/pending. The cores of the machine that made this run are about 2.1 times slower than those of the earlier record of 1,042 s and 83.9 CPU-minutes: the eye bench at tt and 120 uA took 62 s here for the circuits of that record, against 28.9 s there, and 67 s for the present ones. The reach rows add 33 runs of about a minute each.
 
 ## 4. Repository
 

@@ -88,62 +88,64 @@ The figures below were printed by the CI run recorded in the README (bash .ci/ru
 
 | Row | Condition | Minimum | Typical | Maximum | Limit | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| apc_settle | whole transmitter on transistors, counter preset four codes low, bursts until the code first steps down | 5 | 5 | 5 | at most 6 | schematic with the extracted core | met |
-| apc_setpoint | whole transmitter on transistors, settled one-level monitor current against the 120 uA reference | -0.075 | 0.427 | 0.538 | at least -8 %, at most 8 % | schematic with the extracted core | met |
-| model_settle | model, worst over the reference span, from four codes low | 5 | 6 | 6 | at most 6 | model, parameters from the transistors | met |
+| apc_settle | whole transmitter on transistors, counter preset four codes low, bursts until the code first steps down | 4 | 4 | 4 | at most 6 | schematic with the extracted core | met |
+| apc_setpoint | whole transmitter on transistors, settled one-level monitor current against the 120 uA reference | -1.008 | -1.008 | 0.113 | at least -8 %, at most 8 % | schematic with the extracted core | met |
+| model_settle | model, worst over the reference span, from four codes low | 5 | 5 | 6 | at most 6 | model, parameters from the transistors | met |
 | model_density | model, settled set-point at mark density 1/8 against 7/8 | 0 | 0 | 0 | at most 4 % | model, parameters from the transistors | met |
-| model_agreement | model threshold against transistors, isolated ones and runs of seven at 120 uA | 0.288 | 0.399 | 0.786 | at most 1.92 uA | model, parameters from the transistors | met |
-| density | equivalent monitor current at the latch threshold, isolated ones against runs of seven, 120 uA reference | 0.21815 | 0.219477 | 0.383493 | at most 4 % | schematic with the extracted core | met |
-| density_stretch | isolated ones against runs of seven at typical | 0.219477 | 0.219477 | 0.219477 | at most 2 % | schematic with the extracted core | stretch, met |
+| model_agreement | model threshold against transistors, isolated ones and runs of seven at 120 uA | 0.289 | 0.389 | 0.589 | at most 1.92 uA | model, parameters from the transistors | met |
+| density | equivalent monitor current at the latch threshold, isolated ones against runs of seven, 120 uA reference | 0.163651 | 0.218897 | 0.218897 | at most 4 % | schematic with the extracted core | met |
+| density_stretch | isolated ones against runs of seven at typical | 0.218897 | 0.218897 | 0.218897 | at most 2 % | schematic with the extracted core | stretch, met |
 | latch | strobe to settled SR output with 2 mV overdrive, either polarity | 0.54423 | 0.65603 | 1.06239 | at most 1.6 ns | schematic | met |
-| spread (sigma/mean of 30 samples) | set-point spread at a 120 uA reference; 3 sigma of 8% is sigma/mean of 0.02667 | 0.017303 |  | 0.017303 | at most 0.026666 | schematic | met |
+| spread (sigma/mean of 30 samples) | set-point spread at a 120 uA reference; 3 sigma of 8% is sigma/mean of 0.02667 | 0.0166305 |  | 0.0166305 | at most 0.026666 | schematic | met |
 | ctrl_bench | self-checking testbench around the model | 0 | 0 | 0 | at most 0 | logic | met |
 | ctrl_reset | outputs that are unknown after reset | 0 | 0 | 0 | at most 0 | logic | met |
 | flow_setup | worst setup slack at slow and fast corners, 5% derate | 0.0542 | 0.0542 | 0.0542 | at least 0 ns | logic | met |
 | flow_hold | worst hold slack at slow and fast corners, 5% derate | 0.1066 | 0.1066 | 0.1066 | at least 0 ns | logic | met |
 | flow_route | violations left by the detailed router | 0 | 0 | 0 | at most 0 | logic | met |
-| rise (iref=120) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 30.81 | 33.23 | 37.4 | at most 200 ps | schematic with the extracted core | met |
-| rise (iref=240) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 38.16 | 39.4 | 45.37 | at most 200 ps | schematic with the extracted core | met |
-| fall (iref=120) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 80.72 | 80.72 | 82.69 | at most 200 ps | schematic with the extracted core | met |
-| fall (iref=240) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 67.77 | 67.77 | 70.43 | at most 200 ps | schematic with the extracted core | met |
-| jitter (iref=120) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 1.5 | 4.86 | 7.62 | at most 60 ps | schematic with the extracted core | met |
-| jitter (iref=240) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 1.22 | 1.22 | 5.31 | at most 60 ps | schematic with the extracted core | met |
-| rise_stretch (iref=120) | 20-80% laser-current rise at typical, extracted output core | 33.23 | 33.23 | 33.23 | at most 150 ps | schematic with the extracted core | stretch, met |
-| rise_stretch (iref=240) | 20-80% laser-current rise at typical, extracted output core | 39.4 | 39.4 | 39.4 | at most 150 ps | schematic with the extracted core | stretch, met |
-| fall_stretch (iref=120) | 20-80% laser-current fall at typical, extracted output core | 80.72 | 80.72 | 80.72 | at most 150 ps | schematic with the extracted core | stretch, met |
-| fall_stretch (iref=240) | 20-80% laser-current fall at typical, extracted output core | 67.77 | 67.77 | 67.77 | at most 150 ps | schematic with the extracted core | stretch, met |
-| burst_on | burst-enable rise to laser current within 10% of its one level | 2.267 |  | 2.267 | at most 5 ns | schematic with the extracted core | met |
-| burst_off | burst-enable fall until the laser current leaves the band within 10% of its one level | 0.54 |  | 0.54 | at most 5 ns | schematic with the extracted core | met |
-| off_current | laser current between bursts | 6.552 |  | 6.552 | at most 50 uA | schematic with the extracted core | met |
-| power | both supplies, full-scale code with 3 mA pre-bias, PRBS7 | 64.909 | 64.909 | 64.909 | at most 115 mW | schematic with the extracted core | met |
-| isolated_240 | isolated one against a run of seven at a 240 uA reference, in codes of 1.92 uA | 0.0684395 | 0.0684395 | 0.341302 | at most 0.5 | schematic with the extracted core | met |
-| follow | a one followed by a one against a run of seven at a 120 uA reference, so a late hold shows | 0.109295 | 0.109763 | 0.163574 | at most 4 % | schematic with the extracted core | met |
+| rise (iref=120) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 30.38 | 32.42 | 36.84 | at most 200 ps | schematic with the extracted core | met |
+| rise (iref=240) | 20-80% laser-current rise, worst edge of PRBS7, extracted output core | 38.15 | 38.62 | 44.79 | at most 200 ps | schematic with the extracted core | met |
+| fall (iref=120) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 80.84 | 80.84 | 83.4 | at most 200 ps | schematic with the extracted core | met |
+| fall (iref=240) | 20-80% laser-current fall, worst edge of PRBS7, extracted output core | 67.75 | 67.75 | 70.71 | at most 200 ps | schematic with the extracted core | met |
+| jitter (iref=120) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 2 | 5.8 | 8.17 | at most 60 ps | schematic with the extracted core | met |
+| jitter (iref=240) | deterministic eye-crossing jitter, peak to peak, PRBS7, noiseless transient | 0.45 | 0.45 | 4.92 | at most 60 ps | schematic with the extracted core | met |
+| rise_stretch (iref=120) | 20-80% laser-current rise at typical, extracted output core | 32.42 | 32.42 | 32.42 | at most 150 ps | schematic with the extracted core | stretch, met |
+| rise_stretch (iref=240) | 20-80% laser-current rise at typical, extracted output core | 38.62 | 38.62 | 38.62 | at most 150 ps | schematic with the extracted core | stretch, met |
+| fall_stretch (iref=120) | 20-80% laser-current fall at typical, extracted output core | 80.84 | 80.84 | 80.84 | at most 150 ps | schematic with the extracted core | stretch, met |
+| fall_stretch (iref=240) | 20-80% laser-current fall at typical, extracted output core | 67.75 | 67.75 | 67.75 | at most 150 ps | schematic with the extracted core | stretch, met |
+| burst_on | burst-enable rise to laser current within 10% of its one level | 2.288 |  | 2.288 | at most 5 ns | schematic with the extracted core | met |
+| burst_off | burst-enable fall until the laser current leaves the band within 10% of its one level | 0.539 |  | 0.539 | at most 5 ns | schematic with the extracted core | met |
+| off_current | laser current between bursts | 6.555 |  | 6.555 | at most 50 uA | schematic with the extracted core | met |
+| power | both supplies, full-scale code with 3 mA pre-bias, PRBS7 | 65.9309 | 65.9309 | 65.9309 | at most 115 mW | schematic with the extracted core | met |
+| isolated_240 | isolated one against a run of seven at a 240 uA reference, in codes of 1.92 uA | 0.0683545 | 0.0684562 | 0.136402 | at most 0.5 | schematic with the extracted core | met |
+| follow | a one followed by a one against a run of seven at a 120 uA reference, so a late hold shows | 0.109067 | 0.109397 | 0.16411 | at most 4 % | schematic with the extracted core | met |
+| reach_240 | monitor current of the one level at code 127 over the latch threshold, 240 uA reference, PRE 9 by the application rule, at least two codes | 8.00781 | 8.5206 | 9.56095 | at least 1.6 % | schematic with the extracted core | met |
+| reach_240_mismatch (30 samples) | the same reach in 30 mismatch samples, every sample | 6.12714 |  | 12.9445 | at least 1.6 % | schematic with the extracted core | met |
 | rating | highest voltage between two terminals of any 1.8 V device of ld_bias, ld_predrv and ld_core, from before BEN rises to 20 ns after it falls | 1.62 | 1.8 | 1.98 | at most 1.98 V | schematic with the extracted core | met |
-| burst_on_cold | burst-enable rise to laser current within 10% of its one level, slow cold | 3.068 |  | 3.068 | at most 5 ns | schematic with the extracted core | stretch, met |
-| burst_off_cold | burst-enable fall until the laser current leaves the band within 10% of its one level, slow cold | 1.214 |  | 1.214 | at most 5 ns | schematic with the extracted core | stretch, met |
-| burst_on_stretch | burst-enable rise to laser current within 10% of its one level, stretch goal of 2 ns at every corner | 2.267 | 2.53 | 3.068 | at most 2 ns | schematic with the extracted core | stretch, missed |
-| booster_margin (iph=0) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 81.797 | 81.797 | 87.8962 | at least 45 deg | schematic | met |
-| booster_margin (iph=10u) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 82.1916 | 82.1916 | 87.1677 | at least 45 deg | schematic | met |
-| booster_margin (iph=300u) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 150.708 | 180 | 180 | at least 45 deg | schematic | met |
+| burst_on_cold | burst-enable rise to laser current within 10% of its one level, slow cold | 3.201 |  | 3.201 | at most 5 ns | schematic with the extracted core | stretch, met |
+| burst_off_cold | burst-enable fall until the laser current leaves the band within 10% of its one level, slow cold | 1.217 |  | 1.217 | at most 5 ns | schematic with the extracted core | stretch, met |
+| burst_on_stretch | burst-enable rise to laser current within 10% of its one level, stretch goal of 2 ns at every corner | 2.288 | 2.615 | 3.201 | at most 2 ns | schematic with the extracted core | stretch, missed |
+| booster_margin (iph=0) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 81.6915 | 81.6915 | 87.359 | at least 45 deg | schematic | met |
+| booster_margin (iph=10u) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 82.0868 | 82.0868 | 86.6431 | at least 45 deg | schematic | met |
+| booster_margin (iph=300u) | phase margin of the loop through MON and the booster, from its AC loop gain, photocurrent at zero, the zero level and full scale | 150.947 | 180 | 180 | at least 45 deg | schematic | met |
 | hold_margin (iph=0) | phase margin of the loop through the PMOS that holds MON above full scale | 180 | 180 | 180 | at least 45 deg | schematic | met |
 | hold_margin (iph=10u) | phase margin of the loop through the PMOS that holds MON above full scale | 180 | 180 | 180 | at least 45 deg | schematic | met |
-| hold_margin (iph=300u) | phase margin of the loop through the PMOS that holds MON above full scale | 149.566 | 180 | 180 | at least 45 deg | schematic | met |
-| clamp_bias_margin (iph=0) | phase margin of the loop that sets the clamp gate from a replica of VR | 95.6779 | 96.1395 | 100.163 | at least 45 deg | schematic | met |
-| clamp_bias_margin (iph=10u) | phase margin of the loop that sets the clamp gate from a replica of VR | 95.678 | 96.1397 | 100.163 | at least 45 deg | schematic | met |
-| clamp_bias_margin (iph=300u) | phase margin of the loop that sets the clamp gate from a replica of VR | 95.6783 | 96.1396 | 100.162 | at least 45 deg | schematic | met |
-| kick_vx (iph=0) | 1 uA for 50 ps into MON, time until the deviation at VX stays below a tenth of its peak | 0.277073 | 0.277073 | 0.302549 | at most 2 ns | schematic | met |
-| kick_vx (iph=10u) | 1 uA for 50 ps into MON, time until the deviation at VX stays below a tenth of its peak | 0.283717 | 0.283717 | 0.304297 | at most 2 ns | schematic | met |
-| kick_vx (iph=300u) | 1 uA for 50 ps into MON, time until the deviation at VX stays below a tenth of its peak | 0.677277 | 0.677277 | 0.765952 | at most 2 ns | schematic | met |
-| kick_vr (iph=0) | the same kick, at VR | 0.577079 | 0.579992 | 0.650897 | at most 2 ns | schematic | met |
-| kick_vr (iph=10u) | the same kick, at VR | 0.587613 | 0.588557 | 0.652507 | at most 2 ns | schematic | met |
-| kick_vr (iph=300u) | the same kick, at VR | 0.287657 | 0.325762 | 0.354803 | at most 2 ns | schematic | met |
-| recovery (iph=10u) | a 300 uA one of one bit from the zero level, time until MON is within 1 mV and VX within 1 uA of their levels | 0.629484 | 0.734948 | 0.83424 | at most 1.6 ns | schematic | met |
+| hold_margin (iph=300u) | phase margin of the loop through the PMOS that holds MON above full scale | 149.818 | 180 | 180 | at least 45 deg | schematic | met |
+| clamp_bias_margin (iph=0) | phase margin of the loop that sets the clamp gate from a replica of VR | 95.6074 | 96.0842 | 100.187 | at least 45 deg | schematic | met |
+| clamp_bias_margin (iph=10u) | phase margin of the loop that sets the clamp gate from a replica of VR | 95.6075 | 96.0844 | 100.187 | at least 45 deg | schematic | met |
+| clamp_bias_margin (iph=300u) | phase margin of the loop that sets the clamp gate from a replica of VR | 95.6078 | 96.0842 | 100.186 | at least 45 deg | schematic | met |
+| kick_vx (iph=0) | 1 uA for 50 ps into MON, time until the deviation at VX stays below a tenth of its peak | 0.276465 | 0.276465 | 0.300273 | at most 2 ns | schematic | met |
+| kick_vx (iph=10u) | 1 uA for 50 ps into MON, time until the deviation at VX stays below a tenth of its peak | 0.283051 | 0.283051 | 0.301969 | at most 2 ns | schematic | met |
+| kick_vx (iph=300u) | 1 uA for 50 ps into MON, time until the deviation at VX stays below a tenth of its peak | 0.677648 | 0.677648 | 0.765471 | at most 2 ns | schematic | met |
+| kick_vr (iph=0) | the same kick, at VR | 0.57719 | 0.57913 | 0.648095 | at most 2 ns | schematic | met |
+| kick_vr (iph=10u) | the same kick, at VR | 0.587634 | 0.587634 | 0.649478 | at most 2 ns | schematic | met |
+| kick_vr (iph=300u) | the same kick, at VR | 0.2878 | 0.325242 | 0.353807 | at most 2 ns | schematic | met |
+| recovery (iph=10u) | a 300 uA one of one bit from the zero level, time until MON is within 1 mV and VX within 1 uA of their levels | 0.629878 | 0.731002 | 0.818442 | at most 1.6 ns | schematic | met |
 | model_fast_settle | model, fast start from codes 0 and 127 at 60, 120 and 240 uA with a first burst of 1,024 bits, bursts until the code stays within one of the settled code of normal mode | 1 | 1 | 1 | at most 2 | model, parameters from the transistors | met |
 | model_fast_setpoint | model, settled code after fast start against the settled code of normal mode, worst of the same six runs | 0 | 0 | 0.1 | at most 1 codes | model, parameters from the transistors | met |
-| edge | worse of the 20-80% laser-current rise and fall, PRBS7, code 127 with PRE 15, extracted ld_core driven by the predriver and bias | 63.57 | 63.57 | 66.39 | at most 200 ps | extracted core | met |
+| edge | worse of the 20-80% laser-current rise and fall, PRBS7, code 127 with PRE 15, extracted ld_core driven by the predriver and bias | 63.69 | 63.69 | 66.7 | at most 200 ps | extracted core | met |
 <!-- characteristics end -->
 
-The rows named isolated_240, follow and rating are the project's own, added where the design reviews found a case that the specification's rows do not reach. A stretch row gates nothing.
+The rows named isolated_240, follow, reach_240, reach_240_mismatch and rating are the project's own, added where the design reviews found a case that the specification's rows do not reach. A stretch row gates nothing.
 
 ## 6. Typical characteristics
 
@@ -163,7 +165,7 @@ The threshold of the 30 mismatch samples of the spread row is shown below as a h
 
 ![Threshold histogram](threshold_histogram.png)
 
-The untrimmed spread is fixed in microamperes rather than in percent, so it grows in share as the reference falls. The spread record (`make spread-record`, 30 samples at tt at each end of the reference span) gave the figures below, with the spread row's 2.09 uA at 120 uA between them.
+The untrimmed spread is fixed in microamperes rather than in percent, so it grows in share as the reference falls. The spread record (`make spread-record`, 30 samples at tt at each end of the reference span) gave the figures below, with the spread row's 1.99 uA at 120 uA between them.
 
 | I_ref | Samples | Mean threshold | Sigma | Sigma / mean |
 |---|---|---|---|---|
@@ -224,7 +226,7 @@ The flops of strobe_gen are dynamic, so CLK must keep running while RST_N is hig
 
 IBIAS sets every bias of the transmitter through the mirrors of ld_bias and must be 20 uA from a current source. With IBIAS absent the DAC and the pre-bias carry no current and the monitor is unbiased, and the code drifts to 127 (doc/notes/apc_loop.md section 6).
 
-IREF sets the one level. With a photodiode of responsivity R (A/W) on a laser of slope efficiency S (W/A) and threshold I_th, the loop settles where the monitor current of a one equals IREF, so the one level is I_th + IREF / (R S). With the model of section 4 (0.024 A/A) an IREF of 120 uA gives a one level of 6.0 mA. IREF must lie between 60 and 240 uA. Because the untrimmed spread is about 2.1 uA of threshold sigma (section 6), a reference near the top of the span gives the tightest set-point in percent.
+IREF sets the one level. With a photodiode of responsivity R (A/W) on a laser of slope efficiency S (W/A) and threshold I_th, the loop settles where the monitor current of a one equals IREF, so the one level is I_th + IREF / (R S). With the model of section 4 (0.024 A/A) an IREF of 120 uA gives a one level of 6.0 mA. IREF must lie between 60 and 240 uA. Because the untrimmed spread is about 2.0 uA of threshold sigma (section 6), a reference near the top of the span gives the tightest set-point in percent.
 
 PRE sets the zero level, which the loop does not control. It should be chosen from the laser's threshold so that the zero level stays near threshold over temperature, which keeps the extinction ratio at 10 dB or more (section 8.1). The operating points of the specification are listed below.
 
