@@ -3,12 +3,7 @@
 # ------------------------------------------------------------------
 """Run benches/reach.sp around stand-in blocks whose reach is known."""
 
-import subprocess
-from pathlib import Path
-
 import pytest
-
-ROOT = Path(__file__).resolve().parents[1]
 
 # The laser model gives 0.08 * 0.3 A/W of (I - 1 mA) as photocurrent.
 MONITOR_GAIN = 0.024
@@ -58,22 +53,13 @@ Rfire FIRED VSS  10k
 """
 
 
-def search(tmp_path, modulation="10m", threshold="240u", sign=1, strobe="{vdd}", vh="1.3",
-           reference=None):
-    (tmp_path / ".spiceinit").write_text(
-        f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    bench = (ROOT / "benches" / "reach.sp").read_text()
-    title, body = bench.split("\n", 1)
-    parameters = (f".param modulation={modulation} threshold={threshold} sign={sign} "
-                  f"strobe={strobe} vh={vh}\n")
-    if reference:
-        # as signoff's --at iref=..., which repeats the parameter after the deck's own
-        body = body.replace("\n.end\n", f"\n.param iref={reference}\n.end\n")
-    deck = title + "\n" + parameters + STAND_INS + body
-    (tmp_path / "reach.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "reach.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300)
-    return run.returncode, run.stdout + run.stderr
+@pytest.fixture
+def search(tmp_path, stand_in_bench):
+    def run(modulation="10m", threshold="240u", sign=1, strobe="{vdd}", vh="1.3", reference=None):
+        parameters = (f".param modulation={modulation} threshold={threshold} sign={sign} "
+                      f"strobe={strobe} vh={vh}")
+        return stand_in_bench(tmp_path, "reach", parameters, STAND_INS, reference)
+    return run
 
 
 def figure(output, name):
@@ -89,8 +75,8 @@ def expected_margin(modulation, pre, threshold):
 
 
 @pytest.mark.parametrize("threshold", [250e-6, 240e-6, 222e-6])
-def test_finds_a_known_reach(tmp_path, threshold):
-    code, output = search(tmp_path, threshold=f"{threshold * 1e6:g}u")
+def test_finds_a_known_reach(search, threshold):
+    code, output = search(threshold=f"{threshold * 1e6:g}u")
     assert code == 0, output
     known = expected_margin(10e-3, 9, threshold)
     assert figure(output, "margin_pct") == pytest.approx(known, abs=0.15)
@@ -99,44 +85,44 @@ def test_finds_a_known_reach(tmp_path, threshold):
 
 
 @pytest.mark.parametrize("reference, pre", [("240u", 9), ("180u", 8), ("60u", 6)])
-def test_pre_follows_the_application_rule(tmp_path, reference, pre):
+def test_pre_follows_the_application_rule(search, reference, pre):
     # One PRE step moves the reach by about 2%, against 0.15% of tolerance.
     threshold = MONITOR_GAIN * (10e-3 + 0.2e-3 * pre - 1e-3) / 1.05
-    code, output = search(tmp_path, threshold=f"{threshold * 1e6:.4f}u", reference=reference)
+    code, output = search(threshold=f"{threshold * 1e6:.4f}u", reference=reference)
     assert code == 0, output
     assert figure(output, "margin_pct") == pytest.approx(
         expected_margin(10e-3, pre, threshold), abs=0.15)
 
 
-def test_inverted_decision_fails(tmp_path):
-    code, output = search(tmp_path, sign=-1)
+def test_inverted_decision_fails(search):
+    code, output = search(sign=-1)
     assert code != 0
     assert figure(output, "margin_pct") is None
 
 
 @pytest.mark.parametrize("threshold", ["200u", "300u"])
-def test_reach_outside_the_bracket_fails(tmp_path, threshold):
-    code, output = search(tmp_path, threshold=threshold)
+def test_reach_outside_the_bracket_fails(search, threshold):
+    code, output = search(threshold=threshold)
     assert code != 0
     assert "outside the bracket" in output
     assert figure(output, "margin_pct") is None
 
 
-def test_missing_strobe_fails(tmp_path):
-    code, output = search(tmp_path, strobe="0")
+def test_missing_strobe_fails(search):
+    code, output = search(strobe="0")
     assert code != 0
     assert figure(output, "margin_pct") is None
 
 
-def test_no_one_level_fails(tmp_path):
-    code, output = search(tmp_path, modulation="-1.5m")
+def test_no_one_level_fails(search):
+    code, output = search(modulation="-1.5m")
     assert code != 0
     assert figure(output, "margin_pct") is None
 
 
 @pytest.mark.parametrize("vh", ["-0.05", "1.85"])
-def test_node_outside_the_rails_fails(tmp_path, vh):
-    code, output = search(tmp_path, vh=vh)
+def test_node_outside_the_rails_fails(search, vh):
+    code, output = search(vh=vh)
     assert code != 0
     assert "lies outside the rails" in output
     assert figure(output, "margin_pct") is None

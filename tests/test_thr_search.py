@@ -3,12 +3,7 @@
 # ------------------------------------------------------------------
 """Run benches/thr.sp around stand-in blocks whose threshold is known."""
 
-import subprocess
-from pathlib import Path
-
 import pytest
-
-ROOT = Path(__file__).resolve().parents[1]
 
 STAND_INS = """
 .param vdd=1.8 vddl=3.3
@@ -50,20 +45,12 @@ Rfire FIRED VSS  10k
 """
 
 
-def search(tmp_path, threshold="123u", sign=1, strobe="{vdd}", reference=None, bias="0.7"):
-    (tmp_path / ".spiceinit").write_text(
-        f"set num_threads=1\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    bench = (ROOT / "benches" / "thr.sp").read_text()
-    title, body = bench.split("\n", 1)
-    parameters = f".param threshold={threshold} sign={sign} strobe={strobe} bias={bias}\n"
-    if reference:
-        # as signoff's --at iref=..., which repeats the parameter after the deck's own
-        body = body.replace("\n.end\n", f"\n.param iref={reference}\n.end\n")
-    deck = title + "\n" + parameters + STAND_INS + body
-    (tmp_path / "thr.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "thr.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300)
-    return run.returncode, run.stdout + run.stderr
+@pytest.fixture
+def search(tmp_path, stand_in_bench):
+    def run(threshold="123u", sign=1, strobe="{vdd}", reference=None, bias="0.7"):
+        parameters = f".param threshold={threshold} sign={sign} strobe={strobe} bias={bias}"
+        return stand_in_bench(tmp_path, "thr", parameters, STAND_INS, reference)
+    return run
 
 
 def threshold_of(output):
@@ -74,40 +61,40 @@ def threshold_of(output):
 
 
 @pytest.mark.parametrize("known", [104.4, 123.0, 141.7])
-def test_finds_a_known_threshold(tmp_path, known):
-    code, output = search(tmp_path, threshold=f"{known}u")
+def test_finds_a_known_threshold(search, known):
+    code, output = search(threshold=f"{known}u")
     assert code == 0, output
     assert threshold_of(output) == pytest.approx(known, abs=0.05)
 
 
 @pytest.mark.parametrize("reference, known", [("60u", 55.3), ("240u", 262.0)])
-def test_bracket_follows_the_reference(tmp_path, reference, known):
-    code, output = search(tmp_path, threshold=f"{known}u", reference=reference)
+def test_bracket_follows_the_reference(search, reference, known):
+    code, output = search(threshold=f"{known}u", reference=reference)
     assert code == 0, output
     assert threshold_of(output) == pytest.approx(known, rel=1e-3)
 
 
-def test_inverted_decision_fails(tmp_path):
-    code, output = search(tmp_path, sign=-1)
+def test_inverted_decision_fails(search):
+    code, output = search(sign=-1)
     assert code != 0
     assert threshold_of(output) is None
 
 
-def test_threshold_outside_the_bracket_fails(tmp_path):
-    code, output = search(tmp_path, threshold="160u")
+def test_threshold_outside_the_bracket_fails(search):
+    code, output = search(threshold="160u")
     assert code != 0
     assert threshold_of(output) is None
 
 
-def test_missing_strobes_fail(tmp_path):
-    code, output = search(tmp_path, strobe="0")
+def test_missing_strobes_fail(search):
+    code, output = search(strobe="0")
     assert code != 0
     assert threshold_of(output) is None
 
 
 @pytest.mark.parametrize("bias", ["-0.05", "1.85"])
-def test_bias_node_outside_the_rails_fails(tmp_path, bias):
-    code, output = search(tmp_path, bias=bias)
+def test_bias_node_outside_the_rails_fails(search, bias):
+    code, output = search(bias=bias)
     assert code != 0
     assert "lies outside the rails" in output
     assert threshold_of(output) is None
