@@ -4,6 +4,7 @@
 """Run benches/reach.sp around stand-in blocks whose reach is known."""
 
 import pytest
+from stand_ins import STROBED_LATCH
 
 # The laser model gives 0.08 * 0.3 A/W of (I - 1 mA) as photocurrent.
 MONITOR_GAIN = 0.024
@@ -40,16 +41,6 @@ Rref   IREF  VSS  1k
 Bvx    VX    VSS  V = 1 + 2k * (i(Vsense) - {threshold})
 Bvr    VR    VSS  V = 1
 .ends
-
-.subckt mon_latch VX VR TRACK DEC VDD VSS
-Bdec DEC VSS V = {sign} * (V(VX) - V(VR)) > 0 ? V(VDD) : 0
-.ends
-
-.subckt strobe_gen CLK TXD_P TXD_N ARM RST_N TRACK WCLK FIRED VDD VSS
-Vtrack TRACK VSS pulse({vdd} {vdd-strobe} 2n 50p 50p 1.6n 5n)
-Rwclk WCLK  VSS  10k
-Rfire FIRED VSS  10k
-.ends
 """
 
 
@@ -58,7 +49,7 @@ def search(tmp_path, stand_in_bench):
     def run(modulation="10m", threshold="240u", sign=1, strobe="{vdd}", vh="1.3", reference=None):
         parameters = (f".param modulation={modulation} threshold={threshold} sign={sign} "
                       f"strobe={strobe} vh={vh}")
-        return stand_in_bench(tmp_path, "reach", parameters, STAND_INS, reference)
+        return stand_in_bench(tmp_path, "reach", parameters, STAND_INS + STROBED_LATCH, reference)
     return run
 
 

@@ -4,6 +4,7 @@
 """Run benches/thr.sp around stand-in blocks whose threshold is known."""
 
 import pytest
+from stand_ins import STROBED_LATCH
 
 STAND_INS = """
 .param vdd=1.8 vddl=3.3
@@ -32,16 +33,6 @@ Rgs    GS    BIAS 1k
 Rvrt   VRT   BIAS 1k
 Rbc0   BC0   BIAS 1k
 .ends
-
-.subckt mon_latch VX VR TRACK DEC VDD VSS
-Bdec DEC VSS V = {sign} * (V(VX) - V(VR)) > 0 ? V(VDD) : 0
-.ends
-
-.subckt strobe_gen CLK TXD_P TXD_N ARM RST_N TRACK WCLK FIRED VDD VSS
-Vtrack TRACK VSS pulse({vdd} {vdd-strobe} 2n 50p 50p 1.6n 5n)
-Rwclk WCLK  VSS  10k
-Rfire FIRED VSS  10k
-.ends
 """
 
 
@@ -49,7 +40,7 @@ Rfire FIRED VSS  10k
 def search(tmp_path, stand_in_bench):
     def run(threshold="123u", sign=1, strobe="{vdd}", reference=None, bias="0.7"):
         parameters = f".param threshold={threshold} sign={sign} strobe={strobe} bias={bias}"
-        return stand_in_bench(tmp_path, "thr", parameters, STAND_INS, reference)
+        return stand_in_bench(tmp_path, "thr", parameters, STAND_INS + STROBED_LATCH, reference)
     return run
 
 
